@@ -1,0 +1,115 @@
+Design review
+=============
+
+This table keeps each finding of the reviews of the plan in the project's words, with its severity, the fix or the reason for none, and the test or run that covers it.
+Where that test is only planned, the table names its row in the pending list (``signoff/pending``) until the test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A fault entry that only applies its patch rebuilds nothing, so the old GDS is judged and every planted fault is missed. Building with plain ``make`` instead reruns characterisation on the broken cell, and a build that fails is no catch.
+     - high
+     - Each fault entry builds with ``make gds CELLS=...``, so the generator does not compare its drawing with its circuit and the characteriser is not run on a faulted copy.
+     - ``signoff run --only faults`` prints "caught by" for each entry. The entries are not in yet and stand as the five ``faults:*`` rows.
+   * - 2
+     - The cross-coupled restorers of the CPL voter drive a rail whose branch is cut, so a cut in a branch that only passes a 1 leaves all eight codes right. In binary code order the floating rail keeps the previous code's value, which hides five of the eight cuts.
+     - high
+     - The bench enters each code from one of the opposite majority (000, 111, 001, 110, 010, 101, 100, 011), and the planted cut is in the only branch that pulls a rail low for some code. A cut in a branch that only passes a 1 shows as extra delay, which the arcs check catches.
+     - Spec row maj3_codes, pending ``orvote:spec:maj3_codes``. The table of the eight single cuts and the check that catches each is planned with the voter, pending ``faults:maj3_cut_layout``.
+   * - 3
+     - A pulse on one input rightly changes the majority in 12 of the 24 pulsed cases, so the code's majority cannot be the expected value for the whole case.
+     - high
+     - In the 12 cases where the pulse leaves the majority unchanged, X and XN must stay within 10 % of the rail of maj(code) throughout. In all 24 they must settle to maj(code) within 1 ns after the pulse.
+     - Spec row maj3_codes, which counts 32 right cases, pending ``orvote:spec:maj3_codes``.
+   * - 4
+     - Full 7x7 tables for every arc and side state, with setup and hold bisected to 1 ps on 16 points, cost about 2,440 core-seconds per corner. That is 41 minutes on 2 cores rather than 15, and the kit's slew index ends at 2.5074 ns, not 1.26 ns.
+     - high
+     - Delay and slew stay 7x7 on the index values read from the kit's Liberty. Setup, hold, recovery and removal become 2x2 tables on the index end points, each bisection bracketed from its neighbour and run in one ngspice process, and the budget is counted in runs.
+     - The characteriser prints its run count for each cell, and ``make lib`` is timed on 2 cores. Pending ``orvote:liberty`` and ``orvote:arcs``.
+   * - 5
+     - The critical-charge search over 73 nodes, two states and two corners takes about 24 minutes on 2 cores and had no place in the budget.
+     - high
+     - The critical-charge and formula studies run as ``make study``, outside CI, and their committed tables name the run that made them. CI keeps the spec benches and the studies' unit tests.
+     - ``make study``, pending ``study:critical_charge``.
+   * - 6
+     - A leakage row with one maximum is judged at both corners. Because ss leaks five to six times as much as tt, a limit meant for tt fails a clean cell at ss.
+     - high
+     - Each leakage row carries a single corner with its reason. This is done in the specification.
+     - ``signoff run --only spec -v`` notes the single corner of each leak row, which it already prints (run of 2026-12-22). The rows wait for the leakage benches, pending ``orvote:spec:leak_*``.
+   * - 7
+     - A TG flop's master node survives 100 fC with CK low but upsets at 14.6 fC with CK high, so a bench in one phase reports a weak node as "> 100 fC". Clock inverters shared by the copies of a TMR flop upset all three at about 22 fC.
+     - high
+     - Each node is struck in both clock phases with D = !Q, and clock and D-path nodes also at fixed offsets around the capture edge. The least charge is reported, and each copy in or_tmrdff_x1 has its own clock inverters.
+     - The critical-charge study, which strikes both phases, pending ``study:critical_charge``.
+   * - 8
+     - A loop node of or_tmrdff_x1 flips at about 12 fC, but the voter masks it at Q. A single "> 100 fC" figure then hides an upset that lasts until the next clock.
+     - medium
+     - Each node gets two figures, the charge that flips the node itself and the charge that moves Q. The datasheet states that plain TMR leaves a struck copy wrong until the next clock.
+     - The two figures per node from the critical-charge study, pending ``study:critical_charge``.
+   * - 9
+     - At the fast condition a long-channel delay line gives 0.68 of its tt delay, so a width with margin at tt and ss passes a glitch at ff. Adding ff later would fail a cell that was already signed off.
+     - medium
+     - The filter is sized for the fast condition from the start, and its rows are judged at 1.08 V and 1.32 V and at -40 C and 125 C at each corner.
+     - Spec rows tfilt_reject and tfilt_pass with their ``at`` conditions, pending ``orvote:spec:tfilt_reject`` and ``orvote:spec:tfilt_pass``.
+   * - 10
+     - Comparing runs with and without the restorer shows it as a 7 nW saving in the worst state, because the output inverter is half on without it. A 10 ns average after an edge also reads 100 times the settled current, so neither figure is what the restorer and output inverters cost.
+     - medium
+     - Standby figures are DC operating points per state, with stored states held by .nodeset from a clocked transient and a 10 ns average as the second simulation. The cost is the supply current through the restorer and output-inverter devices of the intact netlist, and the run without the restorer only backs the fault.
+     - The leakage bench, with its DC operating points, its transient second simulation and its device currents, pending ``orvote:spec:leak_*``.
+   * - 11
+     - As first listed, or_dfftg_x1 put D on a TG diffusion, so D's capacitance was 6.2 fF with CK low and 1.0 fF with CK high, beyond the factor of 1.35 that arcs allows. CPL cells also took true inputs straight from their pins.
+     - medium
+     - Data inputs drive gates only. The flip-flops buffer D, and CPL cells pass true data from a second inverter.
+     - For or_mux2_x1 this holds in the drawn cell. Its LVS against the hand-written CDL passes (signoff lvs, run of 2026-12-22), and in that CDL A0, A1 and S reach only gates. The capacitance items of the arcs check cover it once Liberty exists, pending ``orvote:arcs``.
+   * - 12
+     - At ss the pass node of the NMOS-only mux reaches 0.50 V 200 ps after the edge while the output trips at 0.545 V, so X falls in 1.3 ns against 236 ps for the kit mux.
+     - medium
+     - At ss the pass node must sit at least 50 mV above the trip of a skewed output inverter 200 ps after the edge. The datasheet shows the ss delay beside sg13g2_mux2_1.
+     - A bench on the extracted or_mux2n_x1 at ss that prints the node voltage and the trip, pending ``bench:mux2n_pass_level``.
+   * - 13
+     - The kit comparison gave or_maj3_x1, or_maj3_x2 and or_errdet_x1 no counterpart, so the CPL voters could not appear in the printed list of misses.
+     - medium
+     - These cells are compared with the kit cells that Yosys and ABC map the same function to, measured by the same bench, and the list names all TG and CPL cells.
+     - The ``orvote.leakage`` list test, which checks that all TG and CPL cells are named, pending ``leakage:kit_comparison``.
+
+Second review
+-------------
+
+These four cases come from the issue "Cases from a second review of the plan". Nothing was simulated for them, and each concerns a part that is not built yet, so each is covered only by a pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - When setup, hold and minimum pulse width are found at the voted Q of the TMR flop, one copy can miss the data unseen. With copies at 40, 43 and 47 ps of setup, 43 ps is written, the third copy keeps the old value for a cycle, and one strike on a good copy then flips Q.
+     - high
+     - For or_tmrdff_x1 a constraint trial passes only when the slave nodes of all three copies hold the right value, and the worst copy's limit goes into Liberty.
+     - Constraint trials on or_tmrdff_x1 judged at all three copies, pending ``case:tmrdff_constraints_all_copies``.
+   * - S2
+     - The filter is sized on typical silicon at 1.32 V and -40 C, so fast silicon at the ff corner added later passes a 150 ps glitch. Lengthening the line at that stage may then break the 600 ps pass limit at ss, 1.08 V.
+     - medium
+     - The delay line is sized at ff, 1.32 V, -40 C now, and the filter bench runs there as well as at the locked conditions. The 600 ps limit is checked at ss with the same sizing.
+     - The filter bench at ff, 1.32 V, -40 C and at ss, 1.08 V on one sizing, pending ``case:tfilt_sized_at_ff``.
+   * - S3
+     - A passing setup, hold or recovery trial has no bound on clock-to-Q. The written constraint can then sit where the flop is close to metastable and clock-to-Q is far longer than the table gives.
+     - high
+     - A trial passes only with the right capture and a clock-to-Q at most 10 % above its value for early, stable data at the same slew and load.
+     - Constraint trials in the characteriser with the clock-to-Q bound, pending ``case:constraint_clock_to_q``.
+   * - S4
+     - The NMOS-only mux is sized at ss and 125 C, but the passed 1 is lowest when cold, because Vtn rises by about 0.7 mV/K (some 115 mV from 125 C to -40 C) while the trip of an NMOS-heavy inverter does not fall with it. The 50 mV margin can therefore turn negative at ss, 1.08 V, -40 C.
+     - medium
+     - The rule of 50 mV at 200 ps also applies at ss, 1.08 V, -40 C, and the extracted mux's delay is benched there.
+     - A pass-level bench on the extracted or_mux2n_x1 at ss, 1.08 V, -40 C, pending ``case:mux2n_cold_pass_level``.

@@ -1,0 +1,1 @@
+"""Transmission-gate and CPL cells for IHP SG13G2."""

@@ -1,0 +1,236 @@
+"""klayout.db back end: transistor columns, contacts, poly and Metal1 on the sg13g2_stdcell template."""
+
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from orvote import kit, template as row_template
+
+DBU = 0.001
+
+
+def snap(value: float) -> float:
+    """Round to the kit's drawing grid."""
+    grid = kit.rule("grid")
+    return round(round(value / grid) * grid, 6)
+
+
+def snap_up(value: float) -> float:
+    grid = kit.rule("grid")
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+def snap_down(value: float) -> float:
+    grid = kit.rule("grid")
+    return round(math.floor(value / grid + 1e-9) * grid, 6)
+
+
+class Rules:
+    """Rule values by the kit's names, and the few distances that the generators derive from them."""
+
+    def __init__(self):
+        r = kit.rule
+        self.gate_length = r("Gat.a")
+        self.contact = r("Cnt.a")
+        self.contact_space = r("Cnt.b")
+        self.active_enclosure = r("Cnt.c")
+        self.poly_enclosure = r("Cnt.d")
+        self.poly_contact_to_active = r("Cnt.e")
+        self.contact_to_gate = r("Cnt.f")
+        self.active_space = r("Act.b")
+        self.active_extension = r("Act.c")
+        self.psd_to_nmos_gate = r("pSD.j")
+        self.psd_around_pmos_gate = r("pSD.i")
+        self.psd_around_active = r("pSD.c")
+        self.poly_space = r("Gat.b")
+        self.poly_endcap = r("Gat.c")
+        self.poly_to_active = r("Gat.d")
+        self.metal_width = r("M1.a")
+        self.metal_space = r("M1.b")
+        self.metal_endcap = r("M1.c1")
+        self.metal_area = r("M1.d")
+        self.via = r("V1.a")
+        self.via_enclosure = r("V1.c")
+
+        half_contact = self.contact / 2
+        # gate centre to the centre of a contact column beside it
+        self.gate_to_contact = snap_up(self.gate_length / 2 + self.contact_to_gate + half_contact)
+        self.poly_pad = self.contact + 2 * self.poly_enclosure
+        # a poly pad beside an unrelated poly line
+        self.pad_to_line = snap_up(self.poly_pad / 2 + self.poly_space + self.gate_length / 2)
+        # a poly line beside an unrelated poly line
+        self.line_to_line = snap_up(self.gate_length + self.poly_space)
+        # two Metal1 lines of contact width
+        self.metal_pitch = snap_up(self.contact + self.metal_space)
+        # Metal1 around a poly contact, endcaps along its length
+        self.pad_metal = self.contact + 2 * self.metal_endcap
+        # lowest and highest centre of a poly contact beside an active edge
+        self.pad_from_active = snap_up(self.poly_contact_to_active + half_contact)
+
+
+def edge_to_contact(rules: Rules, template: dict) -> float:
+    """Centre of a contact column at a cell side, keeping half the active space and the pSD enclosure."""
+    outside = max(rules.active_space / 2, rules.psd_around_active - template["psd"]["overhang"])
+    return snap_up(outside + rules.active_enclosure + rules.contact / 2)
+
+
+def row_limits(rules: Rules, template: dict) -> tuple[float, float]:
+    """Lowest NMOS active edge and highest PMOS active edge that the template's implants and ties allow."""
+    psd, tie = template["psd"], template["tie"]
+    n_bottom = max(psd["tie_top"] + rules.psd_to_nmos_gate, tie["vss_top"] + rules.active_space)
+    p_top = min(psd["pmos_top"] - rules.psd_around_pmos_gate, tie["vdd_bottom"] - rules.active_space,
+                tie["vdd_bottom"] - rules.poly_to_active - rules.poly_endcap)
+    return snap_up(n_bottom), snap_down(p_top)
+
+
+class Canvas:
+    """One cell: the template frame plus shapes added by the generator, in um."""
+
+    def __init__(self, name: str, width: float, template: dict | None = None):
+        self.name = name
+        self.width = width
+        self.template = template or row_template.load()
+        self.rules = Rules()
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self._layers = {}
+        site = self.template["site"]["width"]
+        if abs(width / site - round(width / site)) > 1e-6:
+            raise ValueError(f"{name}: width {width} is not a multiple of the site width {site}")
+        self.height = self.template["site"]["height"]
+
+    def layer(self, name: str) -> int:
+        if name not in self._layers:
+            number, datatype = kit.layer(name)
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def box(self, layer: str, x0: float, y0: float, x1: float, y1: float):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.shapes(self.layer(layer)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+    # frame
+
+    def frame(self):
+        t = self.template
+        width, height = self.width, self.height
+        rail = t["rail"]["width"] / 2
+        metal = t["rail"]["layer"]
+        self.box(metal, 0, t["rail"]["vss_y"] - rail, width, t["rail"]["vss_y"] + rail)
+        self.box(metal, 0, t["rail"]["vdd_y"] - rail, width, t["rail"]["vdd_y"] + rail)
+
+        well = t["nwell"]
+        self.box("NWell", -well["overhang"], well["bottom"], width + well["overhang"], well["top"])
+
+        implant = t["psd"]
+        self.box("pSD", -implant["overhang"], implant["tie_bottom"], width + implant["overhang"], implant["tie_top"])
+        self.box("pSD", -implant["overhang"], implant["pmos_bottom"], width + implant["overhang"], implant["pmos_top"])
+
+        tie = t["tie"]
+        self.box("Activ", 0, tie["vss_bottom"], width, tie["vss_top"])
+        self.box("Activ", 0, tie["vdd_bottom"], width, tie["vdd_top"])
+        half = self.rules.contact / 2
+        x = tie["contact_offset"]
+        while x + self.rules.contact <= width - tie["contact_offset"] + 1e-9:
+            for y in (t["rail"]["vss_y"], t["rail"]["vdd_y"]):
+                self.box("Cont", x, y - half, x + self.rules.contact, y + half)
+            x += tie["contact_pitch"]
+
+        self.box(t["boundary"]["layer"], 0, 0, width, height)
+
+    # devices
+
+    def active(self, x0: float, x1: float, y0: float, y1: float):
+        self.box("Activ", x0, y0, x1, y1)
+
+    def poly(self, x0: float, y0: float, x1: float, y1: float):
+        self.box("GatPoly", x0, y0, x1, y1)
+
+    def gate(self, x: float, y0: float, y1: float):
+        half = self.rules.gate_length / 2
+        self.poly(x - half, y0, x + half, y1)
+
+    def poly_line(self, y: float, x0: float, x1: float):
+        """A horizontal poly line of gate width whose ends meet vertical lines at x0 and x1."""
+        half = self.rules.gate_length / 2
+        self.poly(min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
+
+    def contact_stack(self, x: float, y0: float, y1: float) -> tuple[float, float]:
+        """As many contacts as fit between y0 and y1 at column x, with their Metal1; returns the Metal1 extent."""
+        r = self.rules
+        half = r.contact / 2
+        count = int((y1 - y0 + r.contact_space + 1e-9) // (r.contact + r.contact_space))
+        if count < 1:
+            raise ValueError(f"{self.name}: no contact fits between y = {y0:g} and {y1:g} at x = {x:g}")
+        span = count * r.contact + (count - 1) * r.contact_space
+        start = snap((y0 + y1) / 2 - span / 2)
+        for index in range(count):
+            bottom = start + index * (r.contact + r.contact_space)
+            self.box("Cont", x - half, bottom, x + half, bottom + r.contact)
+        top = start + span
+        metal = (start - r.metal_endcap, top + r.metal_endcap)
+        self.box("Metal1", x - half, metal[0], x + half, metal[1])
+        return metal
+
+    def poly_contact(self, x: float, y: float, metal: str = "vertical"):
+        """Contact on a poly pad; the Metal1 endcap runs along 'vertical' or 'horizontal'."""
+        r = self.rules
+        half = r.contact / 2
+        pad = r.poly_pad / 2
+        self.poly(x - pad, y - pad, x + pad, y + pad)
+        self.box("Cont", x - half, y - half, x + half, y + half)
+        if metal == "vertical":
+            self.box("Metal1", x - half, y - half - r.metal_endcap, x + half, y + half + r.metal_endcap)
+        else:
+            self.box("Metal1", x - half - r.metal_endcap, y - half, x + half + r.metal_endcap, y + half)
+
+    def metal(self, x0: float, y0: float, x1: float, y1: float):
+        self.box("Metal1", x0, y0, x1, y1)
+
+    def link(self, y: float, x0: float, x1: float):
+        """Horizontal Metal1 between two poly contacts, as tall as their pads so that no notch is left."""
+        half = self.rules.contact / 2
+        self.metal(min(x0, x1) - half, y - self.rules.pad_metal / 2, max(x0, x1) + half, y + self.rules.pad_metal / 2)
+
+    def wire(self, *points: tuple[float, float], width: float | None = None):
+        """Manhattan Metal1 path through the points, with square ends flush at the end points."""
+        half = (width or self.rules.metal_width) / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+                raise ValueError(f"{self.name}: wire segment {(xa, ya)} to {(xb, yb)} is not Manhattan")
+            self.metal(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def pin(self, net: str, x0: float, y0: float, x1: float, y1: float):
+        """A port: Metal1 pin shape over drawn Metal1, and its text at the centre."""
+        labels = self.template["labels"]
+        self.box(labels["pin"], x0, y0, x1, y1)
+        self.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def label(self, net: str, x: float, y: float):
+        text = db.DText(net, db.DTrans(db.DVector(snap(x), snap(y))))
+        self.cell.shapes(self.layer(self.template["labels"]["text"])).insert(text)
+
+    def rails_pins(self):
+        t = self.template
+        rail = t["rail"]["width"] / 2
+        self.pin("VSS", 0, t["rail"]["vss_y"] - rail, self.width, t["rail"]["vss_y"] + rail)
+        self.pin("VDD", 0, t["rail"]["vdd_y"] - rail, self.width, t["rail"]["vdd_y"] + rail)
+
+    def merge(self):
+        for name, index in self._layers.items():
+            if name == self.template["labels"]["text"]:
+                continue
+            region = db.Region(self.cell.shapes(index))
+            region.merge()
+            self.cell.shapes(index).clear()
+            self.cell.shapes(index).insert(region)
+
+    def write(self, path: Path):
+        self.merge()
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path

@@ -1,0 +1,134 @@
+import copy
+import json
+
+import klayout.db as db
+import pytest
+
+from orvote import kit, template as row_template
+from orvote.layout.kdb import DBU, Canvas, Rules, edge_to_contact, row_limits, snap
+
+GRID = kit.rule("grid")
+SITE = row_template.load()["site"]["width"]
+
+
+def region(canvas: Canvas, layer: str) -> db.Region:
+    return db.Region(canvas.cell.shapes(canvas.layer(layer)))
+
+
+def on_grid(value: float) -> bool:
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+@pytest.fixture
+def fresh_kit(monkeypatch):
+    kit.rules.cache_clear()
+    kit.layers.cache_clear()
+    yield monkeypatch
+    kit.rules.cache_clear()
+    kit.layers.cache_clear()
+
+
+# grid and width
+
+def test_snap_rounds_to_grid():
+    base = 200 * GRID
+    assert snap(base + 0.49 * GRID) == pytest.approx(base)
+    assert snap(base + 0.51 * GRID) == pytest.approx(base + GRID)
+
+
+def test_canvas_width_must_fill_sites():
+    with pytest.raises(ValueError, match="not a multiple of the site width"):
+        Canvas("probe", SITE + GRID)
+    assert Canvas("probe", 3 * SITE).width == 3 * SITE
+
+
+# contacts
+
+def test_contact_stack_count_and_metal():
+    two = 2 * kit.rule("Cnt.a") + kit.rule("Cnt.b")
+    for span, count in ((two, 2), (two - GRID, 1)):
+        canvas = Canvas("probe", 4 * SITE)
+        bottom, top = canvas.contact_stack(1.0, 1.0, 1.0 + span)
+        contacts = region(canvas, "Cont")
+        assert contacts.merged().count() == count
+        endcap = kit.rule("M1.c1")
+        assert bottom == pytest.approx(contacts.bbox().bottom * DBU - endcap)
+        assert top == pytest.approx(contacts.bbox().top * DBU + endcap)
+        metal = region(canvas, "Metal1").bbox()
+        assert (metal.bottom * DBU, metal.top * DBU) == pytest.approx((bottom, top))
+
+
+def test_contact_stack_refuses_short_span():
+    canvas = Canvas("probe", 4 * SITE)
+    span = kit.rule("Cnt.a") - GRID
+    with pytest.raises(ValueError, match="no contact fits"):
+        canvas.contact_stack(1.0, 1.0, 1.0 + span)
+
+
+def test_poly_contact_pad():
+    canvas = Canvas("probe", 4 * SITE)
+    canvas.poly_contact(1.0, 1.0)
+    pad = region(canvas, "GatPoly").bbox()
+    side = kit.rule("Cnt.a") + 2 * kit.rule("Cnt.d")
+    assert (pad.width() * DBU, pad.height() * DBU) == pytest.approx((side, side))
+
+
+def test_wire_refuses_diagonal():
+    canvas = Canvas("probe", 4 * SITE)
+    with pytest.raises(ValueError, match="not Manhattan"):
+        canvas.wire((0.5, 0.5), (1.0, 1.0))
+
+
+# derived distances
+
+@pytest.mark.parametrize("overhang", [None, 0.0, 1.0])
+def test_edge_to_contact_keeps_psd_and_active_space(overhang):
+    template = copy.deepcopy(row_template.load())
+    if overhang is not None:
+        template["psd"]["overhang"] = overhang
+    column = edge_to_contact(Rules(), template)
+    active_left = column - kit.rule("Cnt.c") - kit.rule("Cnt.a") / 2
+    assert on_grid(column)
+    assert active_left + template["psd"]["overhang"] >= kit.rule("pSD.c") - 1e-9
+    assert active_left >= kit.rule("Act.b") / 2 - 1e-9
+
+
+def check_row_limits(template: dict):
+    n_bottom, p_top = row_limits(Rules(), template)
+    assert on_grid(n_bottom) and on_grid(p_top)
+    assert n_bottom - template["psd"]["tie_top"] >= kit.rule("pSD.j") - 1e-9
+    assert template["psd"]["pmos_top"] - p_top >= kit.rule("pSD.i") - 1e-9
+
+
+def test_row_limits_keep_psd():
+    check_row_limits(row_template.load())
+
+
+def test_row_limits_off_grid_pmos_top():
+    template = copy.deepcopy(row_template.load())
+    template["psd"]["pmos_top"] += 0.6 * GRID
+    check_row_limits(template)
+
+
+# missing and garbled kit
+
+def test_unknown_rule():
+    with pytest.raises(kit.KitError, match="No.such"):
+        kit.rule("No.such")
+
+
+def test_missing_rule_table(fresh_kit, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    fresh_kit.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="rule table missing"):
+        Rules()
+
+
+def test_rule_without_number(fresh_kit, tmp_path):
+    table = json.loads(kit.rule_table_path().read_text())
+    table["drc_rules"]["Cnt_a"] = "wide"
+    path = tmp_path / "sg13g2_tech_default.json"
+    path.write_text(json.dumps(table))
+    fresh_kit.setattr(kit, "rule_table_path", lambda: path)
+    with pytest.raises(kit.KitError, match="Cnt.a has no numeric value"):
+        Rules()
