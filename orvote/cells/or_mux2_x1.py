@@ -2,9 +2,9 @@
 
 import math
 
-from orvote.circuit import Circuit, Device
 from orvote import template as row_template
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap_up
+from orvote.circuit import Circuit, Device
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap, snap_up
 
 NAME = "or_mux2_x1"
 PORTS = ["A0", "A1", "S", "X", "VDD", "VSS"]
@@ -76,7 +76,10 @@ def layout(template: dict | None = None) -> Canvas:
     # clear of its own gate and of the narrower neighbour's
     end = half + rules.active_enclosure
     extension = rules.active_extension + rules.gate_length / 2
-    for side, row in ((0, "n"), (1, "p")):
+    def row(side: int, width: float) -> tuple[float, float]:
+        return (n_bottom, n_bottom + width) if side == 0 else (p_top - width, p_top)
+
+    for side in (0, 1):
         sizes = [cell[pair[side]].width for pair in pairs]
         for index, width_here in enumerate(sizes):
             left, right = columns[index] - end, columns[index + 1] + end
@@ -84,10 +87,7 @@ def layout(template: dict | None = None) -> Canvas:
                 left = gates[index] - extension
             if index < len(sizes) - 1 and width_here > sizes[index + 1]:
                 right = gates[index] + extension
-            if row == "n":
-                canvas.active(left, right, n_bottom, n_bottom + width_here)
-            else:
-                canvas.active(left, right, p_top - width_here, p_top)
+            canvas.active(left, right, *row(side, width_here))
 
     def widths(index: int, side: int) -> float:
         near = [pairs[i][side] for i in (index - 1, index) if 0 <= i < len(pairs)]
@@ -96,15 +96,18 @@ def layout(template: dict | None = None) -> Canvas:
     n_metal, p_metal = {}, {}
     for index, x in enumerate(columns):
         inset = rules.active_enclosure
-        n_metal[x] = canvas.contact_stack(x, n_bottom + inset, n_bottom + widths(index, 0) - inset)
-        p_metal[x] = canvas.contact_stack(x, p_top - widths(index, 1) + inset, p_top - inset)
+        bottom, top = row(0, widths(index, 0))
+        n_metal[x] = canvas.contact_stack(x, bottom + inset, top - inset)
+        bottom, top = row(1, widths(index, 1))
+        p_metal[x] = canvas.contact_stack(x, bottom + inset, top - inset)
 
-    # channel levels: L and H beside the narrower devices, M between
+    # channel levels: L and H clear every device but the output inverter, which
+    # has no pad beside it at those levels; M lies between
     n_top = max(cell[name].width for name, _ in pairs[:-1]) + n_bottom
     p_bottom = p_top - max(cell[name].width for _, name in pairs[:-1])
     low = snap_up(n_top + rules.pad_from_active)
     high = p_bottom - rules.pad_from_active
-    middle = (low + high) / 2
+    middle = snap((low + high) / 2)
     below_high = high - pl
     # A1 sits beside the wider output inverter
     a1_level = snap_up(n_bottom + cell["MN_X"].width + rules.pad_from_active)
