@@ -76,6 +76,7 @@ def layout(template: dict | None = None) -> Canvas:
     # clear of its own gate and of the narrower neighbour's
     end = half + rules.active_enclosure
     extension = rules.active_extension + rules.gate_length / 2
+
     def row(side: int, width: float) -> tuple[float, float]:
         return (n_bottom, n_bottom + width) if side == 0 else (p_top - width, p_top)
 
