@@ -5,8 +5,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-# central cells first
-CELLS ?= or_mux2_x1
+# empty builds every drawn cell (orvote.build.DRAWN)
+CELLS ?=
 
 .PHONY: all venv gds views update-lef template test pytest signoff backends clean
 
@@ -28,7 +28,7 @@ views: venv
 
 # copy the rebuilt LEF over the committed one, after a change that moves it
 update-lef: views
-	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp $(if $(CELLS),$(foreach cell,$(CELLS),build/lef/$(cell).lef),build/lef/*.lef) lef/
 
 template: venv
 	$(PYTHON) -m orvote.template

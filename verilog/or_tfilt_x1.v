@@ -1,0 +1,11 @@
+// or_tfilt_x1: glitch filter, X follows A; pulses on A up to 150 ps never reach X
+`timescale 1ns/10ps
+`celldefine
+module or_tfilt_x1 (A, X);
+	input A;
+	output X;
+
+	// the filter is analog; in logic it is a buffer
+	assign X = A;
+endmodule
+`endcelldefine
