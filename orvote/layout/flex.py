@@ -173,11 +173,591 @@ class OrMux2(ActiveColumnsCell):
         )
 
 
+class OrDfftg(ActiveColumnsCell):
+    """Columns from left to right: CKN, CK inverter, supplies, CKP inverter, CKP, gap,
+    supplies, D inverter, DN, TG MT, M, TG MFT, MF, MF inverter, supplies, M inverter, MB,
+    TG ST, S, TG SFT, SF, SF inverter, supplies, S inverter, SB, gap, supplies, Q inverter, Q.
+
+    As in the stack's own dff, the outer poly rows take the split gates and the two inner
+    rows carry CKP (lower) and CKN (upper) along the cell. MT and SFT reach them through
+    Metal1 jumpers from their own pads.
+    """
+
+    def build_generator(self):
+        circuit = self.circuit
+        ck = circuit.new_net(name="CK", external=True)
+        d = circuit.new_net(name="D", external=True)
+        q = circuit.new_net(name="Q", external=True)
+        ckn = circuit.new_net(name="ckn", external=False)
+        ckp = circuit.new_net(name="ckp", external=False)
+        dn = circuit.new_net(name="dn", external=False)
+        m = circuit.new_net(name="m", external=False)
+        mb = circuit.new_net(name="mb", external=False)
+        mf = circuit.new_net(name="mf", external=False)
+        s = circuit.new_net(name="s", external=False)
+        sb = circuit.new_net(name="sb", external=False)
+        sf = circuit.new_net(name="sf", external=False)
+
+        def sds(name, net, left=()):
+            nsd = self.signal_nsd(name=f"{name}_nsd", net=net, with_contact=True)
+            psd = self.signal_psd(name=f"{name}_psd", net=net, with_contact=True)
+            column = self.activecolumn(
+                name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left,
+            )
+            return nsd, psd, column
+
+        def supply(index, left=()):
+            return self.activecolumn(name=f"supply{index}", connect=False, elements=(
+                self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
+            ), left=left)
+
+        def split(name, net, left=()):
+            """An inverter or TG column whose gates end on their own pads to the right."""
+            nmos = self.nmos(name=f"{name}_nmos", net=net[0], w_size="min")
+            pmos = self.pmos(name=f"{name}_pmos", net=net[1], w_size="min")
+            column = self.activecolumn(
+                name=name, connect=False, elements=(nmos, pmos), left=left,
+            )
+            npad = self.polypad(name=f"{name}_npad", net=net[0], left=column)
+            ppad = self.polypad(name=f"{name}_ppad", net=net[1], left=column)
+            return nmos, pmos, column, npad, ppad
+
+        # clock inverters
+        ckn_nsd, ckn_psd, ckn_sds = sds("ckn", ckn)
+        ck_nmos, ck_pmos, ck_inv, ck_npad, ck_ppad = split("ck_inv", (ck, ck))
+        supply0 = supply(0, left=(ck_npad, ck_ppad))
+        ckn_knot = self.polyknot(name="ckn_knot", net=ckn)
+        ckp_inv = self.activecolumn(name="ckp_inv", connect=True, elements=(
+            self.nmos(name="ckp_nmos", net=ckn, w_size="min"), ckn_knot,
+            self.pmos(name="ckp_pmos", net=ckn, w_size="min"),
+        ))
+        ckp_nsd, ckp_psd, ckp_sds = sds("ckp", ckp)
+        ckp_pad0 = self.polypad(name="ckp_pad0", net=ckp, left=ckp_inv)
+        gap0 = self.activecolumn(name="gap0", connect=False, elements=())
+
+        # D inverter and master
+        supply1 = supply(1)
+        d_nmos, d_pmos, d_inv, d_npad, d_ppad = split("d_inv", (d, d))
+        dn_nsd, dn_psd, dn_sds = sds("dn", dn, left=(d_npad, d_ppad))
+        mt_nmos, mt_pmos, mt, mt_npad, mt_ppad = split("mt", (ckn, ckp))
+        ckn_pad1 = self.polypad(name="ckn_pad1", net=ckn)
+        ckp_pad1 = self.polypad(name="ckp_pad1", net=ckp)
+        m_nsd, m_psd, m_sds = sds("m", m, left=(mt_npad, mt_ppad))
+        mft_nmos = self.nmos(name="mft_nmos", net=ckp, w_size="min")
+        mft_pmos = self.pmos(name="mft_pmos", net=ckn, w_size="min")
+        mft = self.activecolumn(name="mft", connect=False, elements=(mft_nmos, mft_pmos))
+        mf_nsd, mf_psd, mf_sds = sds("mf", mf)
+        mf_nmos, mf_pmos, mf_inv, mf_npad, mf_ppad = split("mf_inv", (mb, mb))
+        supply2 = supply(2, left=(mf_npad, mf_ppad))
+        mi_nmos, mi_pmos, mi_inv, mi_npad, mi_ppad = split("mi_inv", (m, m))
+        mb_nsd, mb_psd, mb_sds = sds("mb", mb, left=(mi_npad, mi_ppad))
+
+        # slave
+        st_nmos = self.nmos(name="st_nmos", net=ckp, w_size="min")
+        st_pmos = self.pmos(name="st_pmos", net=ckn, w_size="min")
+        st = self.activecolumn(name="st", connect=False, elements=(st_nmos, st_pmos))
+        s_nsd, s_psd, s_sds = sds("s", s)
+        sft_nmos, sft_pmos, sft, sft_npad, sft_ppad = split("sft", (ckn, ckp))
+        ckn_pad2 = self.polypad(name="ckn_pad2", net=ckn)
+        ckp_pad2 = self.polypad(name="ckp_pad2", net=ckp)
+        sf_nsd, sf_psd, sf_sds = sds("sf", sf, left=(sft_npad, sft_ppad))
+        sf_nmos, sf_pmos, sf_inv, sf_npad, sf_ppad = split("sf_inv", (sb, sb))
+        supply3 = supply(3, left=(sf_npad, sf_ppad))
+        s_knot = self.polyknot(name="s_knot", net=s)
+        s_pad = self.polypad(name="s_pad", net=s, left=sf_inv)
+        si_inv = self.activecolumn(name="si_inv", connect=True, elements=(
+            self.nmos(name="si_nmos", net=s, w_size="min"), s_knot,
+            self.pmos(name="si_pmos", net=s, w_size="min"),
+        ))
+        sb_nsd, sb_psd, sb_sds = sds("sb", sb)
+        gap1 = self.activecolumn(name="gap1", connect=False, elements=())
+
+        # output inverter
+        supply4 = supply(4)
+        sb_knot = self.polyknot(name="sb_knot", net=sb)
+        q_inv = self.activecolumn(name="q_inv", connect=True, elements=(
+            self.nmos(name="q_nmos", net=sb, w_size="max"), sb_knot,
+            self.pmos(name="q_pmos", net=sb, w_size="max"),
+        ))
+        sb_pad = self.polypad(name="sb_pad", net=sb, left=q_inv)
+        q_nsd, q_psd, q_sds = sds("q", q, left=sb_pad)
+
+        # poly rows, bottom to top
+        polyrows = (
+            self.multipolyrow(name="row_n", rows=(
+                self.polyrow(name="d_nrow", elements=(d_nmos, d_npad)),
+                self.polyrow(name="mt_nrow", elements=(mt_nmos, mt_npad)),
+                self.polyrow(name="mf_nrow", elements=(mf_nmos, mf_npad)),
+                self.polyrow(name="mi_nrow", elements=(mi_nmos, mi_npad)),
+                self.polyrow(name="sft_nrow", elements=(sft_nmos, sft_npad)),
+                self.polyrow(name="sf_nrow", elements=(sf_nmos, sf_npad)),
+            )),
+            self.multipolyrow(name="row_ckp", rows=(
+                self.polyrow(name="ck_nrow", elements=(ck_nmos, ck_npad)),
+                self.polyrow(name="ckp_row", elements=(
+                    ckp_pad0, ckp_pad1, mft_nmos, st_nmos, ckp_pad2,
+                )),
+                self.polyrow(name="s_row", elements=(s_pad, s_knot)),
+            )),
+            self.multipolyrow(name="row_ckn", rows=(
+                self.polyrow(name="ckn_row", elements=(
+                    ckn_knot, ckn_pad1, mft_pmos, st_pmos, ckn_pad2,
+                )),
+                self.polyrow(name="sb_row", elements=(sb_knot, sb_pad)),
+            )),
+            self.multipolyrow(name="row_p", rows=(
+                self.polyrow(name="ck_prow", elements=(ck_pmos, ck_ppad)),
+                self.polyrow(name="d_prow", elements=(d_pmos, d_ppad)),
+                self.polyrow(name="mt_prow", elements=(mt_pmos, mt_ppad)),
+                self.polyrow(name="mf_prow", elements=(mf_pmos, mf_ppad)),
+                self.polyrow(name="mi_prow", elements=(mi_pmos, mi_ppad)),
+                self.polyrow(name="sft_prow", elements=(sft_pmos, sft_ppad)),
+                self.polyrow(name="sf_prow", elements=(sf_pmos, sf_ppad)),
+            )),
+        )
+
+        # Metal1
+        ckn_pad0 = self.polypad(name="ckn_pad0", net=ckn)
+        ckp_knot = self.m1knot(name="ckp_knot", net=ckp)
+        m_knot0 = self.m1knot(name="m_knot0", net=m)
+        m_knot1 = self.m1knot(name="m_knot1", net=m)
+        mb_knot0 = self.m1knot(name="mb_knot0", net=mb)
+        mb_knot1 = self.m1knot(name="mb_knot1", net=mb)
+        s_knot0 = self.m1knot(name="s_knot0", net=s)
+        sb_knot0 = self.m1knot(name="sb_knot0", net=sb)
+        sb_knot1 = self.m1knot(name="sb_knot1", net=sb)
+        m1rows = (
+            self.m1row(name="ckp_m1row", elements=(ckp_knot, ckp_pad0)).multim1row,
+            self.multim1row(name="m_m1row", rows=(
+                self.m1row(name="m_row", elements=(m_knot0, m_knot1)),
+            )),
+            self.multim1row(name="mb_m1row", rows=(
+                self.m1row(name="mb_row", elements=(mb_knot1, mb_knot0)),
+            )),
+            self.multim1row(name="s_m1row", rows=(
+                self.m1row(name="s_row", elements=(s_knot0, s_pad)),
+            )),
+            self.multim1row(name="sb_m1row", rows=(
+                self.m1row(name="sb_row", elements=(sb_knot1, sb_knot0, sb_pad)),
+            )),
+        )
+        m1columns = (
+            self.m1column(name="ckn_col", elements=(ckn_nsd, ckn_pad0, ckn_psd)),
+            self.m1pin(name="ck_pin", elements=(ck_npad, ck_ppad)),
+            self.m1column(name="ckp_col", elements=(ckp_nsd, ckp_knot, ckp_psd)),
+            self.m1pin(name="d_pin", elements=(d_npad, d_ppad)),
+            self.m1column(name="dn_col", elements=(dn_nsd, dn_psd)),
+            self.m1column(name="ckn_jumper0", elements=(mt_npad, ckn_pad1)),
+            self.m1column(name="ckp_jumper0", elements=(ckp_pad1, mt_ppad)),
+            self.m1column(name="m_col", elements=(m_nsd, m_knot0, m_psd)),
+            self.m1column(name="mf_col", elements=(mf_nsd, mf_psd)),
+            self.m1column(name="mb_col0", elements=(mf_npad, mb_knot1, mf_ppad)),
+            self.m1column(name="m_col1", elements=(mi_npad, m_knot1, mi_ppad)),
+            self.m1column(name="mb_col1", elements=(mb_nsd, mb_knot0, mb_psd)),
+            self.m1column(name="s_col", elements=(s_nsd, s_knot0, s_psd)),
+            self.m1column(name="ckn_jumper1", elements=(sft_npad, ckn_pad2)),
+            self.m1column(name="ckp_jumper1", elements=(ckp_pad2, sft_ppad)),
+            self.m1column(name="sf_col", elements=(sf_nsd, sf_psd)),
+            self.m1column(name="sb_col0", elements=(sf_npad, sb_knot1, sf_ppad)),
+            self.m1column(name="sb_col1", elements=(sb_nsd, sb_knot0, sb_psd)),
+            self.m1pin(name="q_pin", elements=(q_nsd, q_psd)),
+        )
+
+        return self.constraints(
+            activecolumns=(
+                ckn_sds, ck_inv, supply0, ckp_inv, ckp_sds, gap0, supply1, d_inv, dn_sds, mt,
+                m_sds, mft, mf_sds, mf_inv, supply2, mi_inv, mb_sds, st, s_sds, sft, sf_sds,
+                sf_inv, supply3, si_inv, sb_sds, gap1, supply4, q_inv, q_sds,
+            ),
+            polyrows=polyrows,
+            m1rows=m1rows,
+            m1columns=tuple(column.multim1column for column in m1columns),
+        )
+
+
+class OrMaj3(ActiveColumnsCell):
+    """Columns from left to right: the A and AT inverters, the C inverter, the BT and B
+    inverters, rail Y's eight series NMOS, rail YN's eight, the PMOS restorers over an empty
+    NMOS side and the output inverters.
+
+    Input inverters split their gates onto pads on the lowest and the top poly row. Every pass
+    NMOS ends on its own pad on the lowest row, and a Metal1 jumper takes it to C (second
+    row), CN (third row), B (top row) or BN (the Metal1 row at the PMOS contacts). Each rail
+    is one diffusion that starts, turns and ends on its rail node.
+    """
+
+    def build_generator(self):
+        circuit = self.circuit
+        nets = {
+            name: circuit.new_net(name=name, external=True) for name in ("A", "B", "C", "X", "XN")
+        }
+        inner = ("y1", "y2", "y3", "y4", "z1", "z2", "z3", "z4")
+        for name in ("an", "bn", "cn", "at", "bt", "y", "yn", *inner):
+            nets[name] = circuit.new_net(name=name, external=False)
+        columns, nrows, prows, m1columns = [], [], [], []
+        knots = {name: [] for name in ("an", "at", "bt", "y", "yn")}
+
+        def knot(net):
+            element = self.m1knot(name=f"{net}_knot{len(knots[net])}", net=nets[net])
+            knots[net].append(element)
+            return element
+
+        def sds(name, left=()):
+            nsd = self.signal_nsd(name=f"{name}_nsd", net=nets[name], with_contact=True)
+            psd = self.signal_psd(name=f"{name}_psd", net=nets[name], with_contact=True)
+            columns.append(self.activecolumn(
+                name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left,
+            ))
+            return nsd, psd
+
+        def supply(index, left=()):
+            columns.append(self.activecolumn(name=f"supply{index}", connect=False, elements=(
+                self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
+            ), left=left))
+
+        def gap(index):
+            columns.append(self.activecolumn(name=f"gap{index}", connect=False, elements=()))
+
+        def inverter(name, gate, left=()):
+            nmos = self.nmos(name=f"{name}_nmos", net=nets[gate], w_size="min")
+            pmos = self.pmos(name=f"{name}_pmos", net=nets[gate], w_size="min")
+            column = self.activecolumn(
+                name=name, connect=False, elements=(nmos, pmos), left=left,
+            )
+            columns.append(column)
+            npad = self.polypad(name=f"{name}_npad", net=nets[gate], left=column)
+            ppad = self.polypad(name=f"{name}_ppad", net=nets[gate], left=column)
+            nrows.append(self.polyrow(name=f"{name}_nrow", elements=(nmos, npad)))
+            prows.append(self.polyrow(name=f"{name}_prow", elements=(pmos, ppad)))
+            return npad, ppad
+
+        # A and AT inverters; AN reaches the AT gate along the NMOS contact row
+        an_nsd, an_psd = sds("an")
+        a_npad, a_ppad = inverter("a_inv", "A")
+        supply(0, left=(a_npad, a_ppad))
+        an_gate_knot = self.m1knot(name="an_gate_knot", net=nets["an"])
+        at_npad, at_ppad = inverter("at_inv", "an")
+        at_nsd, at_psd = sds("at", left=(at_npad, at_ppad))
+        an_m1row = self.m1row(name="an_m1row", elements=(an_nsd, an_gate_knot))
+        m1columns += [
+            self.m1column(name="an_col", elements=(an_nsd, knot("an"), an_psd)),
+            self.m1pin(name="a_pin", elements=(a_npad, a_ppad), bottom=an_nsd),
+            self.m1column(name="an_gate", elements=(an_gate_knot, at_npad, at_ppad)),
+            self.m1column(name="at_col", elements=(at_nsd, knot("at"), at_psd)),
+        ]
+        gap(0)
+
+        # C inverter; C and CN start their poly lines here
+        supply(1)
+        c_npad, c_ppad = inverter("c_inv", "C")
+        c_pad = self.polypad(name="c_pad", net=nets["C"])
+        cn_pad = self.polypad(name="cn_pad", net=nets["cn"])
+        cn_nsd, cn_psd = sds("cn", left=(c_npad, c_ppad))
+        m1columns += [
+            self.m1pin(name="c_pin", elements=(c_npad, c_pad, c_ppad)),
+            self.m1column(name="cn_col", elements=(cn_nsd, cn_pad, cn_psd)),
+        ]
+        gap(1)
+
+        # BT and B inverters; BN comes back to the BT gate along the NMOS contact row
+        bt_nsd, bt_psd = sds("bt")
+        bt_npad, bt_ppad = inverter("bt_inv", "bn")
+        supply(2, left=(bt_npad, bt_ppad))
+        b_npad, b_ppad = inverter("b_inv", "B")
+        bn_nsd, bn_psd = sds("bn", left=(b_npad, b_ppad))
+        bn_gate_knot = self.m1knot(name="bn_gate_knot", net=nets["bn"])
+        bn_m1row = self.m1row(name="bn_m1row", elements=(bn_gate_knot, bn_nsd))
+        m1columns += [
+            self.m1column(name="bt_col", elements=(bt_nsd, knot("bt"), bt_psd)),
+            self.m1column(name="bn_gate", elements=(bn_gate_knot, bt_npad, bt_ppad)),
+            self.m1pin(name="b_pin", elements=(b_npad, b_ppad), bottom=bn_nsd),
+            self.m1column(name="bn_col", elements=(bn_nsd, bn_psd)),
+        ]
+        gap(2)
+
+        # pass rails
+        lines = {"C": [c_pad], "cn": [cn_pad], "B": list(prows.pop()), "bn": [bn_psd]}
+        contacted = ("y", "yn", "at", "bt", "an", "bn")
+
+        def rail(name, start, steps):
+            first = self.signal_nsd(name=f"{name}_sd0", net=nets[start], with_contact=True)
+            columns.append(self.activecolumn(name=f"{name}_sd0", connect=False, elements=first))
+            m1columns.append(self.m1column(name=f"{name}_col0", elements=(first, knot(start))))
+            left = ()
+            for index, (gate, node) in enumerate(steps, start=1):
+                nmos = self.nmos(name=f"{name}_nmos{index}", net=nets[gate], w_size="min")
+                column = self.activecolumn(
+                    name=f"{name}_g{index}", connect=False, elements=nmos, left=left,
+                )
+                columns.append(column)
+                pad = self.polypad(name=f"{name}_pad{index}", net=nets[gate], left=column)
+                nrows.append(self.polyrow(name=f"{name}_row{index}", elements=(nmos, pad)))
+                if gate == "bn":
+                    top = self.m1knot(name=f"{name}_top{index}", net=nets[gate])
+                else:
+                    top = self.polypad(name=f"{name}_top{index}", net=nets[gate])
+                lines[gate].append(top)
+                m1columns.append(self.m1column(name=f"{name}_jumper{index}", elements=(pad, top)))
+
+                with_contact = node in contacted
+                nsd = self.signal_nsd(
+                    name=f"{name}_sd{index}", net=nets[node], with_contact=with_contact,
+                )
+                column = self.activecolumn(
+                    name=f"{name}_sd{index}", connect=False, elements=nsd,
+                    left=pad if with_contact else (),
+                )
+                columns.append(column)
+                left = () if with_contact else pad
+                if with_contact:
+                    if node == "bn":
+                        data = self.m1knot(name=f"{name}_bn{index}", net=nets["bn"])
+                        lines["bn"].append(data)
+                    else:
+                        data = knot(node)
+                    m1columns.append(self.m1column(name=f"{name}_col{index}", elements=(nsd, data)))
+            return nsd
+
+        # rail Y: Y -B- Y2 -CN- AT -C- Y3 -BN- Y -BN- Y4 -CN- BT -C- Y1 -B- Y
+        rail("ry", "y", (
+            ("B", "y2"), ("cn", "at"), ("C", "y3"), ("bn", "y"),
+            ("bn", "y4"), ("cn", "bt"), ("C", "y1"), ("B", "y"),
+        ))
+        gap(3)
+        # rail YN: YN -B- Z2 -CN- AN -C- Z3 -BN- YN -BN- Z4 -CN- BN -C- Z1 -B- YN
+        yn_last = rail("rz", "yn", (
+            ("B", "z2"), ("cn", "an"), ("C", "z3"), ("bn", "yn"),
+            ("bn", "z4"), ("cn", "bn"), ("C", "z1"), ("B", "yn"),
+        ))
+
+        # PMOS restorers; the last YN contact column also takes the restorer's drain
+        yn_psd = self.signal_psd(name="yn_psd", net=nets["yn"], with_contact=True)
+        columns[-1] = self.activecolumn(
+            name="rz_end", connect=False, elements=(yn_last, yn_psd), left=columns[-1]._left,
+        )
+        last = m1columns.pop()
+        m1columns.append(self.m1column(name="rz_end_col", elements=(*last.elements, yn_psd)))
+        ryn = self.pmos(name="ryn_pmos", net=nets["y"], w_size="min")
+        columns.append(self.activecolumn(name="ryn", connect=False, elements=ryn))
+        ryn_pad = self.polypad(name="ryn_pad", net=nets["y"], left=columns[-1])
+        prows.append(self.polyrow(name="ryn_prow", elements=(ryn, ryn_pad)))
+        m1columns.append(self.m1column(name="ryn_gate", elements=(knot("y"), ryn_pad)))
+        columns.append(self.activecolumn(
+            name="restorer_vdd", connect=False, elements=self.vdd_sd(name="vdd_sd3"), left=ryn_pad,
+        ))
+        ry = self.pmos(name="ry_pmos", net=nets["yn"], w_size="min")
+        columns.append(self.activecolumn(name="ry", connect=False, elements=ry))
+        ry_pad = self.polypad(name="ry_pad", net=nets["yn"], left=columns[-1])
+        prows.append(self.polyrow(name="ry_prow", elements=(ry, ry_pad)))
+        m1columns.append(self.m1column(name="ry_gate", elements=(knot("yn"), ry_pad)))
+        y_psd = self.signal_psd(name="y_psd", net=nets["y"], with_contact=True)
+        columns.append(self.activecolumn(
+            name="restorer_y", connect=False, elements=y_psd, left=ry_pad,
+        ))
+        m1columns.append(self.m1column(name="restorer_y_col", elements=(knot("y"), y_psd)))
+        gap(4)
+
+        # output inverters: X from YN, XN from Y
+        x_nsd, x_psd = sds("X")
+        m1columns.append(self.m1pin(name="x_pin", elements=(x_nsd, x_psd)))
+        yn_knot = self.polyknot(name="yn_polyknot", net=nets["yn"])
+        x_inv = self.activecolumn(name="x_inv", connect=True, elements=(
+            self.nmos(name="x_nmos", net=nets["yn"], w_size="max"), yn_knot,
+            self.pmos(name="x_pmos", net=nets["yn"], w_size="max"),
+        ))
+        columns.append(x_inv)
+        yn_pad = self.polypad(name="yn_pad", net=nets["yn"], left=x_inv)
+        supply(3, left=yn_pad)
+        y_knot = self.polyknot(name="y_polyknot", net=nets["y"])
+        y_pad = self.polypad(name="y_pad", net=nets["y"], left=yn_pad)
+        columns.append(self.activecolumn(name="xn_inv", connect=True, elements=(
+            self.nmos(name="xn_nmos", net=nets["y"], w_size="max"), y_knot,
+            self.pmos(name="xn_pmos", net=nets["y"], w_size="max"),
+        ), left=y_pad))
+        xn_nsd, xn_psd = sds("XN")
+        m1columns.append(self.m1pin(name="xn_pin", elements=(xn_nsd, xn_psd)))
+
+        polyrows = (
+            self.multipolyrow(name="row_n", rows=nrows),
+            self.multipolyrow(name="row_c", rows=(
+                self.polyrow(name="c_line", elements=lines["C"]),
+                self.polyrow(name="yn_row", elements=(yn_pad, yn_knot)),
+            )),
+            self.multipolyrow(name="row_cn", rows=(
+                self.polyrow(name="cn_line", elements=lines["cn"]),
+                self.polyrow(name="y_row", elements=(y_pad, y_knot)),
+            )),
+            self.multipolyrow(name="row_p", rows=(
+                *prows, self.polyrow(name="b_line", elements=lines["B"]),
+            )),
+        )
+        m1rows = (
+            self.multim1row(name="nsd_m1row", rows=(an_m1row, bn_m1row)),
+            self.m1row(name="yn_m1row", elements=(*knots["yn"], yn_pad)).multim1row,
+            self.m1row(name="y_m1row", elements=(*knots["y"], y_pad)).multim1row,
+            self.m1row(name="an_m1row2", elements=knots["an"]).multim1row,
+            self.m1row(name="at_m1row", elements=knots["at"]).multim1row,
+            self.m1row(name="bt_m1row", elements=knots["bt"]).multim1row,
+            self.m1row(name="bn_line", elements=lines["bn"]).multim1row,
+        )
+        return self.constraints(
+            activecolumns=columns,
+            polyrows=polyrows,
+            m1rows=m1rows,
+            m1columns=tuple(column.multim1column for column in m1columns),
+        )
+
+
+class OrTfilt(ActiveColumnsCell):
+    """Columns from left to right: the four delay inverters, each pair of them apart, the
+    guard gate (A, AD and X over the nodes G1/H1, ZN and G3/H3) and the output inverter.
+
+    The last three delay inverters ask for the hand CDL's long channel (delay_length). Every
+    gate has its own poly knot and a pad to its right, on the row of its net: ZN, A, AD and
+    the delay nodes, X, from bottom to top. Metal1 rows at the pads' heights join them.
+    """
+
+    delay_length = 0.25
+
+    def build_generator(self):
+        circuit = self.circuit
+        nets = {name: circuit.new_net(name=name, external=True) for name in ("A", "X")}
+        for name in ("d0", "d1", "d2", "ad", "zn", "g1", "h1", "g3", "h3"):
+            nets[name] = circuit.new_net(name=name, external=False)
+        columns = []
+        rows = {height: [] for height in ("zn", "a", "mid", "x")}
+        pads = {name: [] for name in nets}
+
+        def sds(name, nsd_net=None, psd_net=None, left=(), contact=True):
+            nsd = self.signal_nsd(
+                name=f"{name}_nsd", net=nets[nsd_net or name], with_contact=contact,
+            )
+            psd = self.signal_psd(
+                name=f"{name}_psd", net=nets[psd_net or name], with_contact=contact,
+            )
+            columns.append(self.activecolumn(
+                name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left,
+            ))
+            return nsd, psd
+
+        def supply(index, left=()):
+            columns.append(self.activecolumn(name=f"supply{index}", connect=False, elements=(
+                self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
+            ), left=left))
+
+        def gap(index):
+            columns.append(self.activecolumn(name=f"gap{index}", connect=False, elements=()))
+
+        def gate(name, net, height, long=False, w_size="min", left=()):
+            """A column with one gate net, its poly knot and a pad to its right."""
+            length = {"l": self.delay_length} if long else {}
+            polyknot = self.polyknot(name=f"{name}_knot", net=nets[net])
+            column = self.activecolumn(name=name, connect=True, elements=(
+                self.nmos(name=f"{name}_nmos", net=nets[net], w_size=w_size, **length),
+                polyknot,
+                self.pmos(name=f"{name}_pmos", net=nets[net], w_size=w_size, **length),
+            ), left=left)
+            columns.append(column)
+            pad = self.polypad(name=f"{name}_pad", net=nets[net], left=column)
+            rows[height].append(self.polyrow(name=f"{name}_row", elements=(polyknot, pad)))
+            pads[net].append(pad)
+            return pad
+
+        def knot(net):
+            return self.m1knot(name=f"{net}_knot", net=nets[net])
+
+        # delay line
+        d0_nsd, d0_psd = sds("d0")
+        a_pad = gate("d0_inv", "A", "a")
+        supply(0, left=a_pad)
+        d0_pad = gate("d1_inv", "d0", "mid", long=True)
+        d1_nsd, d1_psd = sds("d1", left=d0_pad)
+        gap(0)
+        supply(1)
+        d1_pad = gate("d2_inv", "d1", "mid", long=True)
+        d2_nsd, d2_psd = sds("d2", left=d1_pad)
+        gap(1)
+        supply(2)
+        d2_pad = gate("ad_inv", "d2", "mid", long=True)
+        ad_nsd, ad_psd = sds("ad", left=d2_pad)
+        gap(2)
+
+        # guard gate: VSS -A- G1 -AD- ZN -X- G3 -A- VSS -AD- G3, mirrored on the PMOS side
+        supply(3)
+        a_pad1 = gate("guard_a0", "A", "a")
+        sds("g1", "g1", "h1", contact=False)
+        ad_pad0 = gate("guard_ad0", "ad", "mid", left=a_pad1)
+        zn_nsd, zn_psd = sds("zn", left=ad_pad0)
+        x_pad = gate("guard_x", "X", "x")
+        g3_nsd0, h3_psd0 = sds("g3a", "g3", "h3", left=x_pad)
+        a_pad2 = gate("guard_a1", "A", "a")
+        supply(4, left=a_pad2)
+        ad_pad1 = gate("guard_ad1", "ad", "mid")
+        g3_nsd1, h3_psd1 = sds("g3b", "g3", "h3", left=ad_pad1)
+        gap(3)
+
+        # output inverter
+        supply(5)
+        zn_pad = gate("x_inv", "zn", "zn", w_size="max")
+        x_nsd, x_psd = sds("X", left=zn_pad)
+
+        # Metal1
+        d0_knot, d1_knot, d2_knot, ad_knot = knot("d0"), knot("d1"), knot("d2"), knot("ad")
+        zn_knot, x_knot, a_knot = knot("zn"), knot("X"), knot("A")
+        g3_knots = [self.m1knot(name=f"g3_knot{i}", net=nets["g3"]) for i in range(2)]
+        h3_knots = [self.m1knot(name=f"h3_knot{i}", net=nets["h3"]) for i in range(2)]
+        d0_row = self.m1row(name="d0_m1row", elements=(d0_knot, d0_pad))
+        m1rows = (
+            self.m1row(name="zn_m1row", elements=(zn_knot, zn_pad)).multim1row,
+            self.m1row(name="g3_m1row", elements=g3_knots).multim1row,
+            self.m1row(name="a_m1row", elements=(a_knot, *pads["A"][1:])).multim1row,
+            self.multim1row(name="mid_m1row", rows=(
+                d0_row,
+                self.m1row(name="d1_m1row", elements=(d1_knot, d1_pad)),
+                self.m1row(name="d2_m1row", elements=(d2_knot, d2_pad)),
+                self.m1row(name="ad_m1row", elements=(ad_knot, *pads["ad"])),
+            )),
+            self.m1row(name="h3_m1row", elements=h3_knots).multim1row,
+            self.m1row(name="x_m1row", elements=(x_pad, x_knot)).multim1row,
+        )
+        m1columns = (
+            self.m1column(name="d0_col", elements=(d0_nsd, d0_knot, d0_psd)).multim1column,
+            self.m1pin(name="a_pin", elements=(a_pad, a_knot), top=d0_row).multim1column,
+            self.m1column(name="d1_col", elements=(d1_nsd, d1_knot, d1_psd)).multim1column,
+            self.m1column(name="d2_col", elements=(d2_nsd, d2_knot, d2_psd)).multim1column,
+            self.m1column(name="ad_col", elements=(ad_nsd, ad_knot, ad_psd)).multim1column,
+            self.m1column(name="zn_col", elements=(zn_nsd, zn_knot, zn_psd)).multim1column,
+            self.multim1column(name="g3a_col", columns=(
+                self.m1column(name="g3_col0", elements=(g3_nsd0, g3_knots[0])),
+                self.m1column(name="h3_col0", elements=(h3_knots[0], h3_psd0)),
+            )),
+            self.multim1column(name="g3b_col", columns=(
+                self.m1column(name="g3_col1", elements=(g3_nsd1, g3_knots[1])),
+                self.m1column(name="h3_col1", elements=(h3_knots[1], h3_psd1)),
+            )),
+            self.m1pin(name="x_pin", elements=(x_nsd, x_knot, x_psd)).multim1column,
+        )
+
+        return self.constraints(
+            activecolumns=columns,
+            polyrows=tuple(
+                self.multipolyrow(name=f"row_{height}", rows=elements)
+                for height, elements in rows.items()
+            ),
+            m1rows=m1rows,
+            m1columns=m1columns,
+        )
+
+
 CELLS = {
     "or_mux2_x1": lambda factory: factory.getcreate_cell(name="or_mux2_x1", cell_class=OrMux2),
+    "or_maj3_x1": lambda factory: factory.getcreate_cell(name="or_maj3_x1", cell_class=OrMaj3),
+    "or_dfftg_x1": lambda factory: factory.getcreate_cell(name="or_dfftg_x1", cell_class=OrDfftg),
+    "or_tfilt_x1": lambda factory: factory.getcreate_cell(name="or_tfilt_x1", cell_class=OrTfilt),
     "inv_x1": lambda factory: factory.inv(drive=1),
     "nand2_x1": lambda factory: factory.nand(drive=1, inputs=2),
     "mux2_x1": lambda factory: factory.mux(),
+    "dff_x1": lambda factory: factory.dff(drive=1),
 }
 
 
