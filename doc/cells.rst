@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. Only or_mux2_x1 is drawn so far, and the rules of the other cells are written here before they are built so that the work on them starts from the cases found in review.
+Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells are drawn. The rules of the other cells are written here before they are built, so that the work on them starts from the cases found in review.
 
 or_mux2_x1
 ----------
@@ -26,11 +26,117 @@ X = S ? A1 : A0. The S, A0 and A1 inverters feed two complementary TGs ("2-input
 
 Every device has L = 0.13 um. The sizes were chosen on the schematic from ngspice operating points of all eight input states. A first try with every NMOS at 0.60 um and every PMOS at 1.075 um drew 304 pW at tt and 2020 pW at ss in its worst state, above the specification's 1900 pW at ss, and the sizes above drew 231 pW and 1441 pW in a run of the same kind. These were schematic runs without parasitics. The specification's leakage rows are judged on the extracted cell once its bench exists.
 
-Rules for cells not built yet
------------------------------
+or_maj3_x1
+----------
+
+X = maj(A,B,C) and XN = !X, from the CPL module of the lecture's section "CPL" with both rails built as X = (B xor C) ? A : B. The A, B and C inverters give AN, BN and CN, and second inverters on AN and BN give the true data AT and BT, so no pass transistor reaches a pin. Each rail has four branches of two series NMOS, gated by B or BN next to the rail and by C or CN next to the data:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - gates
+     - rail Y passes
+     - rail YN passes
+   * - 1
+     - B, C
+     - BT
+     - BN
+   * - 2
+     - B, CN
+     - AT
+     - AN
+   * - 3
+     - BN, C
+     - AT
+     - AN
+   * - 4
+     - BN, CN
+     - BT
+     - BN
+
+For each code exactly one branch of each rail conducts, so every branch is the only path that pulls its rail low for some code. The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, so their input capacitance is about twice that of A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - input and second inverters
+     - 0.30
+     - 0.45
+   * - branch NMOS (16)
+     - 0.42
+     -
+   * - restorers
+     -
+     - 0.22
+   * - output inverters
+     - 0.50
+     - 0.80
+
+On the schematic (ngspice operating points of all eight codes) the worst state drew 273 pW at tt and 1333 pW at ss, and a transient through the codes 000, 111, 001, 110, 010, 101, 100, 011 gave the majority at both corners.
+
+or_dfftg_x1
+-----------
+
+Q takes D at the rising edge of CK. D is buffered by an inverter (DN), so the pin drives gates only, and a clock inverter pair gives CKN and CKP. The master latch is open while CK = 0: its forward TG passes DN into M, the inverter gives MB, and the loop closes through a feedback inverter and a TG that conducts while CK = 1. The slave has the same form with the clock phases swapped, passing MB into S, and the output inverter gives Q = !SB. The feedback inverters are the narrowest devices (0.22 um NMOS, 0.30 um PMOS), the others are 0.30 um and 0.45 um, and the output inverter is 0.50 um and 0.80 um. On the schematic, clock-to-Q into 5 fF was 173 ps at tt and 278 ps at ss.
 
 or_tfilt_x1
-   The delay line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. The filter bench runs there as well as at the conditions of the specification, and with that same sizing the 600 ps pass limit is held at ss, 1.08 V.
+-----------
+
+X = A, with glitches on A up to 150 ps blocked. A delays through four inverters into AD, and a guard gate ZN = !maj(A, AD, X) acts as a C-element: ZN changes only while A and AD agree and holds its value, through X, while they differ. The output inverter gives X = !ZN. A glitch shorter than the delay line is over before AD follows, so ZN never moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - NMOS W / L (um)
+     - PMOS W / L (um)
+   * - first delay inverter
+     - 0.15 / 0.13
+     - 0.22 / 0.13
+   * - three long-channel delay inverters
+     - 0.15 / 0.25
+     - 0.30 / 0.25
+   * - guard gate (five each)
+     - 0.30 / 0.13
+     - 0.42 / 0.13
+   * - output inverter
+     - 0.42 / 0.13
+     - 0.64 / 0.13
+
+The delay line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. With the same sizing the 600 ps pass limit must hold at ss, 1.08 V and 125 C, where the line is slowest. The figures below come from bisections on the glitch width (10 ps edges, width at 50 %, 5 fF on X, the worse of a positive and a negative glitch), on the schematic before the layout existed. The reject figure is the widest glitch that keeps X within 10 % of its rail, and the pass figure is the narrowest pulse that takes X past 90 % of the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - long-channel L (um)
+     - reject at ff, 1.32 V, -40 C (ps)
+     - reject at tt, 1.32 V, -40 C (ps)
+     - pass at ss, 1.08 V, 125 C (ps)
+   * - 1.00 (W 0.15 / 0.15)
+     - 790
+     - 880
+     - above 1500
+   * - 0.50
+     - 345
+     - 405
+     - 942
+   * - 0.35
+     - 238
+     - 287
+     - 648
+   * - 0.25 (chosen)
+     - 179
+     - 215
+     - 504
+
+EXTRACTED_TFILT
+
+Rules for cells not built yet
+-----------------------------
 
 or_mux2n_x1
    200 ps after the edge the pass node sits at least 50 mV above the output inverter's trip, at ss both at 125 C and at -40 C. A passed 1 is lowest when cold, because Vtn rises as the temperature falls. A bench on the extracted cell prints the node voltage and the trip at both temperatures, and its delay at ss, 1.08 V, -40 C.
