@@ -1,18 +1,17 @@
 * or_tfilt_x1: X = A, with glitches on A up to 150 ps blocked
-* A delay line of four inverters (the last three long-channel) makes AD. A guard gate, the mirror
-* majority ZN = !maj(A, AD, X), is a C-element that holds its state while A and AD disagree, and
-* the output inverter gives X = !ZN.
+* A delay line of four inverters makes AD. A guard gate, the mirror majority ZN = !maj(A, AD, X),
+* is a C-element that holds its state while A and AD disagree, and the output inverter gives X = !ZN.
 .SUBCKT or_tfilt_x1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 * delay line
 MN_D0 D0 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MP_D0 D0 A VDD VDD sg13_lv_pmos w=0.22u l=0.13u
-MN_D1 D1 D0 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-MP_D1 D1 D0 VDD VDD sg13_lv_pmos w=0.30u l=0.25u
-MN_D2 D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-MP_D2 D2 D1 VDD VDD sg13_lv_pmos w=0.30u l=0.25u
-MN_D3 AD D2 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-MP_D3 AD D2 VDD VDD sg13_lv_pmos w=0.30u l=0.25u
+MP_D0 D0 A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+MN_D1 D1 D0 VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+MP_D1 D1 D0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+MN_D2 D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MP_D2 D2 D1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN_D3 AD D2 VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+MP_D3 AD D2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * guard gate: A and AD in series, and either of them in series with X
 MN_G1 G1 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MN_G2 ZN AD G1 VSS sg13_lv_nmos w=0.30u l=0.13u

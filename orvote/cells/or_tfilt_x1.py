@@ -12,18 +12,19 @@ DIRECTIONS = {"A": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
 def circuit() -> Circuit:
-    # long-channel stages; their length sets the rejected width
-    long = 0.25
+    # The line was sized on the extracted cell at ff, 1.32 V, -40 C and ss, 1.08 V, 125 C.
+    # Each stage favours the edge that the slower glitch polarity needs, so that a high
+    # and a low glitch see the same delay.
     return Circuit(NAME, PORTS, [
         # delay line A -> D0 -> D1 -> D2 -> AD
         Device("MN_D0", "nmos", "D0", "A", "VSS", 0.15),
-        Device("MP_D0", "pmos", "D0", "A", "VDD", 0.22),
-        Device("MN_D1", "nmos", "D1", "D0", "VSS", 0.15, long),
-        Device("MP_D1", "pmos", "D1", "D0", "VDD", 0.30, long),
-        Device("MN_D2", "nmos", "D2", "D1", "VSS", 0.15, long),
-        Device("MP_D2", "pmos", "D2", "D1", "VDD", 0.30, long),
-        Device("MN_D3", "nmos", "AD", "D2", "VSS", 0.15, long),
-        Device("MP_D3", "pmos", "AD", "D2", "VDD", 0.30, long),
+        Device("MP_D0", "pmos", "D0", "A", "VDD", 0.30),
+        Device("MN_D1", "nmos", "D1", "D0", "VSS", 0.22),
+        Device("MP_D1", "pmos", "D1", "D0", "VDD", 0.30),
+        Device("MN_D2", "nmos", "D2", "D1", "VSS", 0.15),
+        Device("MP_D2", "pmos", "D2", "D1", "VDD", 0.42),
+        Device("MN_D3", "nmos", "AD", "D2", "VSS", 0.22),
+        Device("MP_D3", "pmos", "AD", "D2", "VDD", 0.30),
         # guard gate ZN = !maj(A, AD, X), which holds while A and AD disagree
         Device("MN_G1", "nmos", "G1", "A", "VSS", 0.30),
         Device("MN_G2", "nmos", "ZN", "AD", "G1", 0.30),
