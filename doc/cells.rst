@@ -92,48 +92,60 @@ X = A, with glitches on A up to 150 ps blocked. A delays through four inverters 
    :header-rows: 1
 
    * - devices
-     - NMOS W / L (um)
-     - PMOS W / L (um)
-   * - first delay inverter
-     - 0.15 / 0.13
-     - 0.22 / 0.13
-   * - three long-channel delay inverters
-     - 0.15 / 0.25
-     - 0.30 / 0.25
+     - NMOS W (um)
+     - PMOS W (um)
+   * - delay inverters D0, D1, D2, D3
+     - 0.15, 0.22, 0.15, 0.22
+     - 0.30, 0.30, 0.42, 0.30
    * - guard gate (five each)
-     - 0.30 / 0.13
-     - 0.42 / 0.13
+     - 0.30
+     - 0.42
    * - output inverter
-     - 0.42 / 0.13
-     - 0.64 / 0.13
+     - 0.42
+     - 0.64
 
-The delay line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. With the same sizing the 600 ps pass limit must hold at ss, 1.08 V and 125 C, where the line is slowest. The figures below come from bisections on the glitch width (10 ps edges, width at 50 %, 5 fF on X, the worse of a positive and a negative glitch), on the schematic before the layout existed. The reject figure is the widest glitch that keeps X within 10 % of its rail, and the pass figure is the narrowest pulse that takes X past 90 % of the rail.
+Every device has L = 0.13 um. The plan asked for long-channel delay inverters, and the first drawing had three stages at L = 0.25 um. After extraction that line rejected 283 ps at ff but passed nothing narrower than 799 ps at ss, 1.08 V, 125 C, against the 600 ps limit. Its delay nodes carried 1.0 to 2.6 fF of wiring, and with that wiring taken out of the extracted netlist the pass figure fell to 481 ps. Wider long-channel stages (to 0.45 um NMOS) still passed only from 637 ps, because their own gate load grows with them, while the same line of short inverters kept the window. So the line is made of short inverters, each favouring the edge that the slower glitch polarity needs, and it was sized on the extracted cell.
+
+The line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. The same sizing must hold the 600 ps pass limit at ss, 1.08 V, where the line is slowest. The figures below come from bisections on the glitch width on the netlist of ``signoff extract`` (runs of 2026-12-22 with ngspice-45, from a one-off script that is not kept in the repository): 10 ps edges, width at 50 %, 5 fF on X, 12 steps to 1 ps. The reject figure is the widest glitch, high or low, that keeps X within 10 % of its rail, and the pass figure is the narrowest pulse, high or low, that takes X past 90 % of the rail.
 
 .. list-table::
    :header-rows: 1
 
-   * - long-channel L (um)
-     - reject at ff, 1.32 V, -40 C (ps)
-     - reject at tt, 1.32 V, -40 C (ps)
-     - pass at ss, 1.08 V, 125 C (ps)
-   * - 1.00 (W 0.15 / 0.15)
-     - 790
-     - 880
-     - above 1500
-   * - 0.50
-     - 345
-     - 405
-     - 942
-   * - 0.35
-     - 238
-     - 287
-     - 648
-   * - 0.25 (chosen)
-     - 179
-     - 215
-     - 504
+   * - condition
+     - reject (ps)
+     - pass (ps)
+   * - ff, 1.32 V, -40 C
+     - 184
+     - 206
+   * - tt, 1.32 V, -40 C
+     - 233
+     - 260
+   * - tt, 1.32 V, 125 C
+     - 254
+     - 285
+   * - tt, 1.20 V, 25 C
+     - 293
+     - 327
+   * - tt, 1.08 V, -40 C
+     - 372
+     - 415
+   * - tt, 1.08 V, 125 C
+     - 369
+     - 410
+   * - ss, 1.32 V, -40 C
+     - 290
+     - 321
+   * - ss, 1.32 V, 125 C
+     - 319
+     - 354
+   * - ss, 1.08 V, -40 C
+     - 498
+     - 549
+   * - ss, 1.08 V, 125 C
+     - 491
+     - 539
 
-EXTRACTED_TFILT
+The margins are 34 ps on rejection at ff and 51 ps on the pass limit at ss, 1.08 V, -40 C. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
 
 Rules for cells not built yet
 -----------------------------
