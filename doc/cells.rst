@@ -104,7 +104,7 @@ X = A, with glitches on A up to 150 ps blocked. A delays through four inverters 
      - 0.42
      - 0.64
 
-Every device has L = 0.13 um. The plan asked for long-channel delay inverters, and the first drawing had three stages at L = 0.25 um. After extraction that line rejected 283 ps at ff but passed nothing narrower than 799 ps at ss, 1.08 V, 125 C, against the 600 ps limit. Its delay nodes carried 1.0 to 2.6 fF of wiring, and with that wiring taken out of the extracted netlist the pass figure fell to 481 ps. Wider long-channel stages (to 0.45 um NMOS) still passed only from 637 ps, because their own gate load grows with them, while the same line of short inverters kept the window. So the line is made of short inverters, each favouring the edge that the slower glitch polarity needs, and it was sized on the extracted cell.
+Every device has L = 0.13 um. The plan asked for long-channel delay inverters, and the first drawing had three stages at L = 0.25 um. After extraction that line rejected 283 ps at ff but passed nothing narrower than 799 ps at ss, 1.08 V, 125 C, against the 600 ps limit. Its delay nodes carried 1.0 to 2.6 fF of wiring, and with that wiring taken out of the extracted netlist the pass figure fell to 481 ps. In what-if runs that changed only the device sizes in the extracted netlist, long-channel stages of 0.45 um NMOS and 0.90 um PMOS with a wider guard gate still passed only from 637 ps, because their own gate load grows with them, while short inverters kept the window. So the line is made of short inverters, each favouring the edge that the slower glitch polarity needs, and it was sized on the extracted cell.
 
 The line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. The same sizing must hold the 600 ps pass limit at ss, 1.08 V, where the line is slowest. The figures below come from bisections on the glitch width on the netlist of ``signoff extract`` (runs of 2026-12-22 with ngspice-45, from a one-off script that is not kept in the repository): 10 ps edges, width at 50 %, 5 fF on X, 12 steps to 1 ps. The reject figure is the widest glitch, high or low, that keeps X within 10 % of its rail, and the pass figure is the narrowest pulse, high or low, that takes X past 90 % of the rail.
 
