@@ -612,12 +612,9 @@ class OrTfilt(ActiveColumnsCell):
     """Columns from left to right: the four delay inverters, each pair of them apart, the
     guard gate (A, AD and X over the nodes G1/H1, ZN and G3/H3) and the output inverter.
 
-    The last three delay inverters ask for the hand CDL's long channel (delay_length). Every
-    gate has its own poly knot and a pad to its right, on the row of its net: ZN, A, AD and
+    Every gate has its own poly knot and a pad to its right, on the row of its net: ZN, A, AD and
     the delay nodes, X, from bottom to top. Metal1 rows at the pads' heights join them.
     """
-
-    delay_length = 0.25
 
     def build_generator(self):
         circuit = self.circuit
@@ -648,14 +645,13 @@ class OrTfilt(ActiveColumnsCell):
         def gap(index):
             columns.append(self.activecolumn(name=f"gap{index}", connect=False, elements=()))
 
-        def gate(name, net, height, long=False, w_size="min", left=()):
+        def gate(name, net, height, w_size="min", left=()):
             """A column with one gate net, its poly knot and a pad to its right."""
-            length = {"l": self.delay_length} if long else {}
             polyknot = self.polyknot(name=f"{name}_knot", net=nets[net])
             column = self.activecolumn(name=name, connect=True, elements=(
-                self.nmos(name=f"{name}_nmos", net=nets[net], w_size=w_size, **length),
+                self.nmos(name=f"{name}_nmos", net=nets[net], w_size=w_size),
                 polyknot,
-                self.pmos(name=f"{name}_pmos", net=nets[net], w_size=w_size, **length),
+                self.pmos(name=f"{name}_pmos", net=nets[net], w_size=w_size),
             ), left=left)
             columns.append(column)
             pad = self.polypad(name=f"{name}_pad", net=nets[net], left=column)
@@ -670,15 +666,15 @@ class OrTfilt(ActiveColumnsCell):
         d0_nsd, d0_psd = sds("d0")
         a_pad = gate("d0_inv", "A", "a")
         supply(0, left=a_pad)
-        d0_pad = gate("d1_inv", "d0", "mid", long=True)
+        d0_pad = gate("d1_inv", "d0", "mid")
         d1_nsd, d1_psd = sds("d1", left=d0_pad)
         gap(0)
         supply(1)
-        d1_pad = gate("d2_inv", "d1", "mid", long=True)
+        d1_pad = gate("d2_inv", "d1", "mid")
         d2_nsd, d2_psd = sds("d2", left=d1_pad)
         gap(1)
         supply(2)
-        d2_pad = gate("ad_inv", "d2", "mid", long=True)
+        d2_pad = gate("ad_inv", "d2", "mid")
         ad_nsd, ad_psd = sds("ad", left=d2_pad)
         gap(2)
 
