@@ -48,9 +48,9 @@ Every cell has a generator under `orvote/cells/` that states its circuit once as
 | cell | drawn by | what the PDKMaster stack gave |
 |---|---|---|
 | or_mux2_x1 | klayout.db (orvote.layout.kdb) | drc: 98 violations in the kit's KLayout deck: Gat.c 12, Gat.d 1, Gat.f 2, pSD.i 6, pSD.j 3, Cnt.d 6, Cnt.f 4, Cnt.g1 5, Cnt.j 13, CntB.a 8, CntB.a1 4, CntB.b2 16, CntB.f 2, CntB.h1 4, M1.b 6, M1.c1 4, M1.e 1, LU.a 1 |
-| or_maj3_x1 | klayout.db (orvote.layout.kdb) | drc: 288 violations in the kit's KLayout deck: Gat.c 32, Gat.d 2, Gat.f 21, pSD.i 9, pSD.j 21, Cnt.d 8, Cnt.f 24, Cnt.g1 17, Cnt.j 46, CntB.a 18, CntB.a1 9, CntB.b2 29, CntB.f 4, CntB.h1 8, M1.b 27, M1.c1 9, M1.e 3, LU.a 1. The stack offers Metal1 and four poly rows only, so 28 pairs of nets of the description also cross on Metal1, and its smallest device is 0.78 um wide against the circuit's 0.22 to 0.50 um |
-| or_dfftg_x1 | klayout.db (orvote.layout.kdb) | drc: 207 violations in the kit's KLayout deck: Gat.c 24, Gat.f 6, pSD.i 12, pSD.j 6, Cnt.d 10, Cnt.f 18, Cnt.g1 10, Cnt.j 20, CntB.a 20, CntB.a1 10, CntB.b2 30, CntB.d 4, CntB.f 4, CntB.h1 10, CntB.j 2, M1.b 10, M1.c1 10, LU.a 1. The clock lines fill the only poly rows through the middle of the flip-flop, so M and S of the description also cross other nets on Metal1, and its smallest device is 0.78 um wide against the circuit's 0.22 to 0.50 um |
-| or_tfilt_x1 | klayout.db (orvote.layout.kdb) | drc: 173 violations in the kit's KLayout deck: Gat.c 20, pSD.i 10, Cnt.b 4, Cnt.d 6, Cnt.f 16, Cnt.g1 8, Cnt.j 12, CntB.a 20, CntB.a1 10, CntB.b2 32, CntB.f 6, CntB.h1 10, M1.b 8, M1.c1 10, LU.a 1. The nets A, AD, ZN, G3 and X of the description also cross on Metal1, and its smallest device is 0.78 um wide against the circuit's 0.15 to 0.42 um. An earlier circuit with 0.25 um delay devices raised TypeError: ActiveColumnsCell.nmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length |
+| or_maj3_x1 | klayout.db (orvote.layout.kdb) | drc: 288 violations in the kit's KLayout deck: Gat.c 32, Gat.d 2, Gat.f 21, pSD.i 9, pSD.j 21, Cnt.d 8, Cnt.f 24, Cnt.g1 17, Cnt.j 46, CntB.a 18, CntB.a1 9, CntB.b2 29, CntB.f 4, CntB.h1 8, M1.b 27, M1.c1 9, M1.e 3, LU.a 1. The stack offers Metal1 and four poly rows only, so 28 pairs of nets of the description also cross on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit but the two 0.80 um output PMOS |
+| or_dfftg_x1 | klayout.db (orvote.layout.kdb) | drc: 207 violations in the kit's KLayout deck: Gat.c 24, Gat.f 6, pSD.i 12, pSD.j 6, Cnt.d 10, Cnt.f 18, Cnt.g1 10, Cnt.j 20, CntB.a 20, CntB.a1 10, CntB.b2 30, CntB.d 4, CntB.f 4, CntB.h1 10, CntB.j 2, M1.b 10, M1.c1 10, LU.a 1. The clock lines fill the only poly rows through the middle of the flip-flop, so M and S of the description also cross other nets on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS |
+| or_tfilt_x1 | klayout.db (orvote.layout.kdb) | drc: 173 violations in the kit's KLayout deck: Gat.c 20, pSD.i 10, Cnt.b 4, Cnt.d 6, Cnt.f 16, Cnt.g1 8, Cnt.j 12, CntB.a 20, CntB.a1 10, CntB.b2 32, CntB.f 6, CntB.h1 10, M1.b 8, M1.c1 10, LU.a 1. The nets A, AD, ZN, G3 and X of the description also cross on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit (0.15 to 0.64 um). An earlier circuit with 0.25 um delay devices raised TypeError: ActiveColumnsCell.nmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length |
 <!-- backends end -->
 
 At this height the stack draws its rails inside the cell rather than centred on its edges, so its transistor active runs into the ties under the rails. Its own inv_x1, nand2_x1 and dff_x1, drawn on the same canvas and judged by the same run, broke 24, 36 and 182 rules of the kit's deck, as `cells/backends.toml` records. The stack's configuration for that run is `signoff/flexprobe.toml`, which CI does not run.
