@@ -20,7 +20,7 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 | or_mux2_x1 | X = S ? A1 : A0 | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
 | or_maj3_x1 | X = maj(A,B,C), XN = !X | not drawn |
 | or_dfftg_x1 | Q = D at CK rise | not drawn |
-| or_tfilt_x1 | X = A, glitches up to 150 ps blocked | not drawn |
+| or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
 | or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | not drawn |
 | or_xor2_x1 | X = A ^ B | not drawn |
 | or_maj3_x2 | as or_maj3_x1, twice the output drive | not drawn |
@@ -39,6 +39,16 @@ Every input drives transistor gates only, and every output comes from a restorin
 | transistors | 12 | 12 |
 
 The widths and area are those of `make` and signoff's lvs figure in the run of 2026-12-22. The cell uses Metal1 only, so that the router keeps every Metal2 track over it. The TG pair swaps S and SN between its two gates, and this swap, the crossing of S and SN over the A0 inverter and the crossing of the inner node Y over the A1 inverter each need a poly and Metal1 change of layer, which costs the site over the kit's width. The kit cell has no such crossings, because it is built from two clocked inverters rather than TGs.
+
+### or_tfilt_x1
+
+| figure | or_tfilt_x1 |
+|---|---|
+| width | 7.20 um (15 sites) |
+| area | 27.22 um2 |
+| transistors | 20 |
+
+A glitch on A that ends before the four-inverter delay line has passed it never reaches the guard gate's output. In bisection runs of 2026-12-22 on the extracted cell, the widest glitch kept off X was 184 ps at ff, 1.32 V, -40 C, and the narrowest pulse that passed was 549 ps at ss, 1.08 V, -40 C, against the specification's 150 ps and 600 ps. The documentation page "Cells", section or_tfilt_x1, gives the sizing and these runs. They are the design's own figures, because the specification's filter bench is not written yet. The kit has no cell of this function.
 
 ## Layout back ends
 
