@@ -72,6 +72,8 @@ def layout(template: dict | None = None) -> Canvas:
     # P gate to a free column (x5, x8) down to the CKN line.
     edge = edge_to_contact(rules, template)
     gap = snap_up(box + rules.active_space)
+    # a contact beside a 0.22 um NMOS keeps its taller active clear of that gate
+    narrow = snap_up(rules.gate_length / 2 + rules.poly_to_active + box / 2)
 
     def columns(shift: float, spacer: float) -> dict[str, float]:
         c = {"d0": edge + shift}
@@ -79,26 +81,26 @@ def layout(template: dict | None = None) -> Canvas:
         c["d1"] = c["g1"] + gc
         c["g2"] = c["d1"] + gc
         c["d2"] = c["g2"] + gc
-        c["xc"] = c["g2"] + pl
+        c["xc"] = c["g2"] + pp
         c["d3"] = c["d2"] + gap + spacer
         c["g3"] = c["d3"] + gc
         c["d4"] = c["g3"] + pp
         c["g4"] = c["d4"] + pl
         c["d5"] = c["g4"] + gc
-        c["g5"] = c["d5"] + gc
+        c["g5"] = c["d5"] + narrow
         c["x5"] = c["g5"] + pp
         c["d6"] = c["x5"] + pl
         c["g6"] = c["d6"] + pp
-        c["d7"] = c["g6"] + gc
+        c["d7"] = c["g6"] + narrow
         c["g7"] = c["d7"] + gc
         c["x8"] = c["g7"] + pp
         c["g8"] = c["x8"] + pp
         c["d8"] = c["g8"] - gc
         c["d9"] = c["g8"] + gc
-        c["g9"] = c["d9"] + gc
+        c["g9"] = c["d9"] + narrow
         c["d10"] = c["g9"] + pl
         c["g10"] = c["d10"] + pp
-        c["d11"] = c["g10"] + gc
+        c["d11"] = c["g10"] + narrow
         c["g11"] = c["d11"] + gc
         c["d12"] = c["g11"] + gc
         return {name: round(x, 6) for name, x in c.items()}
@@ -127,25 +129,38 @@ def layout(template: dict | None = None) -> Canvas:
     right = max(c["d14"] + edge, c["d14"] - wire + 2 * landing + rules.metal_space / 2)
     width = math.ceil(right / site - 1e-9) * site
     canvas = Canvas(NAME, round(width, 3), template)
+    canvas.columns = c  # DEBUG
     canvas.frame()
 
     # rows
     n_bottom, p_top = row_limits(rules, template)
     n_box = (n_bottom, n_bottom + box)
     p_box = (p_top - box, p_top)
-    gates = {
-        "g1": ("MN_CKN", "MP_CKN", "d0", "d1"), "g2": ("MN_CKP", "MP_CKP", "d1", "d2"),
-        "g3": ("MN_D", "MP_D", "d3", "d4"), "g4": ("MN_MT", "MP_MT", "d4", "d5"),
-        "g5": ("MN_MFT", "MP_MFT", "d5", "d6"), "g6": ("MN_MF", "MP_MF", "d6", "d7"),
-        "g7": ("MN_MI", "MP_MI", "d7", "d8"), "g8": ("MN_ST", "MP_ST", "d8", "d9"),
-        "g9": ("MN_SFT", "MP_SFT", "d9", "d10"), "g10": ("MN_SF", "MP_SF", "d10", "d11"),
-        "g11": ("MN_SI", "MP_SI", "d11", "d12"), "g12": ("MN_Q", "MP_Q", "d13", "d14"),
-    }
+    chains = [
+        [("g1", "MN_CKN", "MP_CKN", "d0", "d1"), ("g2", "MN_CKP", "MP_CKP", "d1", "d2")],
+        [("g3", "MN_D", "MP_D", "d3", "d4"), ("g4", "MN_MT", "MP_MT", "d4", "d5"),
+         ("g5", "MN_MFT", "MP_MFT", "d5", "d6"), ("g6", "MN_MF", "MP_MF", "d6", "d7"),
+         ("g7", "MN_MI", "MP_MI", "d7", "d8"), ("g8", "MN_ST", "MP_ST", "d8", "d9"),
+         ("g9", "MN_SFT", "MP_SFT", "d9", "d10"), ("g10", "MN_SF", "MP_SF", "d10", "d11"),
+         ("g11", "MN_SI", "MP_SI", "d11", "d12")],
+        [("g12", "MN_Q", "MP_Q", "d13", "d14")],
+    ]
+    # a wider device steps down beyond its drain extension, clear of the narrower gate
     reach = box / 2
-    for nmos, pmos, left, right in gates.values():
-        x0, x1 = c[left] - reach, c[right] + reach
-        canvas.active(x0, x1, n_bottom, n_bottom + cell[nmos].width)
-        canvas.active(x0, x1, p_top - cell[pmos].width, p_top)
+    extension = rules.active_extension + rules.gate_length / 2
+    for chain in chains:
+        for side in (1, 2):
+            sizes = [cell[entry[side]].width for entry in chain]
+            for index, (gate, *devices, left, right) in enumerate(chain):
+                x0, x1 = c[left] - reach, c[right] + reach
+                if index > 0 and sizes[index] > sizes[index - 1]:
+                    x0 = c[gate] - extension
+                if index < len(chain) - 1 and sizes[index] > sizes[index + 1]:
+                    x1 = c[gate] + extension
+                if side == 1:
+                    canvas.active(x0, x1, n_bottom, n_bottom + sizes[index])
+                else:
+                    canvas.active(x0, x1, p_top - sizes[index], p_top)
 
     # one contact per column in the flip-flop rows, at the outer edge of each row
     n_metal, p_metal = {}, {}
@@ -176,7 +191,7 @@ def layout(template: dict | None = None) -> Canvas:
     if t5 + rules.pad_from_active > p_box[0] + 1e-9:
         raise ValueError(f"{NAME}: pads at the top level sit too near the PMOS row")
     j4 = snap_up(low + rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2)
-    j5 = j4 + rules.line_to_line
+    j5 = max(j4 + rules.line_to_line, snap_up(high + rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2))
     d_level = low - wire - rules.metal_space - pad
     ck_level = t4
 
