@@ -41,9 +41,10 @@ def circuit() -> Circuit:
     ])
 
 
-def first_track(left: float, span: float, pitch: float) -> float:
-    """The first Metal2 track whose landing of the given span starts at or right of left."""
-    return round(math.ceil((left + span / 2) / pitch - 1e-9) * pitch, 6)
+def track_shift(left: float, right: float, span: float, pitch: float) -> float:
+    """How far right to move the end of [left, right] so that the landing of the first track right of left fits."""
+    track = math.ceil((left + span / 2) / pitch - 1e-9) * pitch
+    return snap_up(max(0.0, track + span / 2 - right))
 
 
 def layout(template: dict | None = None) -> Canvas:
@@ -114,10 +115,8 @@ def layout(template: dict | None = None) -> Canvas:
     def d_box(c):
         return c["xc"] + pad + rules.metal_space, c["d4"] - pad - rules.metal_space
 
-    left, _ = ck_box(columns(0, 0))
-    shift = snap_up(first_track(left, via_span, pitch) - via_span / 2 - left)
-    left, right = d_box(columns(shift, 0))
-    spacer = snap_up(max(0.0, first_track(left, via_span, pitch) + via_span / 2 - right))
+    shift = track_shift(*ck_box(columns(0, 0)), via_span, pitch)
+    spacer = track_shift(*d_box(columns(shift, 0)), via_span, pitch)
     c = columns(shift, spacer)
 
     # output inverter, with Q on a Metal2 track
