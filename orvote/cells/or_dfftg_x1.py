@@ -63,6 +63,7 @@ def layout(template: dict | None = None) -> Canvas:
     landing = max(rules.pad_metal, rules.via + 2 * rules.via_enclosure) / 2
     # Via1 landing along a pin, the Metal1 of the kit's Via1_XX
     via_span = rules.via + 2 * (rules.via_enclosure + rules.metal_endcap)
+    landing_across = rules.via / 2 + rules.via_enclosure
 
     # Columns, left to right: clock pair, D inverter, master TG pair MT/MFT around M,
     # master inverters, slave TG pair ST/SFT around S, slave inverters, output inverter.
@@ -113,22 +114,21 @@ def layout(template: dict | None = None) -> Canvas:
         return c["d0"] + wire + rules.metal_space, c["d2"] - wire - rules.metal_space
 
     def d_box(c):
-        return c["xc"] + pad + rules.metal_space, c["d4"] - pad - rules.metal_space
+        return c["d2"] + wire + rules.metal_space, c["d4"] - pad - rules.metal_space
 
     shift = track_shift(*ck_box(columns(0, 0)), via_span, pitch)
     spacer = track_shift(*d_box(columns(shift, 0)), via_span, pitch)
     c = columns(shift, spacer)
 
-    # output inverter, with Q on a Metal2 track
-    q_min = c["d12"] + gap + 2 * gc
-    q_track = math.ceil((q_min - wire + via_span / 2) / pitch - 1e-9) * pitch
-    c["d14"] = round(max(q_min, q_track + wire - via_span / 2), 6)
+    # output inverter
+    c["d14"] = round(c["d12"] + gap + 2 * gc, 6)
     c["g12"] = c["d14"] - gc
     c["d13"] = c["g12"] - gc
-    right = max(c["d14"] + edge, c["d14"] - wire + 2 * landing + rules.metal_space / 2)
+    q_left, q_right = c["d14"] - wire, c["d14"] - wire + 2 * landing
+    q_track = math.floor((q_right - landing_across) / pitch + 1e-9) * pitch
+    right = max(c["d14"] + edge, q_right + rules.metal_space / 2)
     width = math.ceil(right / site - 1e-9) * site
     canvas = Canvas(NAME, round(width, 3), template)
-    canvas.columns = c  # DEBUG
     canvas.frame()
 
     # rows
@@ -191,7 +191,7 @@ def layout(template: dict | None = None) -> Canvas:
         raise ValueError(f"{NAME}: pads at the top level sit too near the PMOS row")
     j4 = snap_up(low + rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2)
     j5 = max(j4 + rules.line_to_line, snap_up(high + rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2))
-    d_level = low - wire - rules.metal_space - pad
+    d_level = high + wire + rules.metal_space + pad
     ck_level = t4
 
     # gates
@@ -285,8 +285,12 @@ def layout(template: dict | None = None) -> Canvas:
     for net, (x0, x1, y) in pins.items():
         canvas.metal(x0, y - landing, x1, y + landing)
         canvas.pin(net, x0, y - landing, x1, y + landing)
-    q_box = (c["d14"] - wire, n_metal["d14"][0], c["d14"] - wire + 2 * landing, p_metal["d14"][1])
-    canvas.metal(*q_box)
-    canvas.pin("Q", *q_box)
+    # Q widens to the left above the SB pad, so that a Via1 fits across a Metal2 track
+    q_boxes = [(q_left, n_metal["d14"][0], q_right, p_metal["d14"][1])]
+    if q_track - landing_across < q_left - 1e-9:
+        q_boxes.append((q_track - landing_across, t2 + pad + rules.metal_space, q_left, p_metal["d14"][1]))
+    for q_box in q_boxes:
+        canvas.metal(*q_box)
+        canvas.pin("Q", *q_box)
     canvas.rails_pins()
     return canvas
