@@ -42,7 +42,7 @@ def circuit() -> Circuit:
 
 
 def track_shift(left: float, right: float, span: float, pitch: float) -> float:
-    """How far right to move the end of [left, right] so that the landing of the first track right of left fits."""
+    """How far the right end of [left, right] must move for a landing on the first track past left to fit."""
     track = math.ceil((left + span / 2) / pitch - 1e-9) * pitch
     return snap_up(max(0.0, track + span / 2 - right))
 
@@ -55,7 +55,6 @@ def layout(template: dict | None = None) -> Canvas:
     pl = rules.pad_to_line
     mp = rules.metal_pitch
     pp = snap_up(rules.poly_pad + rules.poly_space)
-    half = rules.contact / 2
     wire = rules.metal_width / 2
     pad = rules.pad_metal / 2
     box = rules.contact + 2 * rules.active_enclosure
@@ -65,13 +64,13 @@ def layout(template: dict | None = None) -> Canvas:
     via_span = rules.via + 2 * (rules.via_enclosure + rules.metal_endcap)
     landing_across = rules.via / 2 + rules.via_enclosure
 
-    # Columns, left to right: clock pair, D inverter, master TG pair MT/MFT around M,
-    # master inverters, slave TG pair ST/SFT around S, slave inverters, output inverter.
-    # CKN and CKP run as two Metal1 lines through the middle of the channel from the
-    # clock pair to SFT; everything under them crosses in poly. Each TG pair swaps
-    # its clocks with one poly jog at j4 that joins the P gate of one TG to the
-    # N gate of the other on the CKP line, and one jog at j5 that takes the other
-    # P gate to a free column (x5, x8) down to the CKN line.
+    # Columns, left to right: clock inverters, D inverter, master TG pair MT/MFT
+    # around M, master inverters, slave TG pair ST/SFT around S, slave inverters and
+    # the output inverter. CKN and CKP run as two Metal1 lines through the channel
+    # from the clock inverters to SFT, so every other net crosses them in poly. We
+    # swap the clocks within each TG pair by two poly jogs: j4 joins one TG's P gate
+    # to the other's N gate on the CKP line, and j5 takes the remaining P gate over
+    # to a free column (x5, x8) and down to the CKN line.
     edge = edge_to_contact(rules, template)
     gap = snap_up(box + rules.active_space)
     # a contact beside a 0.22 um NMOS keeps its taller active clear of that gate
@@ -107,7 +106,8 @@ def layout(template: dict | None = None) -> Canvas:
         c["d12"] = c["g11"] + gc
         return {name: round(x, 6) for name, x in c.items()}
 
-    # pins beside the clock lines, each wide enough for a Via1 on a Metal2 track
+    # input pins above the clock lines, each wide enough for a Via1 on a Metal2
+    # track; the tracks lie on the site grid
     pitch = site
 
     def ck_box(c):
@@ -150,7 +150,7 @@ def layout(template: dict | None = None) -> Canvas:
     for chain in chains:
         for side in (1, 2):
             sizes = [cell[entry[side]].width for entry in chain]
-            for index, (gate, *devices, left, right) in enumerate(chain):
+            for index, (gate, _, _, left, right) in enumerate(chain):
                 x0, x1 = c[left] - reach, c[right] + reach
                 if index > 0 and sizes[index] > sizes[index - 1]:
                     x0 = c[gate] - extension
@@ -163,14 +163,13 @@ def layout(template: dict | None = None) -> Canvas:
 
     # one contact per column in the flip-flop rows, at the outer edge of each row
     n_metal, p_metal = {}, {}
+    inset = rules.active_enclosure
     for name in [f"d{index}" for index in range(13)]:
         x = c[name]
         canvas.active(x - reach, x + reach, *n_box)
         canvas.active(x - reach, x + reach, *p_box)
-        inset = rules.active_enclosure
         n_metal[name] = canvas.contact_stack(x, n_box[0] + inset, n_box[1] - inset)
         p_metal[name] = canvas.contact_stack(x, p_box[0] + inset, p_box[1] - inset)
-    inset = rules.active_enclosure
     for name in ("d13", "d14"):
         x = c[name]
         n_metal[name] = canvas.contact_stack(x, n_bottom + inset, n_bottom + cell["MN_Q"].width - inset)
@@ -189,8 +188,10 @@ def layout(template: dict | None = None) -> Canvas:
         raise ValueError(f"{NAME}: six channel levels do not fit between the contacts")
     if t5 + rules.pad_from_active > p_box[0] + 1e-9:
         raise ValueError(f"{NAME}: pads at the top level sit too near the PMOS row")
-    j4 = snap_up(low + rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2)
-    j5 = max(j4 + rules.line_to_line, snap_up(high + rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2))
+    # poly jogs clear of the pads on the clock lines below them
+    above_pad = snap_up(rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2)
+    j4 = low + above_pad
+    j5 = max(j4 + rules.line_to_line, high + above_pad)
     d_level = high + wire + rules.metal_space + pad
     ck_level = t4
 
@@ -271,7 +272,7 @@ def layout(template: dict | None = None) -> Canvas:
         canvas.metal(x - wire, p_metal[name][0], x + wire, canvas.height)
     canvas.metal(c["d14"] - wire, n_metal["d14"][0], c["d14"] + wire, p_metal["d14"][1])
 
-    # input pads, offset from the CKN strap and the DN link
+    # input pads; CK sits off its gate, clear of the CKN strap
     ck_pad = c["d0"] + wire + rules.metal_space + wire
     canvas.poly_contact(ck_pad, ck_level)
     canvas.poly_line(ck_level, c["g1"], ck_pad)
