@@ -189,9 +189,8 @@ def layout(template: dict | None = None) -> Canvas:
     if t5 + rules.pad_from_active > p_box[0] + 1e-9:
         raise ValueError(f"{NAME}: pads at the top level sit too near the PMOS row")
     # poly jogs clear of the pads on the clock lines below them
-    above_pad = snap_up(rules.poly_pad / 2 + rules.poly_space + rules.gate_length / 2)
-    j4 = low + above_pad
-    j5 = max(j4 + rules.line_to_line, high + above_pad)
+    j4 = low + pl
+    j5 = max(j4 + rules.line_to_line, high + pl)
     d_level = high + wire + rules.metal_space + pad
     ck_level = t4
 
