@@ -1,0 +1,457 @@
+"""or_maj3_x1: X = maj(A,B,C), XN = !X, a CPL voter with cross-coupled PMOS restorers."""
+
+import math
+
+from orvote import template as row_template
+from orvote.circuit import Circuit, Device
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap, snap_up
+
+NAME = "or_maj3_x1"
+PORTS = ["A", "B", "C", "X", "XN", "VDD", "VSS"]
+DIRECTIONS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT", "XN": "OUTPUT",
+              "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def circuit() -> Circuit:
+    return Circuit(NAME, PORTS, [
+        # input inverters
+        Device("MN_A", "nmos", "AN", "A", "VSS", 0.30),
+        Device("MP_A", "pmos", "AN", "A", "VDD", 0.45),
+        Device("MN_B", "nmos", "BN", "B", "VSS", 0.30),
+        Device("MP_B", "pmos", "BN", "B", "VDD", 0.45),
+        Device("MN_C", "nmos", "CN", "C", "VSS", 0.30),
+        Device("MP_C", "pmos", "CN", "C", "VDD", 0.45),
+        # second inverters for true data
+        Device("MN_AT", "nmos", "AT", "AN", "VSS", 0.30),
+        Device("MP_AT", "pmos", "AT", "AN", "VDD", 0.45),
+        Device("MN_BT", "nmos", "BT", "BN", "VSS", 0.30),
+        Device("MP_BT", "pmos", "BT", "BN", "VDD", 0.45),
+        # rail Y
+        Device("MN_Y1R", "nmos", "Y", "B", "Y1", 0.42),
+        Device("MN_Y1D", "nmos", "Y1", "C", "BT", 0.42),
+        Device("MN_Y2R", "nmos", "Y", "B", "Y2", 0.42),
+        Device("MN_Y2D", "nmos", "Y2", "CN", "AT", 0.42),
+        Device("MN_Y3R", "nmos", "Y", "BN", "Y3", 0.42),
+        Device("MN_Y3D", "nmos", "Y3", "C", "AT", 0.42),
+        Device("MN_Y4R", "nmos", "Y", "BN", "Y4", 0.42),
+        Device("MN_Y4D", "nmos", "Y4", "CN", "BT", 0.42),
+        # rail YN
+        Device("MN_Z1R", "nmos", "YN", "B", "Z1", 0.42),
+        Device("MN_Z1D", "nmos", "Z1", "C", "BN", 0.42),
+        Device("MN_Z2R", "nmos", "YN", "B", "Z2", 0.42),
+        Device("MN_Z2D", "nmos", "Z2", "CN", "AN", 0.42),
+        Device("MN_Z3R", "nmos", "YN", "BN", "Z3", 0.42),
+        Device("MN_Z3D", "nmos", "Z3", "C", "AN", 0.42),
+        Device("MN_Z4R", "nmos", "YN", "BN", "Z4", 0.42),
+        Device("MN_Z4D", "nmos", "Z4", "CN", "BN", 0.42),
+        # restorers
+        Device("MP_RY", "pmos", "Y", "YN", "VDD", 0.22),
+        Device("MP_RYN", "pmos", "YN", "Y", "VDD", 0.22),
+        # output inverters
+        Device("MN_X", "nmos", "X", "YN", "VSS", 0.50),
+        Device("MP_X", "pmos", "X", "YN", "VDD", 0.80),
+        Device("MN_XN", "nmos", "XN", "Y", "VSS", 0.50),
+        Device("MP_XN", "pmos", "XN", "Y", "VDD", 0.80),
+    ])
+
+
+def _offsets(columns: list[dict], rules: Rules, shift: float) -> list[float]:
+    """Sideways shift of each column's bus pad so that pads and lines of neighbouring columns keep their spaces.
+
+    A column is a dict with x, its line's lowest and highest point (low, high), the heights of its pads (pads),
+    its net and whether its pad may move (movable). Only neighbours are compared, because the next column
+    but one is at least a contacted pitch plus a gate pair away.
+    """
+    half_line = rules.gate_length / 2
+    half_pad = rules.poly_pad / 2
+    space = rules.poly_space - 1e-6
+
+    def clear(a: dict, offset_a: float, b: dict, offset_b: float) -> bool:
+        for ya in a["pads"]:
+            xa = a["x"] + offset_a
+            for yb in b["pads"]:
+                xb = b["x"] + offset_b
+                gap_x = (xb - half_pad) - (xa + half_pad)
+                gap_y = abs(ya - yb) - 2 * half_pad
+                if a["net"] == b["net"] and abs(ya - yb) < 1e-6:
+                    continue
+                if gap_x < space and gap_y < space and math.hypot(max(gap_x, 0), max(gap_y, 0)) < space:
+                    return False
+            # a's pad beside b's line, and b's pad beside a's line
+            if b["low"] - space < ya + half_pad and ya - half_pad < b["high"] + space:
+                if (b["x"] - half_line) - (xa + half_pad) < space:
+                    return False
+        for yb in b["pads"]:
+            xb = b["x"] + offset_b
+            if a["low"] - space < yb + half_pad and yb - half_pad < a["high"] + space:
+                if (xb - half_pad) - (a["x"] + half_line) < space:
+                    return False
+        return True
+
+    choices = [[-shift, 0.0, shift] if column["movable"] else [0.0] for column in columns]
+    # best[i][k]: a feasible history ending with choice k at column i, preferring centred pads
+    best = [{k: (abs(offset), [offset]) for k, offset in enumerate(choices[0])}]
+    for index in range(1, len(columns)):
+        row = {}
+        for k, offset in enumerate(choices[index]):
+            candidates = [(cost + abs(offset), path + [offset]) for j, (cost, path) in best[-1].items()
+                          if clear(columns[index - 1], path[-1], columns[index], offset)]
+            if candidates:
+                row[k] = min(candidates, key=lambda item: item[0])
+        if not row:
+            raise ValueError(f"{NAME}: no pad placement beside column at x = {columns[index]['x']:g}")
+        best.append(row)
+    return min(best[-1].values(), key=lambda item: item[0])[1]
+
+
+def layout(template: dict | None = None) -> Canvas:
+    cell = circuit()
+    template = template or row_template.load()
+    rules = Rules()
+
+    def width(name: str) -> float:
+        return cell[name].width
+
+    half_contact = rules.contact / 2
+    half_gate = rules.gate_length / 2
+    half_metal = rules.metal_width / 2
+    half_pad = rules.poly_pad / 2
+    region = half_contact + rules.active_enclosure
+    contact_metal = half_contact + rules.metal_endcap
+    pitch = rules.metal_pitch
+    endcap = rules.poly_endcap
+    strip_contact = rules.gate_to_contact
+    pair = rules.line_to_line
+    # PMOS contact regions rise above the gate row, so their edge keeps the poly-to-active space
+    # from the gate's endcap
+    contact = snap_up(half_gate + rules.poly_to_active + region)
+    jumper = snap_up(region + rules.pad_from_active)
+    beside_contact = snap_up(2 * contact_metal + rules.metal_space)
+    pad_pitch = snap_up(rules.poly_pad + rules.poly_space)
+    shift = snap_up(rules.pad_to_line - pair)
+
+    # levels, bottom to top: two tracks under the raised NMOS row, the NMOS contacts, five tracks
+    # between the rows, the PMOS contacts
+    rail = template["rail"]["width"] / 2
+    low = [snap_up(rail + rules.metal_space + half_metal)]
+    low.append(low[0] + pitch)
+    n_low = low[1] + rules.pad_from_active
+    n_high = round(template["psd"]["pmos_bottom"] - rules.psd_to_nmos_gate, 6)
+    _, p_top = row_limits(rules, template)
+    if n_low + width("MN_Y1R") > n_high + 1e-9:
+        raise ValueError(f"{NAME}: the branch row does not fit above the lower tracks")
+    y_n = n_low + region
+    upper = [max(y_n + half_contact + rules.metal_space + half_metal,
+                 n_low + width("MN_A") + rules.pad_from_active)]
+    upper += [upper[0] + k * pitch for k in range(1, 5)]
+    p_contact_top = template["tie"]["vdd_bottom"] - rules.active_space
+    y_p = p_contact_top - region
+    if upper[4] + half_metal + rules.metal_space > y_p - half_contact + 1e-9:
+        raise ValueError(f"{NAME}: the top track does not clear the PMOS contacts")
+    out_pad = n_high + rules.pad_from_active
+    bus = {"B": upper[1], "BN": upper[2], "C": upper[3], "CN": upper[4]}
+
+    # columns, left to right
+    x_xn = edge_to_contact(rules, template)
+    g_y0 = x_xn + contact
+    s0 = g_y0 + contact
+    restorer = [s0 + 2 * region + rules.active_space]
+    for _ in range(4):
+        restorer.append(restorer[-1] + contact)
+    c5, c4, c3, c2, c1 = restorer
+
+    def strip(start: float) -> list[float]:
+        xs = [start]
+        for _ in range(4):
+            xs += [xs[-1] + strip_contact, xs[-1] + strip_contact + pair]
+            xs.append(xs[-1] + strip_contact)
+        return xs
+
+    y_cols = strip(c2 + jumper)
+    yn_jump = y_cols[-1] + max(jumper, half_metal + rules.metal_space + contact_metal)
+    j_bt = yn_jump + pad_pitch
+    d_bt = j_bt + jumper
+    g_bn = d_bt + contact
+    s_bt = g_bn + contact
+    at_pad = s_bt - (half_metal + rules.metal_space + contact_metal)
+    j_at = s_bt + beside_contact
+    d_at = j_at + jumper
+    g_an = d_at + contact
+    s_ab = g_an + contact
+    an_pad = s_ab + half_metal + rules.metal_space + contact_metal
+    g_b = s_ab + contact
+    d_b = g_b + contact
+    j_b = d_b + jumper
+    z_cols = strip(j_b + jumper)
+    j_a = z_cols[-1] + contact
+    d_a = j_a + jumper
+    g_a = d_a + contact
+    s1 = g_a + contact
+    g_yn = s1 + contact
+    d_x = g_yn + contact
+    j_x = d_x + jumper
+    s2 = j_x + beside_contact
+    g_c = s2 + contact
+    d_cn = g_c + contact
+
+    site = template["site"]["width"]
+    cell_width = math.ceil((d_cn + x_xn) / site - 1e-9) * site
+    canvas = Canvas(NAME, round(cell_width, 3), template)
+    canvas.frame()
+    height = canvas.height
+
+    # drawing helpers
+    def n_active(x0: float, x1: float, size: float):
+        bottom = min(n_low, n_high - size)
+        canvas.active(x0 - region, x1 + region, bottom, bottom + size)
+
+    def p_active(x0: float, x1: float, size: float, contacts: list[float]):
+        canvas.active(x0 - region, x1 + region, p_top - size, p_top)
+        for x in contacts:
+            canvas.active(x - region, x + region, p_top - size, p_contact_top)
+
+    def n_contact(x: float):
+        canvas.box("Cont", x - half_contact, y_n - half_contact, x + half_contact, y_n + half_contact)
+        canvas.metal(x - contact_metal, y_n - half_contact, x + contact_metal, y_n + half_contact)
+
+    def p_contact(x: float):
+        canvas.box("Cont", x - half_contact, y_p - half_contact, x + half_contact, y_p + half_contact)
+        canvas.metal(x - contact_metal, y_p - half_contact, x + contact_metal, y_p + half_contact)
+
+    def hwire(y: float, x0: float, x1: float):
+        canvas.metal(min(x0, x1), y - half_metal, max(x0, x1), y + half_metal)
+
+    def vwire(x: float, y0: float, y1: float):
+        canvas.metal(x - half_metal, min(y0, y1), x + half_metal, max(y0, y1))
+
+    def pad(x: float, y: float, metal: str = "horizontal"):
+        canvas.poly_contact(x, y, metal)
+
+    def vss(x: float):
+        n_contact(x)
+        canvas.metal(x - half_metal, 0, x + half_metal, y_n)
+
+    def vdd(x: float):
+        p_contact(x)
+        canvas.metal(x - half_metal, y_p, x + half_metal, height)
+
+    def inverter_gate(x: float, n_size: float, bottom: float | None = None):
+        n_bottom = min(n_low, n_high - n_size) - endcap
+        canvas.gate(x, n_bottom if bottom is None else min(bottom, n_bottom), p_top + endcap)
+
+    # output inverter XN at the left edge
+    n_active(x_xn, s0, width("MN_XN"))
+    p_active(x_xn, s0, width("MP_XN"), [x_xn, s0])
+    n_contact(x_xn)
+    p_contact(x_xn)
+    vwire(x_xn, y_n, y_p)
+    inverter_gate(g_y0, width("MN_XN"))
+    y0_pad = g_y0 + shift
+    pad(y0_pad, out_pad, "vertical")
+    vwire(y0_pad, upper[0], out_pad)
+    vss(s0)
+    vdd(s0)
+
+    # cross-coupled restorers: YN arrives at c1 on the top track, Y at c2 and c5 on the first
+    p_active(c5, c1, width("MP_RY"), [c5, c3, c1])
+    p_contact(c5)
+    vwire(c5, upper[0], y_p)
+    vdd(c3)
+    p_contact(c1)
+    vwire(c1, upper[3], y_p)
+    hwire(upper[3], c4, c1)
+    pad(c4, upper[3])
+    canvas.gate(c4, upper[3], p_top + endcap)
+    pad(c2, upper[0])
+    canvas.gate(c2, upper[0], p_top + endcap)
+
+    # branch rows
+    rows = {
+        "Y": (y_cols, ["Y", "AT", "Y", "BT", "Y"], ["B", "CN", "C", "BN", "BN", "CN", "C", "B"],
+              ["Y2", "Y3", "Y4", "Y1"]),
+        "Z": (z_cols, ["YN", "BN", "YN", "AN", "YN"], ["B", "C", "CN", "BN", "BN", "C", "CN", "B"],
+              ["Z1", "Z4", "Z3", "Z2"]),
+    }
+    strip_top = n_low + width("MN_Y1R")
+    pads: dict[str, list[float]] = {net: [] for net in bus}
+    for name, (xs, contact_nets, gate_nets, inner_nodes) in rows.items():
+        contacts_x = xs[0::3]
+        gates_x = [x for index, x in enumerate(xs) if index % 3]
+        for x in contacts_x:
+            canvas.active(x - region, x + region, n_low, strip_top)
+            n_contact(x)
+        for x in gates_x:
+            canvas.active(x - half_gate, x + half_gate, n_low, strip_top)
+        for index, x in enumerate(contacts_x[:-1]):
+            canvas.active(x + region, gates_x[2 * index] - half_gate, n_low, strip_top)
+            canvas.active(gates_x[2 * index + 1] + half_gate, contacts_x[index + 1] - region, n_low, strip_top)
+        # inner nodes between the two gates of each branch
+        inner = {node: (gates_x[2 * index], gates_x[2 * index + 1]) for index, node in enumerate(inner_nodes)}
+        for node, (left, right) in inner.items():
+            canvas.active(left + half_gate, right - half_gate, n_low, strip_top)
+
+        columns = []
+        if name == "Y":
+            columns.append({"x": c2, "low": upper[0], "high": p_top + endcap, "pads": [upper[0]],
+                            "net": "Y", "movable": False})
+        else:
+            columns.append({"x": j_b, "low": low[1], "high": y_p, "pads": [low[1], bus["BN"], y_p],
+                            "net": "BN", "movable": False})
+        for x, net in zip(gates_x, gate_nets):
+            columns.append({"x": x, "low": n_low - endcap, "high": bus[net], "pads": [bus[net]],
+                            "net": net, "movable": True})
+        if name == "Y":
+            columns.append({"x": yn_jump, "low": upper[0], "high": y_p, "pads": [upper[0], y_p],
+                            "net": "YN", "movable": False})
+        else:
+            columns.append({"x": j_a, "low": low[1], "high": y_p, "pads": [low[1], y_p],
+                            "net": "AN", "movable": False})
+        offsets = _offsets(columns, rules, shift)
+        placed = []
+        for column, offset in zip(columns[1:-1], offsets[1:-1]):
+            x, net = column["x"], column["net"]
+            canvas.gate(x, column["low"], column["high"])
+            pad(x + offset, bus[net])
+            pads[net].append(x + offset)
+            placed.append((x + offset, net))
+        # same-net pads closer than the poly space are joined
+        for (xa, na), (xb, nb) in zip(placed, placed[1:]):
+            if na == nb and xb - xa < rules.poly_pad + rules.poly_space:
+                canvas.poly(xa, bus[na] - half_pad, xb, bus[na] + half_pad)
+
+        # rail contacts rise to the first track, data contacts drop under the row
+        for x, net in zip(contacts_x, contact_nets):
+            if net in ("Y", "YN"):
+                vwire(x, y_n, upper[0])
+        if name == "Y":
+            vwire(contacts_x[1], low[0], y_n)
+            vwire(contacts_x[3], low[1], y_n)
+        else:
+            vwire(contacts_x[1], low[1], y_n)
+            vwire(contacts_x[3], low[0], y_n)
+
+    x1, x2, x3, x4, x5 = y_cols[0::3]
+    z1, z2, z3, z4, z5 = z_cols[0::3]
+
+    # Y on the first track from the XN gate to the right end of its row; YN on the first track
+    # from its jumper to the X gate, and over the Y row on the top track to the restorers
+    hwire(upper[0], y0_pad, x5)
+    hwire(upper[0], yn_jump, g_yn)
+    pad(yn_jump, upper[0])
+    pad(yn_jump, y_p)
+    canvas.gate(yn_jump, upper[0], y_p)
+    hwire(y_p, c1, yn_jump)
+
+    # BT inverter, its output jumps from the lower track to its PMOS drain
+    n_active(d_bt, s_bt, width("MN_BT"))
+    p_active(d_bt, s_bt, width("MP_BT"), [d_bt, s_bt])
+    n_contact(d_bt)
+    vwire(d_bt, low[1], y_n)
+    hwire(low[1], x4, d_bt)
+    p_contact(d_bt)
+    hwire(y_p, j_bt, d_bt)
+    canvas.gate(j_bt, low[1], y_p)
+    pad(j_bt, low[1])
+    pad(j_bt, y_p)
+    inverter_gate(g_bn, width("MN_BT"))
+    pad(g_bn, bus["BN"])
+    pads["BN"].append(g_bn)
+    vss(s_bt)
+    vdd(s_bt)
+
+    # AT passes under the BT inverter's VSS in poly
+    hwire(low[0], x2, at_pad)
+    pad(at_pad, low[0])
+    canvas.poly_line(low[0], at_pad, j_at)
+
+    # AT and B inverters share their supply contacts
+    n_active(d_at, d_b, width("MN_AT"))
+    p_active(d_at, d_b, width("MP_AT"), [d_at, s_ab, d_b])
+    n_contact(d_at)
+    vwire(d_at, low[0], y_n)
+    hwire(low[0], j_at, d_at)
+    p_contact(d_at)
+    hwire(y_p, j_at, d_at)
+    canvas.gate(j_at, low[0], y_p)
+    pad(j_at, low[0])
+    pad(j_at, y_p)
+    inverter_gate(g_an, width("MN_AT"), low[0])
+    canvas.poly_line(low[0], g_an, an_pad)
+    pad(an_pad, low[0])
+    hwire(low[0], an_pad, z4)
+    vss(s_ab)
+    vdd(s_ab)
+    inverter_gate(g_b, width("MN_B"))
+    pad(g_b, bus["B"])
+    pads["B"].append(g_b)
+    n_contact(d_b)
+    vwire(d_b, low[1], y_n)
+    hwire(low[1], d_b, z2)
+    p_contact(d_b)
+    hwire(y_p, d_b, j_b)
+    canvas.gate(j_b, low[1], y_p)
+    for y in (low[1], bus["BN"], y_p):
+        pad(j_b, y)
+    pads["BN"].append(j_b)
+
+    # A and X inverters share their supply contacts, the C inverter sits at the right edge
+    n_active(d_a, s1, width("MN_A"))
+    n_active(s1, d_x, width("MN_X"))
+    p_active(d_a, s1, width("MP_A"), [d_a, s1])
+    p_active(s1, d_x, width("MP_X"), [s1, d_x])
+    n_contact(d_a)
+    vwire(d_a, low[1], y_n)
+    hwire(low[1], z4, d_a)
+    p_contact(d_a)
+    hwire(y_p, j_a, d_a)
+    canvas.gate(j_a, low[1], y_p)
+    pad(j_a, low[1])
+    pad(j_a, y_p)
+    inverter_gate(g_a, width("MN_A"))
+    pad(g_a, upper[2])
+    vss(s1)
+    vdd(s1)
+    inverter_gate(g_yn, width("MN_X"))
+    pad(g_yn, out_pad)
+    vwire(g_yn, upper[0], out_pad)
+    n_contact(d_x)
+    p_contact(d_x)
+    hwire(y_n, d_x, j_x)
+    hwire(y_p, d_x, j_x)
+    canvas.gate(j_x, y_n, y_p)
+    pad(j_x, y_n)
+    pad(j_x, y_p)
+
+    n_active(s2, d_cn, width("MN_C"))
+    p_active(s2, d_cn, width("MP_C"), [s2, d_cn])
+    vss(s2)
+    vdd(s2)
+    inverter_gate(g_c, width("MN_C"))
+    pad(g_c, bus["C"])
+    pads["C"].append(g_c)
+    n_contact(d_cn)
+    p_contact(d_cn)
+    vwire(d_cn, y_n, y_p)
+    pads["CN"].append(d_cn)
+
+    # gate buses
+    for net, xs in pads.items():
+        hwire(bus[net], min(xs), max(xs))
+
+    # pins, each at least a Via1 landing tall and wide enough for a Metal2 track
+    landing = max(rules.pad_metal, rules.via + 2 * rules.via_enclosure)
+    track = site
+    pins = {
+        "A": (g_a - track / 2, upper[2] + half_metal - landing, g_a + track / 2, upper[2] + half_metal),
+        "B": (max(pads["BN"]) + contact_metal + rules.metal_space, bus["B"] - half_metal, max(pads["B"]),
+              bus["B"] - half_metal + landing),
+        "C": (j_x, bus["C"] + half_metal - landing, g_c + contact_metal, bus["C"] + half_metal),
+        "X": (d_x, y_n - half_contact, j_x + contact_metal, y_n - half_contact + landing),
+        "XN": (x_xn - half_metal, out_pad + contact_metal + rules.metal_space,
+               x_xn - half_metal + track, p_top - width("MP_XN") - rules.metal_space),
+    }
+    for net, box in pins.items():
+        canvas.metal(*box)
+        canvas.pin(net, *box)
+    canvas.rails_pins()
+    return canvas
