@@ -2,7 +2,7 @@
 
 import math
 
-from orvote import template as row_template
+from orvote import kit, template as row_template
 from orvote.circuit import Circuit, Device
 from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap, snap_up
 
@@ -130,22 +130,25 @@ def layout(template: dict | None = None) -> Canvas:
     pad_pitch = snap_up(rules.poly_pad + rules.poly_space)
     shift = snap_up(rules.pad_to_line - pair)
 
-    # levels, bottom to top: two tracks under the raised NMOS row, the NMOS contacts, five tracks
-    # between the rows, the PMOS contacts
+    # levels, bottom to top: a poly track and a Metal1 track under the raised NMOS row, the NMOS
+    # contacts, five tracks between the rows, the PMOS contacts. Long runs next to a rail keep the
+    # wide-line space (M1.e), so the lowest track is poly and the top track sits lower than the
+    # contact region allows.
     rail = template["rail"]["width"] / 2
     low = [snap_up(rail + rules.metal_space + half_metal)]
     low.append(low[0] + pitch)
-    n_low = low[1] + rules.pad_from_active
-    n_high = round(template["psd"]["pmos_bottom"] - rules.psd_to_nmos_gate, 6)
+    n_high = round(min(template["psd"]["pmos_bottom"] - rules.psd_to_nmos_gate,
+                       template["nwell"]["bottom"] - kit.rule("NW.d")), 6)
+    n_low = round(n_high - width("MN_Y1R"), 6)
     _, p_top = row_limits(rules, template)
-    if n_low + width("MN_Y1R") > n_high + 1e-9:
+    if low[1] + half_metal + rules.metal_space > n_low + rules.active_enclosure + 1e-9:
         raise ValueError(f"{NAME}: the branch row does not fit above the lower tracks")
     y_n = n_low + region
     upper = [max(y_n + half_contact + rules.metal_space + half_metal,
                  n_low + width("MN_A") + rules.pad_from_active)]
     upper += [upper[0] + k * pitch for k in range(1, 5)]
     p_contact_top = template["tie"]["vdd_bottom"] - rules.active_space
-    y_p = p_contact_top - region
+    y_p = min(p_contact_top - region, template["rail"]["vdd_y"] - rail - kit.rule("M1.e") - half_contact)
     if upper[4] + half_metal + rules.metal_space > y_p - half_contact + 1e-9:
         raise ValueError(f"{NAME}: the top track does not clear the PMOS contacts")
     out_pad = n_high + rules.pad_from_active
@@ -173,17 +176,15 @@ def layout(template: dict | None = None) -> Canvas:
     d_bt = j_bt + jumper
     g_bn = d_bt + contact
     s_bt = g_bn + contact
-    at_pad = s_bt - (half_metal + rules.metal_space + contact_metal)
     j_at = s_bt + beside_contact
     d_at = j_at + jumper
     g_an = d_at + contact
     s_ab = g_an + contact
-    an_pad = s_ab + half_metal + rules.metal_space + contact_metal
     g_b = s_ab + contact
     d_b = g_b + contact
     j_b = d_b + jumper
-    z_cols = strip(j_b + jumper)
-    j_a = z_cols[-1] + contact
+    z_cols = strip(j_b + beside_contact)
+    j_a = z_cols[-1] + beside_contact
     d_a = j_a + jumper
     g_a = d_a + contact
     s1 = g_a + contact
@@ -219,10 +220,10 @@ def layout(template: dict | None = None) -> Canvas:
         canvas.metal(x - contact_metal, y_p - half_contact, x + contact_metal, y_p + half_contact)
 
     def hwire(y: float, x0: float, x1: float):
-        canvas.metal(min(x0, x1), y - half_metal, max(x0, x1), y + half_metal)
+        canvas.wire((x0, y), (x1, y))
 
     def vwire(x: float, y0: float, y1: float):
-        canvas.metal(x - half_metal, min(y0, y1), x + half_metal, max(y0, y1))
+        canvas.wire((x, y0), (x, y1))
 
     def pad(x: float, y: float, metal: str = "horizontal"):
         canvas.poly_contact(x, y, metal)
@@ -259,8 +260,8 @@ def layout(template: dict | None = None) -> Canvas:
     vdd(c3)
     p_contact(c1)
     vwire(c1, upper[3], y_p)
-    hwire(upper[3], c4, c1)
-    pad(c4, upper[3])
+    hwire(upper[3], c4 + shift, c1)
+    pad(c4 + shift, upper[3], "vertical")
     canvas.gate(c4, upper[3], p_top + endcap)
     pad(c2, upper[0])
     canvas.gate(c2, upper[0], p_top + endcap)
@@ -295,7 +296,7 @@ def layout(template: dict | None = None) -> Canvas:
             columns.append({"x": c2, "low": upper[0], "high": p_top + endcap, "pads": [upper[0]],
                             "net": "Y", "movable": False})
         else:
-            columns.append({"x": j_b, "low": low[1], "high": y_p, "pads": [low[1], bus["BN"], y_p],
+            columns.append({"x": j_b, "low": y_n, "high": y_p, "pads": [y_n, bus["BN"], y_p],
                             "net": "BN", "movable": False})
         for x, net in zip(gates_x, gate_nets):
             columns.append({"x": x, "low": n_low - endcap, "high": bus[net], "pads": [bus[net]],
@@ -304,7 +305,7 @@ def layout(template: dict | None = None) -> Canvas:
             columns.append({"x": yn_jump, "low": upper[0], "high": y_p, "pads": [upper[0], y_p],
                             "net": "YN", "movable": False})
         else:
-            columns.append({"x": j_a, "low": low[1], "high": y_p, "pads": [low[1], y_p],
+            columns.append({"x": j_a, "low": y_n, "high": y_p, "pads": [y_n, y_p],
                             "net": "AN", "movable": False})
         offsets = _offsets(columns, rules, shift)
         placed = []
@@ -323,12 +324,10 @@ def layout(template: dict | None = None) -> Canvas:
         for x, net in zip(contacts_x, contact_nets):
             if net in ("Y", "YN"):
                 vwire(x, y_n, upper[0])
-        if name == "Y":
-            vwire(contacts_x[1], low[0], y_n)
-            vwire(contacts_x[3], low[1], y_n)
-        else:
-            vwire(contacts_x[1], low[1], y_n)
-            vwire(contacts_x[3], low[0], y_n)
+        poly_drop, metal_drop = (contacts_x[1], contacts_x[3]) if name == "Y" else (contacts_x[3], contacts_x[1])
+        vwire(poly_drop, low[0], y_n)
+        pad(poly_drop, low[0])
+        vwire(metal_drop, low[1], y_n)
 
     x1, x2, x3, x4, x5 = y_cols[0::3]
     z1, z2, z3, z4, z5 = z_cols[0::3]
@@ -350,8 +349,9 @@ def layout(template: dict | None = None) -> Canvas:
     hwire(low[1], x4, d_bt)
     p_contact(d_bt)
     hwire(y_p, j_bt, d_bt)
-    canvas.gate(j_bt, low[1], y_p)
-    pad(j_bt, low[1])
+    hwire(y_n, j_bt, d_bt)
+    canvas.gate(j_bt, y_n, y_p)
+    pad(j_bt, y_n)
     pad(j_bt, y_p)
     inverter_gate(g_bn, width("MN_BT"))
     pad(g_bn, bus["BN"])
@@ -359,26 +359,22 @@ def layout(template: dict | None = None) -> Canvas:
     vss(s_bt)
     vdd(s_bt)
 
-    # AT passes under the BT inverter's VSS in poly
-    hwire(low[0], x2, at_pad)
-    pad(at_pad, low[0])
-    canvas.poly_line(low[0], at_pad, j_at)
+    # AT runs in poly under the row and the BT inverter up to its jumper
+    canvas.poly_line(low[0], x2, j_at)
 
     # AT and B inverters share their supply contacts
     n_active(d_at, d_b, width("MN_AT"))
     p_active(d_at, d_b, width("MP_AT"), [d_at, s_ab, d_b])
     n_contact(d_at)
-    vwire(d_at, low[0], y_n)
-    hwire(low[0], j_at, d_at)
+    hwire(y_n, j_at, d_at)
     p_contact(d_at)
     hwire(y_p, j_at, d_at)
     canvas.gate(j_at, low[0], y_p)
-    pad(j_at, low[0])
+    pad(j_at, y_n)
     pad(j_at, y_p)
+    # AN reaches the AT inverter's gate in poly from its contact in the YN row
     inverter_gate(g_an, width("MN_AT"), low[0])
-    canvas.poly_line(low[0], g_an, an_pad)
-    pad(an_pad, low[0])
-    hwire(low[0], an_pad, z4)
+    canvas.poly_line(low[0], g_an, z4)
     vss(s_ab)
     vdd(s_ab)
     inverter_gate(g_b, width("MN_B"))
@@ -388,9 +384,10 @@ def layout(template: dict | None = None) -> Canvas:
     vwire(d_b, low[1], y_n)
     hwire(low[1], d_b, z2)
     p_contact(d_b)
+    hwire(y_n, d_b, j_b)
     hwire(y_p, d_b, j_b)
-    canvas.gate(j_b, low[1], y_p)
-    for y in (low[1], bus["BN"], y_p):
+    canvas.gate(j_b, y_n, y_p)
+    for y in (y_n, bus["BN"], y_p):
         pad(j_b, y)
     pads["BN"].append(j_b)
 
@@ -403,9 +400,10 @@ def layout(template: dict | None = None) -> Canvas:
     vwire(d_a, low[1], y_n)
     hwire(low[1], z4, d_a)
     p_contact(d_a)
+    hwire(y_n, j_a, d_a)
     hwire(y_p, j_a, d_a)
-    canvas.gate(j_a, low[1], y_p)
-    pad(j_a, low[1])
+    canvas.gate(j_a, y_n, y_p)
+    pad(j_a, y_n)
     pad(j_a, y_p)
     inverter_gate(g_a, width("MN_A"))
     pad(g_a, upper[2])
@@ -427,8 +425,10 @@ def layout(template: dict | None = None) -> Canvas:
     vss(s2)
     vdd(s2)
     inverter_gate(g_c, width("MN_C"))
-    pad(g_c, bus["C"])
-    pads["C"].append(g_c)
+    # the C pad leans away from the CN strap beside it
+    c_pad = g_c - snap_up(contact_metal + rules.metal_space + half_metal - contact)
+    pad(c_pad, bus["C"])
+    pads["C"].append(c_pad)
     n_contact(d_cn)
     p_contact(d_cn)
     vwire(d_cn, y_n, y_p)
@@ -445,7 +445,7 @@ def layout(template: dict | None = None) -> Canvas:
         "A": (g_a - track / 2, upper[2] + half_metal - landing, g_a + track / 2, upper[2] + half_metal),
         "B": (max(pads["BN"]) + contact_metal + rules.metal_space, bus["B"] - half_metal, max(pads["B"]),
               bus["B"] - half_metal + landing),
-        "C": (j_x, bus["C"] + half_metal - landing, g_c + contact_metal, bus["C"] + half_metal),
+        "C": (j_x, bus["C"] + half_metal - landing, c_pad + contact_metal, bus["C"] + half_metal),
         "X": (d_x, y_n - half_contact, j_x + contact_metal, y_n - half_contact + landing),
         "XN": (x_xn - half_metal, out_pad + contact_metal + rules.metal_space,
                x_xn - half_metal + track, p_top - width("MP_XN") - rules.metal_space),
