@@ -59,7 +59,7 @@ def _offsets(columns: list[dict], rules: Rules, shift: float) -> list[float]:
     """Sideways shift of each column's bus pad so that pads and lines of neighbouring columns keep their spaces.
 
     A column is a dict with x, its line's lowest and highest point (low, high), the heights of its pads (pads),
-    its net and whether its pad may move (movable). Only neighbours are compared, because the next column
+    its net and whether its pad may move (movable), or else its fixed pad offset. Only neighbours are compared, because the next column
     but one is at least a contacted pitch plus a gate pair away.
     """
     half_line = rules.gate_length / 2
@@ -88,7 +88,7 @@ def _offsets(columns: list[dict], rules: Rules, shift: float) -> list[float]:
                     return False
         return True
 
-    choices = [[-shift, 0.0, shift] if column["movable"] else [0.0] for column in columns]
+    choices = [[-shift, 0.0, shift] if column["movable"] else [column.get("offset", 0.0)] for column in columns]
     # best[i][k]: a feasible history ending with choice k at column i, preferring centred pads
     best = [{k: (abs(offset), [offset]) for k, offset in enumerate(choices[0])}]
     for index in range(1, len(columns)):
@@ -170,7 +170,8 @@ def layout(template: dict | None = None) -> Canvas:
             xs.append(xs[-1] + strip_contact)
         return xs
 
-    y_cols = strip(c2 + jumper)
+    # the restorer's Y pad leans away from the branch row, which then starts one gate space from c2
+    y_cols = strip(c2 + contact)
     yn_jump = y_cols[-1] + max(jumper, half_metal + rules.metal_space + contact_metal)
     j_bt = yn_jump + pad_pitch
     d_bt = j_bt + jumper
@@ -263,7 +264,7 @@ def layout(template: dict | None = None) -> Canvas:
     hwire(upper[3], c4 + shift, c1)
     pad(c4 + shift, upper[3], "vertical")
     canvas.gate(c4, upper[3], p_top + endcap)
-    pad(c2, upper[0])
+    pad(c2 - shift, upper[0])
     canvas.gate(c2, upper[0], p_top + endcap)
 
     # branch rows
@@ -294,7 +295,7 @@ def layout(template: dict | None = None) -> Canvas:
         columns = []
         if name == "Y":
             columns.append({"x": c2, "low": upper[0], "high": p_top + endcap, "pads": [upper[0]],
-                            "net": "Y", "movable": False})
+                            "net": "Y", "movable": False, "offset": -shift})
         else:
             columns.append({"x": j_b, "low": y_n, "high": y_p, "pads": [y_n, bus["BN"], y_p],
                             "net": "BN", "movable": False})
