@@ -4,7 +4,7 @@ import math
 
 from orvote import kit, template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap, snap_up
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap_up
 
 NAME = "or_maj3_x1"
 PORTS = ["A", "B", "C", "X", "XN", "VDD", "VSS"]
@@ -56,11 +56,11 @@ def circuit() -> Circuit:
 
 
 def _offsets(columns: list[dict], rules: Rules, shift: float) -> list[float]:
-    """Sideways shift of each column's bus pad so that pads and lines of neighbouring columns keep their spaces.
+    """Sideways shift of each column's bus pad, so that neighbouring pads and lines keep their spaces.
 
-    A column is a dict with x, its line's lowest and highest point (low, high), the heights of its pads (pads),
-    its net and whether its pad may move (movable), or else its fixed pad offset. Only neighbours are compared, because the next column
-    but one is at least a contacted pitch plus a gate pair away.
+    A column gives x, the ends of its line (low, high), its pad heights (pads), its net, and either
+    movable or a fixed offset. Only neighbours are compared, because the column after next is a
+    contacted pitch and a gate pair away.
     """
     half_line = rules.gate_length / 2
     half_pad = rules.poly_pad / 2
