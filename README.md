@@ -18,8 +18,8 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 | cell | function | state |
 |---|---|---|
 | or_mux2_x1 | X = S ? A1 : A0 | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
-| or_maj3_x1 | X = maj(A,B,C), XN = !X | not drawn |
-| or_dfftg_x1 | Q = D at CK rise | not drawn |
+| or_maj3_x1 | X = maj(A,B,C), XN = !X | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
+| or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
 | or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
 | or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | not drawn |
 | or_xor2_x1 | X = A ^ B | not drawn |
@@ -30,6 +30,8 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 
 Every input drives transistor gates only, and every output comes from a restoring inverter. In or_mux2_x1 the S, A0 and A1 inverters feed two complementary TGs, which pass the inverted data into an inner node, and the output inverter restores it. It has twelve transistors, like the kit's sg13g2_mux2_1.
 
+The widths and areas below are those of `make` and signoff's lvs figures in the runs of 2026-12-22. Every cell uses Metal1 only, so that the router keeps every Metal2 track over it.
+
 ### or_mux2_x1
 
 | figure | or_mux2_x1 | sg13g2_mux2_1 |
@@ -38,7 +40,27 @@ Every input drives transistor gates only, and every output comes from a restorin
 | area | 19.96 um2 | 18.14 um2 |
 | transistors | 12 | 12 |
 
-The widths and area are those of `make` and signoff's lvs figure in the run of 2026-12-22. The cell uses Metal1 only, so that the router keeps every Metal2 track over it. The TG pair swaps S and SN between its two gates, and this swap, the crossing of S and SN over the A0 inverter and the crossing of the inner node Y over the A1 inverter each need a poly and Metal1 change of layer, which costs the site over the kit's width. The kit cell has no such crossings, because it is built from two clocked inverters rather than TGs.
+The TG pair swaps S and SN between its two gates, and this swap, the crossing of S and SN over the A0 inverter and the crossing of the inner node Y over the A1 inverter each need a poly and Metal1 change of layer, which costs the site over the kit's width. The kit cell has no such crossings, because it is built from two clocked inverters rather than TGs.
+
+### or_maj3_x1
+
+| figure | or_maj3_x1 |
+|---|---|
+| width | 17.28 um (36 sites) |
+| area | 65.32 um2 |
+| transistors | 32 |
+
+Each rail of the voter has four branches of two series NMOS, and every one of the sixteen branch gates, the five data nets and the two rails have to cross in poly and Metal1 alone. The branch rows sit in the NMOS row with the four gate buses above them, and each inverter's NMOS and PMOS drains are joined by a poly column under those buses, which is what makes the cell wide. The kit comparison cells (what Yosys and ABC map the function to) are not chosen yet.
+
+### or_dfftg_x1
+
+| figure | or_dfftg_x1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| width | 10.08 um (21 sites) | 13.92 um (29 sites) |
+| area | 38.10 um2 | 52.62 um2 |
+| transistors | 24 | 34 |
+
+The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 lacks. CKN and CKP run as two Metal1 lines through the middle of the cell, and the nets that cross them go under in poly. On the extracted cell with 5 fF on Q, clock-to-Q was 244 ps (Q rising) and 302 ps (Q falling) at tt, and 398 ps and 494 ps at ss, against 181 ps and 199 ps at tt on the CDL without wiring (one-off ngspice runs of 2026-12-22). The largest wiring term is 1.6 fF between the two clock lines, which switch in opposite directions.
 
 ### or_tfilt_x1
 
