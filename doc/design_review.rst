@@ -17,12 +17,12 @@ Where that test is only planned, the table names its row in the pending list (``
      - A fault entry that only applies its patch rebuilds nothing, so the old GDS is judged and every planted fault is missed. Building with plain ``make`` instead reruns characterisation on the broken cell, and a build that fails is no catch.
      - high
      - Each fault entry builds with ``make gds CELLS=...``, so the generator does not compare its drawing with its circuit and the characteriser is not run on a faulted copy.
-     - ``signoff run --only faults`` prints "caught by" for each entry. The entries are not in yet and stand as the five ``faults:*`` rows.
+     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is in and caught by lvs (run of 2026-12-22), and its build log shows only the GDS of or_maj3_x1 being remade. The other four stand as ``faults:*`` rows.
    * - 2
      - The cross-coupled restorers of the CPL voter drive a rail whose branch is cut, so a cut in a branch that only passes a 1 leaves all eight codes right. In binary code order the floating rail keeps the previous code's value, which hides five of the eight cuts.
      - high
      - The bench enters each code from one of the opposite majority (000, 111, 001, 110, 010, 101, 100, 011), and the planted cut is in the only branch that pulls a rail low for some code. A cut in a branch that only passes a 1 shows as extra delay, which the arcs check catches.
-     - Spec row maj3_codes, pending ``orvote:spec:maj3_codes``. The table of the eight single cuts and the check that catches each is planned with the voter, pending ``faults:maj3_cut_layout``.
+     - The planted cut maj3_cut_layout removes the inner node of branch Y4, the only path that pulls Y low for codes 000 and 100, and lvs catches it (run of 2026-12-22). Spec row maj3_codes and the table of the eight single cuts wait for the voter bench, pending ``orvote:spec:maj3_codes`` and ``faults:maj3_cut_both``.
    * - 3
      - A pulse on one input rightly changes the majority in 12 of the 24 pulsed cases, so the code's majority cannot be the expected value for the whole case.
      - high
@@ -57,7 +57,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - At the fast condition a long-channel delay line gives 0.68 of its tt delay, so a width with margin at tt and ss passes a glitch at ff. Adding ff later would fail a cell that was already signed off.
      - medium
      - The filter is sized for the fast condition from the start, and its rows are judged at 1.08 V and 1.32 V and at -40 C and 125 C at each corner.
-     - Spec rows tfilt_reject and tfilt_pass with their ``at`` conditions, pending ``orvote:spec:tfilt_reject`` and ``orvote:spec:tfilt_pass``.
+     - The drawn or_tfilt_x1 was sized on its extracted netlist at ff, 1.32 V, -40 C and at ss, 1.08 V (page "Cells", section or_tfilt_x1). Spec rows tfilt_reject and tfilt_pass with their ``at`` conditions wait for the filter bench, pending ``orvote:spec:tfilt_reject`` and ``orvote:spec:tfilt_pass``.
    * - 10
      - Comparing runs with and without the restorer shows it as a 7 nW saving in the worst state, because the output inverter is half on without it. A 10 ns average after an edge also reads 100 times the settled current, so neither figure is what the restorer and output inverters cost.
      - medium
@@ -67,7 +67,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - As first listed, or_dfftg_x1 put D on a TG diffusion, so D's capacitance was 6.2 fF with CK low and 1.0 fF with CK high, beyond the factor of 1.35 that arcs allows. CPL cells also took true inputs straight from their pins.
      - medium
      - Data inputs drive gates only. The flip-flops buffer D, and CPL cells pass true data from a second inverter.
-     - For or_mux2_x1 this holds in the drawn cell. Its LVS against the hand-written CDL passes (signoff lvs, run of 2026-12-22), and in that CDL A0, A1 and S reach only gates. The capacitance items of the arcs check cover it once Liberty exists, pending ``orvote:arcs``.
+     - It holds in the four drawn cells. Their LVS against the hand-written CDL passes (signoff lvs, run of 2026-12-22), and in those CDLs every input reaches gates only: D of or_dfftg_x1 drives only its inverter, and the branches of or_maj3_x1 pass AT and BT from the second inverters. The capacitance items of the arcs check cover it once Liberty exists, pending ``orvote:arcs``.
    * - 12
      - At ss the pass node of the NMOS-only mux reaches 0.50 V 200 ps after the edge while the output trips at 0.545 V, so X falls in 1.3 ns against 236 ps for the kit mux.
      - medium
