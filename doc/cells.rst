@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells are drawn. The rules of the other cells are written here before they are built, so that the work on them starts from the cases found in review.
+Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells are drawn. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
 
 or_mux2_x1
 ----------
@@ -147,8 +147,11 @@ The line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typi
 
 The margins are 34 ps on rejection at ff and 51 ps on the pass limit at ss, 1.08 V, -40 C. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
 
-Rules for cells not built yet
+Rules for parts not built yet
 -----------------------------
+
+Filter bench
+   A is driven by the kit's sg13g2_buf_1 and X carries a stated load, the largest for which the figures are claimed, because the pass figure grows with both the input edge and the load. The bench also runs at ff, 1.32 V, -40 C, where the line is shortest, with a project check that fails below 150 ps, since signoff judges the filter rows at tt and ss only. Mismatch samples at ss, 1.08 V, -40 C back the pass figure. A glitch means a single pulse after a quiet time longer than the line's delay. In the review run on an earlier sizing, two 150 ps glitches 30 to 50 ps apart reached X at ff.
 
 or_mux2n_x1
    200 ps after the edge the pass node sits at least 50 mV above the output inverter's trip, at ss both at 125 C and at -40 C. A passed 1 is lowest when cold, because Vtn rises as the temperature falls. A bench on the extracted cell prints the node voltage and the trip at both temperatures, and its delay at ss, 1.08 V, -40 C.
