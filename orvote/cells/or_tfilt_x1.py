@@ -12,30 +12,32 @@ DIRECTIONS = {"A": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
 def circuit() -> Circuit:
-    # The line was sized on the extracted cell at ff, 1.32 V, -40 C and ss, 1.08 V, 125 C.
-    # Each stage favours the edge that the slower glitch polarity needs, so that a high
-    # and a low glitch see the same delay.
+    # The line was sized on the extracted cell at ff, 1.32 V, -40 C and at ss, 1.08 V,
+    # -40 C and 125 C, with the kit's sg13g2_buf_1 driving A.
     return Circuit(NAME, PORTS, [
         # delay line A -> D0 -> D1 -> D2 -> AD
-        Device("MN_D0", "nmos", "D0", "A", "VSS", 0.15),
-        Device("MP_D0", "pmos", "D0", "A", "VDD", 0.30),
-        Device("MN_D1", "nmos", "D1", "D0", "VSS", 0.22),
-        Device("MP_D1", "pmos", "D1", "D0", "VDD", 0.30),
-        Device("MN_D2", "nmos", "D2", "D1", "VSS", 0.15),
+        Device("MN_D0", "nmos", "D0", "A", "VSS", 0.22),
+        Device("MP_D0", "pmos", "D0", "A", "VDD", 0.36),
+        Device("MN_D1", "nmos", "D1", "D0", "VSS", 0.36),
+        Device("MP_D1", "pmos", "D1", "D0", "VDD", 0.42),
+        Device("MN_D2", "nmos", "D2", "D1", "VSS", 0.22),
         Device("MP_D2", "pmos", "D2", "D1", "VDD", 0.42),
-        Device("MN_D3", "nmos", "AD", "D2", "VSS", 0.22),
-        Device("MP_D3", "pmos", "AD", "D2", "VDD", 0.30),
-        # guard gate ZN = !maj(A, AD, X), which holds while A and AD disagree
+        Device("MN_D3", "nmos", "AD", "D2", "VSS", 0.36),
+        Device("MP_D3", "pmos", "AD", "D2", "VDD", 0.42),
+        # guard gate ZN = !maj(A, AD, XH), which holds while A and AD disagree
         Device("MN_G1", "nmos", "G1", "A", "VSS", 0.30),
         Device("MN_G2", "nmos", "ZN", "AD", "G1", 0.30),
         Device("MN_G3", "nmos", "G3", "A", "VSS", 0.30),
         Device("MN_G4", "nmos", "G3", "AD", "VSS", 0.30),
-        Device("MN_G5", "nmos", "ZN", "X", "G3", 0.30),
+        Device("MN_G5", "nmos", "ZN", "XH", "G3", 0.30),
         Device("MP_G1", "pmos", "H1", "A", "VDD", 0.42),
         Device("MP_G2", "pmos", "ZN", "AD", "H1", 0.42),
         Device("MP_G3", "pmos", "H3", "A", "VDD", 0.42),
         Device("MP_G4", "pmos", "H3", "AD", "VDD", 0.42),
-        Device("MP_G5", "pmos", "ZN", "X", "H3", 0.42),
+        Device("MP_G5", "pmos", "ZN", "XH", "H3", 0.42),
+        # hold inverter, so that the guard gate does not wait on the load at X
+        Device("MN_XH", "nmos", "XH", "ZN", "VSS", 0.15),
+        Device("MP_XH", "pmos", "XH", "ZN", "VDD", 0.30),
         # output inverter
         Device("MN_X", "nmos", "X", "ZN", "VSS", 0.42),
         Device("MP_X", "pmos", "X", "ZN", "VDD", 0.64),
@@ -65,17 +67,19 @@ def layout(template: dict | None = None) -> Canvas:
     half = rules.contact / 2
     metal_half = rules.metal_width / 2
     mp = rules.metal_pitch
+    site = template["site"]["width"]
     end = half + rules.active_enclosure
     under_contact = rules.contact + 2 * rules.active_enclosure
 
-    # gates and diffusion columns, left to right, in three segments:
-    #   [D0] A [S] D0 [D1] | [D2] D1 [S] D2 [AD] | [G3] AD [S] A [G3] X [ZN] AD . A [S] ZN [X]
+    # gates and diffusion columns, left to right, in four segments:
+    #   [D0] A [S] D0 [D1] | [D2] D1 [S] D2 [AD] | [G3] AD [S] A [G3] XH [ZN] AD . A [S] ZN [XH] | [S] ZN [X]
     # The series node G1/H1 has no contact. The NMOS and PMOS halves of each drain meet
-    # only through the poly of the gate they drive, so that A, AD and X cross between
-    # them in Metal1.
+    # only through the poly of the gate they drive, so that A, AD and XH cross between
+    # them in Metal1. The output inverter stands apart beyond the XH strap and takes ZN
+    # through a poly line from the hold inverter's gate.
     pairs = [("MN_D0", "MP_D0"), ("MN_D1", "MP_D1"), ("MN_D2", "MP_D2"), ("MN_D3", "MP_D3"),
              ("MN_G4", "MP_G4"), ("MN_G3", "MP_G3"), ("MN_G5", "MP_G5"), ("MN_G2", "MP_G2"),
-             ("MN_G1", "MP_G1"), ("MN_X", "MP_X")]
+             ("MN_G1", "MP_G1"), ("MN_XH", "MP_XH"), ("MN_X", "MP_X")]
     lengths = [max(cell[n].length, cell[p].length) for n, p in pairs]
     reach = [gate_reach(rules, lengths[i], min(cell[n].width, cell[p].width) < under_contact - 1e-9)
              for i, (n, p) in enumerate(pairs)]
@@ -110,11 +114,13 @@ def layout(template: dict | None = None) -> Canvas:
     g[8] = g[7] + snap_up(lengths[7] / 2 + rules.poly_space + lengths[8] / 2)
     x["S3"] = g[8] + reach[8]
     g[9] = max(x["S3"] + reach[9], g[8] + flush(8, 9))
-    x["X"] = g[9] + beside[9]
+    x["XH"] = g[9] + beside[9]
+    x["S4"] = x["XH"] + gap
+    g[10] = x["S4"] + reach[10]
+    x["X"] = g[10] + reach[10]
     x = {name: round(value, 6) for name, value in x.items()}
     g = [round(value, 6) for value in g]
 
-    site = template["site"]["width"]
     width = math.ceil((x["X"] + x["D0"]) / site - 1e-9) * site
     canvas = Canvas(NAME, round(width, 3), template)
     canvas.frame()
@@ -123,7 +129,8 @@ def layout(template: dict | None = None) -> Canvas:
     segments = [
         (["D0", "S0", "D1"], [0, 1]),
         (["D2", "S1", "AD"], [2, 3]),
-        (["G3L", "S2", "G3R", "ZN", None, "S3", "X"], [4, 5, 6, 7, 8, 9]),
+        (["G3L", "S2", "G3R", "ZN", None, "S3", "XH"], [4, 5, 6, 7, 8, 9]),
+        (["S4", "X"], [10]),
     ]
     n_bottom, p_top = row_limits(rules, template)
 
@@ -164,9 +171,9 @@ def layout(template: dict | None = None) -> Canvas:
                 inset = rules.active_enclosure
                 metal[name] = canvas.contact_stack(x[name], bottom + inset, top - inset)
 
-    # routing levels between the rows, one Metal1 pitch apart; the output inverter's
-    # column is never crossed and its taller devices are kept clear separately
-    inner = [name for name in x if name != "X"]
+    # routing levels between the rows, one Metal1 pitch apart; only the ZN poly line
+    # and the X pin pass the output inverter, whose taller devices are left out
+    inner = [name for name in x if name not in ("S4", "X")]
     n_top = max(max(n_region[name][1] for name in inner) + rules.pad_from_active,
                 max(n_metal[name][1] for name in inner) + rules.metal_space + metal_half)
     p_bottom = min(min(p_region[name][0] for name in inner) - rules.pad_from_active,
@@ -216,23 +223,21 @@ def layout(template: dict | None = None) -> Canvas:
         stub("G3R", side, level[k])
         canvas.wire((x["G3L"], level[k]), (x["G3R"], level[k]))
 
-    # ZN into the output inverter, whose contacts keep clear of its taller devices and of X
-    out_n = n_bottom + size(9, 0) + rules.pad_from_active
-    out_p = p_top - size(9, 1) - rules.pad_from_active
-    zn_low = snap_up(max(level[0], out_n))
+    # ZN into the hold inverter; its PMOS half lands above XH, which passes on the level below
     zn_high = snap_up(level[3] + metal_half + rules.metal_space + rules.pad_metal / 2)
-    if zn_high > out_p + 1e-9:
-        raise ValueError(f"{NAME}: the ZN contact at {zn_high:g} um is too close to the output PMOS")
     stub("ZN", 0, level[0])
     stub("ZN", 1, level[4])
-    canvas.wire((x["ZN"], level[0]), (g[9], level[0]), (g[9], zn_low))
+    canvas.wire((x["ZN"], level[0]), (g[9], level[0]))
     canvas.wire((x["ZN"], level[4]), (g[9], level[4]), (g[9], zn_high))
-    canvas.poly_contact(g[9], zn_low)
+    canvas.poly_contact(g[9], level[0])
     canvas.poly_contact(g[9], zn_high)
 
-    # X: strap, back to its guard gate above A
-    canvas.metal(x["X"] - half, n_metal["X"][0], x["X"] + half, p_metal["X"][1])
-    canvas.wire((g[6], level[3]), (x["X"], level[3]))
+    # ZN on to the output inverter in poly, under the XH strap
+    canvas.poly_line(level[2], g[9], g[10])
+
+    # XH: strap, back to its guard gate
+    canvas.metal(x["XH"] - half, n_metal["XH"][0], x["XH"] + half, p_metal["XH"][1])
+    canvas.wire((g[6], level[3]), (x["XH"], level[3]))
     canvas.poly_contact(g[6], level[3], "horizontal")
 
     # A: the D0 inverter and both guard gates on the middle level
@@ -242,19 +247,24 @@ def layout(template: dict | None = None) -> Canvas:
     canvas.wire((g[0], level[2]), (a_pad, level[2]))
 
     # supplies
-    for name in ("S0", "S1", "S2", "S3"):
+    for name in ("S0", "S1", "S2", "S3", "S4"):
         canvas.metal(x[name] - half, 0, x[name] + half, n_metal[name][1])
         canvas.metal(x[name] - half, p_metal[name][0], x[name] + half, canvas.height)
 
-    # pins; each holds a Via1 landing on a 0.48 um track
+    # X: strap
+    canvas.metal(x["X"] - half, n_metal["X"][0], x["X"] + half, p_metal["X"][1])
+
+    # pins, each wide enough for a Via1 across a Metal2 track; the tracks lie on the site grid
     landing = max(rules.pad_metal, rules.via + 2 * rules.via_enclosure) / 2
-    pad_edge = rules.contact / 2 + rules.metal_endcap
+    via_span = rules.via + 2 * (rules.via_enclosure + rules.metal_endcap)
     pins = {
         "A": (x["D0"] - half, level[2] - landing, x["D1"] - half - rules.metal_space, level[2] + landing),
-        "X": (a_pad + pad_edge + rules.metal_space, zn_low + rules.pad_metal / 2 + rules.metal_space,
-              x["X"] + half, zn_high - rules.pad_metal / 2 - rules.metal_space),
+        "X": (x["XH"] + half + rules.metal_space, level[2] - landing, x["X"] + half, level[2] + landing),
     }
     for net, box in pins.items():
+        track = math.ceil((box[0] + via_span / 2) / site - 1e-9) * site
+        if track + via_span / 2 > box[2] + 1e-9:
+            raise ValueError(f"{NAME}: pin {net} from {box[0]:g} to {box[2]:g} um holds no Via1 on a track")
         canvas.metal(*box)
         canvas.pin(net, *box)
     canvas.rails_pins()
