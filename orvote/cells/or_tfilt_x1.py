@@ -83,8 +83,10 @@ def layout(template: dict | None = None) -> Canvas:
     lengths = [max(cell[n].length, cell[p].length) for n, p in pairs]
     reach = [gate_reach(rules, lengths[i], min(cell[n].width, cell[p].width) < under_contact - 1e-9)
              for i, (n, p) in enumerate(pairs)]
-    # a gate whose contacts stand beside another net's column of Metal1
-    beside = [max(r, mp) for r in reach]
+    # The delay line and the hold inverter take their inputs on pads flush with the gate's
+    # right side, so that the drain column to the right stands at contact reach.
+    pushed = [max(r, snap_up(length / 2 - rules.poly_pad / 2 + half + rules.metal_space + metal_half))
+              for r, length in zip(reach, lengths)]
     gap = snap_up(2 * end + rules.active_space)
 
     def flush(own: int, other: int) -> float:
@@ -96,13 +98,13 @@ def layout(template: dict | None = None) -> Canvas:
     x["D0"] = edge_to_contact(rules, template)
     g[0] = x["D0"] + reach[0]
     x["S0"] = g[0] + reach[0]
-    g[1] = x["S0"] + reach[1]
-    x["D1"] = g[1] + beside[1]
+    g[1] = max(x["S0"] + reach[1], g[0] + flush(1, 0))
+    x["D1"] = g[1] + pushed[1]
     x["D2"] = x["D1"] + gap
     g[2] = x["D2"] + reach[2]
     x["S1"] = g[2] + reach[2]
-    g[3] = x["S1"] + reach[3]
-    x["AD"] = g[3] + beside[3]
+    g[3] = max(x["S1"] + reach[3], g[2] + flush(3, 2))
+    x["AD"] = g[3] + pushed[3]
     x["G3L"] = x["AD"] + gap
     g[4] = x["G3L"] + reach[4]
     x["S2"] = g[4] + reach[4]
@@ -114,7 +116,7 @@ def layout(template: dict | None = None) -> Canvas:
     g[8] = g[7] + snap_up(lengths[7] / 2 + rules.poly_space + lengths[8] / 2)
     x["S3"] = g[8] + reach[8]
     g[9] = max(x["S3"] + reach[9], g[8] + flush(8, 9))
-    x["XH"] = g[9] + beside[9]
+    x["XH"] = g[9] + pushed[9]
     x["S4"] = x["XH"] + gap
     g[10] = x["S4"] + reach[10]
     x["X"] = g[10] + reach[10]
@@ -171,13 +173,21 @@ def layout(template: dict | None = None) -> Canvas:
                 inset = rules.active_enclosure
                 metal[name] = canvas.contact_stack(x[name], bottom + inset, top - inset)
 
-    # routing levels between the rows, one Metal1 pitch apart; only the ZN poly line
-    # and the X pin pass the output inverter, whose taller devices are left out
+    # Routing levels between the rows, one Metal1 pitch apart. Only the ZN poly line and
+    # the X pin pass the output inverter, so its taller devices are left out. A pushed
+    # pad with vertical Metal1 overhangs the supply stub on its left and keeps a full
+    # space above or below it.
     inner = [name for name in x if name not in ("S4", "X")]
+    channels = range(len(pairs) - 1)
+    overhung = ["S0", "S1", "S3"]
     n_top = max(max(n_region[name][1] for name in inner) + rules.pad_from_active,
-                max(n_metal[name][1] for name in inner) + rules.metal_space + metal_half)
+                n_bottom + max(size(i, 0) for i in channels) + rules.pad_from_active,
+                max(n_metal[name][1] for name in inner) + rules.metal_space + metal_half,
+                max(n_metal[name][1] for name in overhung) + rules.metal_space + rules.pad_metal / 2)
     p_bottom = min(min(p_region[name][0] for name in inner) - rules.pad_from_active,
-                   min(p_metal[name][0] for name in inner) - rules.metal_space - metal_half)
+                   p_top - max(size(i, 1) for i in channels) - rules.pad_from_active,
+                   min(p_metal[name][0] for name in inner) - rules.metal_space - metal_half,
+                   min(p_metal[name][0] for name in overhung) - rules.metal_space - rules.pad_metal / 2)
     level = [snap_up(n_top) + k * mp for k in range(5)]
     level = [round(y, 6) for y in level]
     if level[-1] > p_bottom + 1e-9:
@@ -195,17 +205,20 @@ def layout(template: dict | None = None) -> Canvas:
         else:
             canvas.wire((x[name], p_metal[name][0] + half), (x[name], y))
 
-    def drain(name: str, gate: int, n_level: int, p_level: int, metal: str):
+    def pushed_pad(gate: int) -> float:
+        return g[gate] + lengths[gate] / 2 - rules.poly_pad / 2
+
+    def drain(name: str, gate: int, n_level: int, p_level: int, pad_x: float, metal: str):
         """NMOS and PMOS halves of a drain, each on its own level to a contact on the gate it drives."""
         for side, k in ((0, n_level), (1, p_level)):
             stub(name, side, level[k])
-            canvas.wire((x[name], level[k]), (g[gate], level[k]))
-            canvas.poly_contact(g[gate], level[k], metal)
+            canvas.wire((x[name], level[k]), (pad_x, level[k]))
+            canvas.poly_contact(pad_x, level[k], metal)
 
-    # delay line; contacts beside another net's column run vertical
-    drain("D0", 1, 0, 4, "vertical")
-    drain("D1", 2, 1, 3, "horizontal")
-    drain("D2", 3, 0, 4, "vertical")
+    # delay line
+    drain("D0", 1, 0, 4, pushed_pad(1), "vertical")
+    drain("D1", 2, 1, 3, pushed_pad(2), "horizontal")
+    drain("D2", 3, 0, 4, pushed_pad(3), "vertical")
 
     # AD to both of its guard gates on the NMOS level, the PMOS half joins on the first
     ad_pad = g[7] + lengths[7] / 2 - rules.poly_pad / 2
@@ -227,10 +240,11 @@ def layout(template: dict | None = None) -> Canvas:
     zn_high = snap_up(level[3] + metal_half + rules.metal_space + rules.pad_metal / 2)
     stub("ZN", 0, level[0])
     stub("ZN", 1, level[4])
-    canvas.wire((x["ZN"], level[0]), (g[9], level[0]))
-    canvas.wire((x["ZN"], level[4]), (g[9], level[4]), (g[9], zn_high))
-    canvas.poly_contact(g[9], level[0])
-    canvas.poly_contact(g[9], zn_high)
+    zn_pad = pushed_pad(9)
+    canvas.wire((x["ZN"], level[0]), (zn_pad, level[0]))
+    canvas.wire((x["ZN"], level[4]), (zn_pad, level[4]), (zn_pad, zn_high))
+    canvas.poly_contact(zn_pad, level[0])
+    canvas.poly_contact(zn_pad, zn_high)
 
     # ZN on to the output inverter in poly, under the XH strap
     canvas.poly_line(level[2], g[9], g[10])
