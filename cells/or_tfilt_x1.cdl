@@ -5,8 +5,8 @@
 .SUBCKT or_tfilt_x1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 * delay line
-MN_D0 D0 A VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-MP_D0 D0 A VDD VDD sg13_lv_pmos w=0.36u l=0.13u
+MN_D0 D0 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MP_D0 D0 A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MN_D1 D1 D0 VSS VSS sg13_lv_nmos w=0.36u l=0.13u
 MP_D1 D1 D0 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MN_D2 D2 D1 VSS VSS sg13_lv_nmos w=0.22u l=0.13u

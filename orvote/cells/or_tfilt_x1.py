@@ -16,8 +16,8 @@ def circuit() -> Circuit:
     # -40 C and 125 C, with the kit's sg13g2_buf_1 driving A.
     return Circuit(NAME, PORTS, [
         # delay line A -> D0 -> D1 -> D2 -> AD
-        Device("MN_D0", "nmos", "D0", "A", "VSS", 0.22),
-        Device("MP_D0", "pmos", "D0", "A", "VDD", 0.36),
+        Device("MN_D0", "nmos", "D0", "A", "VSS", 0.30),
+        Device("MP_D0", "pmos", "D0", "A", "VDD", 0.42),
         Device("MN_D1", "nmos", "D1", "D0", "VSS", 0.36),
         Device("MP_D1", "pmos", "D1", "D0", "VDD", 0.42),
         Device("MN_D2", "nmos", "D2", "D1", "VSS", 0.22),
