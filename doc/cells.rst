@@ -86,7 +86,7 @@ Q takes D at the rising edge of CK. D is buffered by an inverter (DN), so the pi
 or_tfilt_x1
 -----------
 
-X = A, with glitches on A up to 150 ps blocked. A delays through four inverters into AD, and a guard gate ZN = !maj(A, AD, X) acts as a C-element: ZN changes only while A and AD agree and holds its value, through X, while they differ. The output inverter gives X = !ZN. A glitch shorter than the delay line is over before AD follows, so ZN never moves.
+X = A, with glitches on A up to 150 ps blocked. A delays through four inverters into AD, and a guard gate ZN = !maj(A, AD, XH) acts as a C-element: ZN changes only while A and AD agree and holds its value while they differ. XH = !ZN comes from a small hold inverter, so the hold does not wait on the load at X, and the output inverter gives X = !ZN. A glitch shorter than the delay line is over before AD follows, so ZN never moves.
 
 .. list-table::
    :header-rows: 1
@@ -95,57 +95,113 @@ X = A, with glitches on A up to 150 ps blocked. A delays through four inverters 
      - NMOS W (um)
      - PMOS W (um)
    * - delay inverters D0, D1, D2, D3
-     - 0.15, 0.22, 0.15, 0.22
-     - 0.30, 0.30, 0.42, 0.30
+     - 0.30, 0.36, 0.22, 0.36
+     - 0.42, 0.42, 0.42, 0.42
    * - guard gate (five each)
      - 0.30
      - 0.42
+   * - hold inverter
+     - 0.15
+     - 0.30
    * - output inverter
      - 0.42
      - 0.64
 
-Every device has L = 0.13 um. The plan asked for long-channel delay inverters, and the first drawing had three stages at L = 0.25 um. After extraction that line rejected 283 ps at ff but passed nothing narrower than 799 ps at ss, 1.08 V, 125 C, against the 600 ps limit. Its delay nodes carried 1.0 to 2.6 fF of wiring, and with that wiring taken out of the extracted netlist the pass figure fell to 481 ps. In what-if runs that changed only the device sizes in the extracted netlist, long-channel stages of 0.45 um NMOS and 0.90 um PMOS with a wider guard gate still passed only from 637 ps, because their own gate load grows with them, while short inverters kept the window. So the line is made of short inverters, each favouring the edge that the slower glitch polarity needs, and it was sized on the extracted cell.
+Every device has L = 0.13 um. The plan asked for long-channel delay inverters, and the first drawing had three stages at L = 0.25 um. After extraction that line rejected 283 ps at ff but passed nothing narrower than 799 ps at ss, 1.08 V, 125 C, against the 600 ps limit. Its delay nodes carried 1.0 to 2.6 fF of wiring, and with that wiring taken out of the extracted netlist the pass figure fell to 481 ps. In what-if runs that changed only the device sizes in the extracted netlist, long-channel stages of 0.45 um NMOS and 0.90 um PMOS with a wider guard gate still passed only from 637 ps, because their own gate load grows with them, while short inverters kept the window. A review of that change (see the design review) then found that the pass figure grew with the load on X, because the guard gate took its hold from X, and that mismatch and a real input edge used up the margin at ss, 1.08 V, -40 C. The hold inverter and the present sizes answer both.
 
-The line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. The same sizing must hold the 600 ps pass limit at ss, 1.08 V, where the line is slowest. The figures below come from bisections on the glitch width on the netlist of ``signoff extract`` (runs of 2026-12-22 with ngspice-45, from a one-off script that is not kept in the repository): 10 ps edges, width at 50 %, 5 fF on X, 12 steps to 1 ps. The reject figure is the widest glitch, high or low, that keeps X within 10 % of its rail, and the pass figure is the narrowest pulse, high or low, that takes X past 90 % of the rail.
+The line is sized at ff, 1.32 V and -40 C, where it is shortest, and not on typical silicon. The same sizing must hold the 600 ps pass limit at ss, 1.08 V, where the line is slowest, and there -40 C is worse than 125 C. The window is narrow: the pass figure at ss is about 3.1 times the reject figure at ff, against 4 in the specification. The figures below come from bisections on the glitch width on the netlist of ``signoff extract`` (runs of 2026-12-22 with ngspice-45, 12 steps, from one-off scripts that are not kept in the repository). The reject figure is the widest glitch, high or low, that keeps X within 10 % of its rail, and the pass figure is the narrowest pulse, high or low, that takes X past 90 % of the rail. With 10 ps edges the width is taken at A, and with the kit's sg13g2_buf_1 driving A it is taken at the buffer's input. X carries 5 fF unless said otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - condition
-     - reject (ps)
-     - pass (ps)
+     - reject, 10 ps edges (ps)
+     - pass, 10 ps edges (ps)
+     - reject, sg13g2_buf_1 (ps)
+     - pass, sg13g2_buf_1 (ps)
    * - ff, 1.32 V, -40 C
-     - 184
-     - 206
+     - 167
+     - 189
+     - 176
+     - 196
    * - tt, 1.32 V, -40 C
-     - 233
-     - 260
+     - 208
+     - 240
+     - 220
+     - 250
    * - tt, 1.32 V, 125 C
-     - 254
-     - 285
+     - 228
+     - 260
+     - 241
+     - 270
    * - tt, 1.20 V, 25 C
-     - 293
-     - 327
+     - 262
+     - 302
+     - 277
+     - 315
    * - tt, 1.08 V, -40 C
-     - 372
-     - 415
+     - 339
+     - 385
+     - 361
+     - 405
    * - tt, 1.08 V, 125 C
-     - 369
-     - 410
-   * - ss, 1.32 V, -40 C
-     - 290
-     - 321
-   * - ss, 1.32 V, 125 C
-     - 319
+     - 333
+     - 378
      - 354
+     - 395
+   * - ss, 1.32 V, -40 C
+     - 256
+     - 297
+     - 272
+     - 310
+   * - ss, 1.32 V, 125 C
+     - 283
+     - 324
+     - 300
+     - 337
    * - ss, 1.08 V, -40 C
-     - 498
-     - 549
-   * - ss, 1.08 V, 125 C
-     - 491
+     - 448
+     - 513
+     - 478
      - 539
+   * - ss, 1.08 V, 125 C
+     - 437
+     - 496
+     - 465
+     - 518
 
-The margins are 34 ps on rejection at ff and 51 ps on the pass limit at ss, 1.08 V, -40 C. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
+With 20 fF on X and the buffer on A, the pass figure at ss, 1.08 V is 561 ps at -40 C and 550 ps at 125 C. Forty mismatch samples of the same runs (the kit's mos_ss_mismatch and mos_ff_mismatch, seeds 1 to 40) gave these spreads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean (ps)
+     - sigma (ps)
+     - worst sample (ps)
+     - mean and 3 sigma (ps)
+   * - reject at ff, 1.32 V, -40 C, 10 ps edges
+     - 167.1
+     - 3.2
+     - 159
+     - 157
+   * - reject at ff, 1.32 V, -40 C, sg13g2_buf_1
+     - 176.0
+     - 2.9
+     - 169
+     - 167
+   * - pass at ss, 1.08 V, -40 C, sg13g2_buf_1, 5 fF
+     - 543.4
+     - 10.1
+     - 569
+     - 574
+   * - pass at ss, 1.08 V, -40 C, sg13g2_buf_1, 20 fF
+     - 567.6
+     - 11.0
+     - 591
+     - 600
+
+So the figures hold for loads on X up to about 20 fF, and at 20 fF only just. The same search on the hand CDL, without wiring and with 10 ps edges, rejects 158 ps at tt, 1.32 V, -40 C and 130 ps at ff. The drawn cell is about 30 % slower than its schematic, which is why the line was sized on the extracted netlist. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
 
 Rules for parts not built yet
 -----------------------------

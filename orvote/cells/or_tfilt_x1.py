@@ -13,7 +13,7 @@ DIRECTIONS = {"A": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 def circuit() -> Circuit:
     # The line was sized on the extracted cell at ff, 1.32 V, -40 C and at ss, 1.08 V,
-    # -40 C and 125 C, with the kit's sg13g2_buf_1 driving A.
+    # -40 C and 125 C, with A driven both by 10 ps edges and by the kit's sg13g2_buf_1.
     return Circuit(NAME, PORTS, [
         # delay line A -> D0 -> D1 -> D2 -> AD
         Device("MN_D0", "nmos", "D0", "A", "VSS", 0.30),
