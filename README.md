@@ -70,7 +70,7 @@ The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 l
 | area | 29.03 um2 |
 | transistors | 22 |
 
-A glitch on A that ends before the four-inverter delay line has passed it never reaches the guard gate's output. In bisection runs of 2026-12-22 on the extracted cell with 5 fF on X, the widest glitch kept off X was 167 ps at ff, 1.32 V, -40 C with 10 ps edges (176 ps with the kit's sg13g2_buf_1 driving A), and the narrowest pulse that passed was 539 ps at ss, 1.08 V, -40 C with the buffer, against the specification's 150 ps and 600 ps. Forty mismatch samples kept both within the limits at three sigma for loads on X up to 20 fF. The documentation page "Cells", section or_tfilt_x1, gives the sizing and these runs. They are the design's own figures, because the specification's filter bench is not written yet. The kit has no cell of this function.
+A glitch on A that ends before the four-inverter delay line has passed it never reaches the guard gate's output. In bisection runs of 2026-12-22 on the extracted cell with 5 fF on X, the widest glitch kept off X was 167 ps at ff, 1.32 V, -40 C with 10 ps edges (176 ps with the kit's sg13g2_buf_1 driving A), and the narrowest pulse that passed was 539 ps at ss, 1.08 V, -40 C with the buffer, against the specification's 150 ps and 600 ps. Forty mismatch samples kept both within the limits at three sigma with 5 fF on X. With 20 fF the pass figure's mean plus three sigma is about 600 ps, at the limit. The documentation page "Cells", section or_tfilt_x1, gives the sizing and these runs. They are the design's own figures, because the specification's filter bench is not written yet. The kit has no cell of this function.
 
 ## Layout back ends
 
