@@ -201,7 +201,7 @@ With 20 fF on X and the buffer on A, the pass figure at ss, 1.08 V is 561 ps at 
      - 591
      - 600
 
-So the figures hold at three sigma with 5 fF on X, and 20 fF is about the largest load for which they hold at all. The same search on the hand CDL, without wiring and with 10 ps edges, rejects 158 ps at tt, 1.32 V, -40 C and 130 ps at ff. The drawn cell is about 30 % slower than its schematic, which is why the line was sized on the extracted netlist. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
+So the figures hold at three sigma with 5 fF on X, and with 20 fF the three-sigma pass figure reaches the 600 ps limit. The same search on the hand CDL, without wiring and with 10 ps edges, rejects 158 ps at tt, 1.32 V, -40 C and 130 ps at ff. The drawn cell is about 30 % slower than its schematic, which is why the line was sized on the extracted netlist. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
 
 Rules for parts not built yet
 -----------------------------
