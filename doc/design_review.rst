@@ -113,3 +113,55 @@ These four cases come from the issue "Cases from a second review of the plan". N
      - medium
      - The rule of 50 mV at 200 ps also applies at ss, 1.08 V, -40 C, and the extracted mux's delay is benched there.
      - A pass-level bench on the extracted or_mux2n_x1 at ss, 1.08 V, -40 C, pending ``case:mux2n_cold_pass_level``.
+
+Review of the short delay line
+------------------------------
+
+The plan's or_tfilt_x1 had a delay line of long-channel inverters. It was built with minimum-length inverters instead (page "Cells", section or_tfilt_x1, gives the reason), and that change was read by one reviewer with no part in it, who ran ngspice on the extracted cell of the first short-line sizing. The cases below are that review's, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Mismatch at ss, 1.08 V, -40 C: 40 samples gave a pass figure of 557 ps mean and 15.4 ps sigma, so three sigma reached 603 ps, over the 600 ps limit.
+     - high
+     - The line was resized on the extracted cell to move the margin toward ss, and the two narrowest NMOS were widened. Forty samples of the final cell gave 574 ps at three sigma with 5 fF on X.
+     - One-off mismatch runs of 2026-12-22 (page "Cells"). A mismatch run of the filter bench is pending, ``case:tfilt_bench_conditions``.
+   * - R2
+     - With the kit's sg13g2_buf_1 driving A the pass figure grew by about 25 ps, and four of 40 mismatch samples passed only above 600 ps.
+     - high
+     - The final sizing is judged both with 10 ps edges and with the buffer on A. The filter bench must drive A from sg13g2_buf_1.
+     - The same runs. The bench's driver is pending, ``case:tfilt_bench_conditions``.
+   * - R3
+     - The guard gate took its hold from X, so the pass figure grew with the load: 622 ps at 20 fF and 978 ps at 50 fF.
+     - high
+     - A hold inverter XH = !ZN now feeds the guard gate, so X drives only its load. The pass figure at 20 fF is 561 ps, and at three sigma it reaches 600 ps, so the datasheet must state the load.
+     - The runs with 20 fF on X (page "Cells"). The stated load is pending, ``case:tfilt_bench_conditions``.
+   * - R4
+     - Signoff judges the filter rows at tt and ss only, so the ff condition that the line is sized for is checked nowhere. A line widened throughout rejects 140 ps at ff and still passes the tt row.
+     - medium
+     - None yet. A project check that runs the filter bench at ff, 1.32 V, -40 C and fails below 150 ps comes with the bench.
+     - Pending ``case:tfilt_sized_at_ff``.
+   * - R5
+     - The planted fault tfilt_short_delay, if it only removes two stages, is caught by 4 ps at tt, 1.32 V, -40 C, and not at all with the buffer on A.
+     - medium
+     - The patch must shorten the line by far more than the margin (for example two stages removed and the others widened), with its expected figure written in it.
+     - Pending ``faults:tfilt_short_delay``.
+   * - R6
+     - Several texts became false: the plan's row still names long-channel inverters, the stack outcome cited 0.25 um devices, the README said "not drawn", and a generator comment named the wrong sizing corner.
+     - low
+     - The stack was run again on the new circuit and its outcome recorded, and the README, the generator and the page "Cells" were corrected. The plan itself is shared and is not edited here, so the page "Cells" records the change.
+     - The README table regenerated from cells/backends.toml.
+   * - R7
+     - Two 150 ps glitches 30 to 50 ps apart reach X at ff, which a single-glitch bench cannot see. The long-channel line behaves the same.
+     - low
+     - The rules of the filter bench define a glitch as a single pulse after a quiet time longer than the line's delay.
+     - The rule in the page "Cells", section "Rules for parts not built yet".
+
+The reviewer found no fault in single-event strikes on the delay nodes (X moved at most 5.3 % of the rail for 30 and 100 fC), at the skewed corners fs and sf, or in leakage (133 pW at tt and 587 pW at ss on the first short-line sizing). The final sizing's leakage has not been measured; it comes with the leakage bench.
