@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from orvote import kit, template as row_template
-from orvote.layout.kdb import DBU, Canvas, Rules, edge_to_contact, row_limits, snap
+from orvote.layout.kdb import DBU, Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap, track_shift
 
 GRID = kit.rule("grid")
 SITE = row_template.load()["site"]["width"]
@@ -132,3 +132,22 @@ def test_rule_without_number(fresh_kit, tmp_path):
     fresh_kit.setattr(kit, "rule_table_path", lambda: path)
     with pytest.raises(kit.KitError, match="Cnt.a has no numeric value"):
         Rules()
+
+
+def test_gate_reach_grows_with_length_and_narrow_devices():
+    rules = Rules()
+    assert gate_reach(rules, rules.gate_length) == rules.gate_to_contact
+    # Gat.a 0.13, Cnt.f 0.11, Cnt.a 0.16: 0.065 + 0.11 + 0.08
+    assert gate_reach(rules, 0.13) == pytest.approx(0.255)
+    # a narrow device: Gat.d 0.07 and Cnt.c 0.07 around the contact's taller active
+    assert gate_reach(rules, 0.13, narrow=True) == pytest.approx(0.285)
+    assert gate_reach(rules, 0.25) == pytest.approx(0.315)
+    assert on_grid(gate_reach(rules, 0.137))
+
+
+def test_track_shift():
+    # a landing 0.36 wide on 0.48 tracks: the first track past 0.10 is 0.48
+    assert track_shift(0.10, 0.66, 0.36, 0.48) == 0
+    assert track_shift(0.10, 0.65, 0.36, 0.48) == pytest.approx(0.01)
+    # from 0.40 the landing's left edge passes 0.48, so it goes to the track at 0.96
+    assert track_shift(0.40, 0.50, 0.36, 0.48) == pytest.approx(0.96 + 0.18 - 0.50)

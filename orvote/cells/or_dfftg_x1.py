@@ -4,7 +4,7 @@ import math
 
 from orvote import template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap_up
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap_up, track_shift
 
 NAME = "or_dfftg_x1"
 PORTS = ["CK", "D", "Q", "VDD", "VSS"]
@@ -41,12 +41,6 @@ def circuit() -> Circuit:
     ])
 
 
-def track_shift(left: float, right: float, span: float, pitch: float) -> float:
-    """How far the right end of [left, right] must move for a landing on the first track past left to fit."""
-    track = math.ceil((left + span / 2) / pitch - 1e-9) * pitch
-    return snap_up(max(0.0, track + span / 2 - right))
-
-
 def layout(template: dict | None = None) -> Canvas:
     cell = circuit()
     template = template or row_template.load()
@@ -61,7 +55,6 @@ def layout(template: dict | None = None) -> Canvas:
     site = template["site"]["width"]
     landing = max(rules.pad_metal, rules.via + 2 * rules.via_enclosure) / 2
     # Via1 landing along a pin, the Metal1 of the kit's Via1_XX
-    via_span = rules.via + 2 * (rules.via_enclosure + rules.metal_endcap)
     landing_across = rules.via / 2 + rules.via_enclosure
 
     # Columns, left to right: clock inverters, D inverter, master TG pair MT/MFT
@@ -74,7 +67,7 @@ def layout(template: dict | None = None) -> Canvas:
     edge = edge_to_contact(rules, template)
     gap = snap_up(box + rules.active_space)
     # a contact beside a 0.22 um NMOS keeps its taller active clear of that gate
-    narrow = snap_up(rules.gate_length / 2 + rules.poly_to_active + box / 2)
+    narrow = gate_reach(rules, rules.gate_length, narrow=True)
 
     def columns(shift: float, spacer: float) -> dict[str, float]:
         c = {"d0": edge + shift}
@@ -116,8 +109,8 @@ def layout(template: dict | None = None) -> Canvas:
     def d_box(c):
         return c["d2"] + wire + rules.metal_space, c["d4"] - pad - rules.metal_space
 
-    shift = track_shift(*ck_box(columns(0, 0)), via_span, pitch)
-    spacer = track_shift(*d_box(columns(shift, 0)), via_span, pitch)
+    shift = track_shift(*ck_box(columns(0, 0)), rules.via_span, pitch)
+    spacer = track_shift(*d_box(columns(shift, 0)), rules.via_span, pitch)
     c = columns(shift, spacer)
 
     # output inverter

@@ -4,7 +4,7 @@ import math
 
 from orvote import template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap, snap_up
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap, snap_up, track_shift
 
 NAME = "or_tfilt_x1"
 PORTS = ["A", "X", "VDD", "VSS"]
@@ -42,22 +42,6 @@ def circuit() -> Circuit:
         Device("MN_X", "nmos", "X", "ZN", "VSS", 0.42),
         Device("MP_X", "pmos", "X", "ZN", "VDD", 0.64),
     ])
-
-
-def gate_reach(rules: Rules, length: float, narrow: bool) -> float:
-    """Gate centre to the centre of a contact column beside it, for any channel length.
-
-    A device narrower than a contact's active needs a wider active around the contact,
-    and that widening keeps the poly-to-active space from the gate."""
-    reach = length / 2 + rules.contact_to_gate + rules.contact / 2
-    if narrow:
-        reach = max(reach, length / 2 + rules.poly_to_active + rules.active_enclosure + rules.contact / 2)
-    return snap_up(reach)
-
-
-def draw_gate(canvas: Canvas, x: float, length: float, y0: float, y1: float):
-    half = length / 2
-    canvas.poly(x - half, y0, x + half, y1)
 
 
 def layout(template: dict | None = None) -> Canvas:
@@ -196,8 +180,8 @@ def layout(template: dict | None = None) -> Canvas:
     # gates: each half at its own device's length
     middle = snap((level[0] + level[-1]) / 2)
     for index, (n_name, p_name) in enumerate(pairs):
-        draw_gate(canvas, g[index], cell[n_name].length, n_bottom - rules.poly_endcap, middle)
-        draw_gate(canvas, g[index], cell[p_name].length, middle, p_top + rules.poly_endcap)
+        canvas.gate(g[index], n_bottom - rules.poly_endcap, middle, cell[n_name].length)
+        canvas.gate(g[index], middle, p_top + rules.poly_endcap, cell[p_name].length)
 
     def stub(name: str, side: int, y: float):
         if side == 0:
@@ -270,14 +254,12 @@ def layout(template: dict | None = None) -> Canvas:
 
     # pins, each wide enough for a Via1 across a Metal2 track; the tracks lie on the site grid
     landing = max(rules.pad_metal, rules.via + 2 * rules.via_enclosure) / 2
-    via_span = rules.via + 2 * (rules.via_enclosure + rules.metal_endcap)
     pins = {
         "A": (x["D0"] - half, level[2] - landing, x["D1"] - half - rules.metal_space, level[2] + landing),
         "X": (x["XH"] + half + rules.metal_space, level[2] - landing, x["X"] + half, level[2] + landing),
     }
     for net, box in pins.items():
-        track = math.ceil((box[0] + via_span / 2) / site - 1e-9) * site
-        if track + via_span / 2 > box[2] + 1e-9:
+        if track_shift(box[0], box[2], rules.via_span, site) > 0:
             raise ValueError(f"{NAME}: pin {net} from {box[0]:g} to {box[2]:g} um holds no Via1 on a track")
         canvas.metal(*box)
         canvas.pin(net, *box)

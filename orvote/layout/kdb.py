@@ -67,6 +67,25 @@ class Rules:
         self.pad_metal = self.contact + 2 * self.metal_endcap
         # lowest and highest centre of a poly contact beside an active edge
         self.pad_from_active = snap_up(self.poly_contact_to_active + half_contact)
+        # Metal1 that a Via1 landing needs along a pin, endcaps included
+        self.via_span = self.via + 2 * (self.via_enclosure + self.metal_endcap)
+
+
+def gate_reach(rules: Rules, length: float, narrow: bool = False) -> float:
+    """Gate centre to the centre of a contact column beside it, for any channel length.
+
+    A device narrower than a contact's active needs a wider active around the contact,
+    and that widening keeps the poly-to-active space from the gate."""
+    reach = length / 2 + rules.contact_to_gate + rules.contact / 2
+    if narrow:
+        reach = max(reach, length / 2 + rules.poly_to_active + rules.active_enclosure + rules.contact / 2)
+    return snap_up(reach)
+
+
+def track_shift(left: float, right: float, span: float, pitch: float) -> float:
+    """How far the right end of [left, right] must move for a landing on the first track past left to fit."""
+    track = math.ceil((left + span / 2) / pitch - 1e-9) * pitch
+    return snap_up(max(0.0, track + span / 2 - right))
 
 
 def edge_to_contact(rules: Rules, template: dict) -> float:
@@ -149,8 +168,8 @@ class Canvas:
     def poly(self, x0: float, y0: float, x1: float, y1: float):
         self.box("GatPoly", x0, y0, x1, y1)
 
-    def gate(self, x: float, y0: float, y1: float):
-        half = self.rules.gate_length / 2
+    def gate(self, x: float, y0: float, y1: float, length: float | None = None):
+        half = (length or self.rules.gate_length) / 2
         self.poly(x - half, y0, x + half, y1)
 
     def poly_line(self, y: float, x0: float, x1: float):
