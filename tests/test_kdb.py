@@ -151,3 +151,20 @@ def test_track_shift():
     assert track_shift(0.10, 0.65, 0.36, 0.48) == pytest.approx(0.01)
     # from 0.40 the landing's left edge passes 0.48, so it goes to the track at 0.96
     assert track_shift(0.40, 0.50, 0.36, 0.48) == pytest.approx(0.96 + 0.18 - 0.50)
+
+
+def test_active_run_steps_beyond_the_drain_extension():
+    canvas = Canvas("run", 2.4)
+    rules = canvas.rules
+    extension = rules.active_extension + rules.gate_length / 2
+    # narrow then wide, from the NMOS row edge up
+    canvas.active_run([(0.5, 0.25, 0.75, 0.42), (1.0, 0.75, 1.25, 0.60)], 0.48, True, 0.15)
+    boxes = sorted((box.left * DBU, box.right * DBU, box.top * DBU) for box in (p.bbox() for p in region(canvas, "Activ").each()))
+    assert boxes[0] == pytest.approx((0.10, 0.90, 0.48 + 0.42))
+    assert boxes[1] == pytest.approx((1.0 - extension, 1.40, 0.48 + 0.60))
+    # the same pair hanging from the PMOS row edge, wide first
+    canvas = Canvas("run", 2.4)
+    canvas.active_run([(0.5, 0.25, 0.75, 0.80), (1.0, 0.75, 1.25, 0.64)], 3.30, False, 0.15)
+    boxes = sorted((box.left * DBU, box.right * DBU, box.bottom * DBU) for box in (p.bbox() for p in region(canvas, "Activ").each()))
+    assert boxes[0] == pytest.approx((0.10, 0.5 + extension, 3.30 - 0.80))
+    assert boxes[1] == pytest.approx((0.60, 1.40, 3.30 - 0.64))

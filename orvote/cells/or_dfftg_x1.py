@@ -137,22 +137,12 @@ def layout(template: dict | None = None) -> Canvas:
          ("g11", "MN_SI", "MP_SI", "d11", "d12")],
         [("g12", "MN_Q", "MP_Q", "d13", "d14")],
     ]
-    # a wider device steps down beyond its drain extension, clear of the narrower gate
     reach = box / 2
-    extension = rules.active_extension + rules.gate_length / 2
     for chain in chains:
-        for side in (1, 2):
-            sizes = [cell[entry[side]].width for entry in chain]
-            for index, (gate, _, _, left, right) in enumerate(chain):
-                x0, x1 = c[left] - reach, c[right] + reach
-                if index > 0 and sizes[index] > sizes[index - 1]:
-                    x0 = c[gate] - extension
-                if index < len(chain) - 1 and sizes[index] > sizes[index + 1]:
-                    x1 = c[gate] + extension
-                if side == 1:
-                    canvas.active(x0, x1, n_bottom, n_bottom + sizes[index])
-                else:
-                    canvas.active(x0, x1, p_top - sizes[index], p_top)
+        for side, edge in ((0, n_bottom), (1, p_top)):
+            devices = [(c[gate], c[left], c[right], cell[(n_name, p_name)[side]].width)
+                       for gate, n_name, p_name, left, right in chain]
+            canvas.active_run(devices, edge, side == 0, reach)
 
     # one contact per column in the flip-flop rows, at the outer edge of each row
     n_metal, p_metal = {}, {}

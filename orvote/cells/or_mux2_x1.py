@@ -72,23 +72,15 @@ def layout(template: dict | None = None) -> Canvas:
     gates = [g1, g2, g3, g4, g5, g6]
     pairs = [("MN_S", "MP_S"), ("MN_A0", "MP_A0"), ("MN_T0", "MP_T0"),
              ("MN_T1", "MP_T1"), ("MN_A1", "MP_A1"), ("MN_X", "MP_X")]
-    # a wider device steps down beyond its drain extension, so the step sits
-    # clear of its own gate and of the narrower neighbour's
     end = half + rules.active_enclosure
-    extension = rules.active_extension + rules.gate_length / 2
 
     def row(side: int, width: float) -> tuple[float, float]:
         return (n_bottom, n_bottom + width) if side == 0 else (p_top - width, p_top)
 
-    for side in (0, 1):
-        sizes = [cell[pair[side]].width for pair in pairs]
-        for index, width_here in enumerate(sizes):
-            left, right = columns[index] - end, columns[index + 1] + end
-            if index > 0 and width_here > sizes[index - 1]:
-                left = gates[index] - extension
-            if index < len(sizes) - 1 and width_here > sizes[index + 1]:
-                right = gates[index] + extension
-            canvas.active(left, right, *row(side, width_here))
+    for side, edge in ((0, n_bottom), (1, p_top)):
+        devices = [(gates[index], columns[index], columns[index + 1], cell[pair[side]].width)
+                   for index, pair in enumerate(pairs)]
+        canvas.active_run(devices, edge, side == 0, end)
 
     def widths(index: int, side: int) -> float:
         near = [pairs[i][side] for i in (index - 1, index) if 0 <= i < len(pairs)]

@@ -165,6 +165,20 @@ class Canvas:
     def active(self, x0: float, x1: float, y0: float, y1: float):
         self.box("Activ", x0, y0, x1, y1)
 
+    def active_run(self, devices: list[tuple[float, float, float, float]], edge: float, upward: bool, reach: float):
+        """Active of a diffusion chain from a row edge, one box per (gate, left contact, right contact, width).
+
+        A device wider than its neighbour steps to its own width beyond its drain extension,
+        so the step sits clear of its own gate and of the narrower neighbour's."""
+        extension = self.rules.active_extension + self.rules.gate_length / 2
+        for index, (gate, left, right, width) in enumerate(devices):
+            x0, x1 = left - reach, right + reach
+            if index > 0 and width > devices[index - 1][3]:
+                x0 = gate - extension
+            if index < len(devices) - 1 and width > devices[index + 1][3]:
+                x1 = gate + extension
+            self.active(x0, x1, *((edge, edge + width) if upward else (edge - width, edge)))
+
     def poly(self, x0: float, y0: float, x1: float, y1: float):
         self.box("GatPoly", x0, y0, x1, y1)
 
