@@ -30,6 +30,25 @@ def canvas(values: dict) -> flexcell.StdCellCanvas:
     )
 
 
+class StackColumns(ActiveColumnsCell):
+    """The column kinds that every cell of ours repeats: signal diffusion, supplies and a gap."""
+
+    def diffusion(self, name, nsd_net, psd_net=None, left=(), contact=True):
+        """NMOS and PMOS diffusion of one column; returns (nsd, psd, column)."""
+        nsd = self.signal_nsd(name=f"{name}_nsd", net=nsd_net, with_contact=contact)
+        psd = self.signal_psd(name=f"{name}_psd", net=psd_net or nsd_net, with_contact=contact)
+        column = self.activecolumn(name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left)
+        return nsd, psd, column
+
+    def supplies(self, index, left=()):
+        return self.activecolumn(name=f"supply{index}", connect=False, elements=(
+            self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
+        ), left=left)
+
+    def spacer(self, index):
+        return self.activecolumn(name=f"gap{index}", connect=False, elements=())
+
+
 class OrMux2(ActiveColumnsCell):
     """Columns from left to right: SN, S inverter, supplies, A0 inverter, A0N, TG0, Y, TG1,
     A1N, A1 inverter, supplies, output inverter, X.
@@ -173,7 +192,7 @@ class OrMux2(ActiveColumnsCell):
         )
 
 
-class OrDfftg(ActiveColumnsCell):
+class OrDfftg(StackColumns):
     """Columns from left to right: CKN, CK inverter, supplies, CKP inverter, CKP, gap,
     supplies, D inverter, DN, TG MT, M, TG MFT, MF, MF inverter, supplies, M inverter, MB,
     TG ST, S, TG SFT, SF, SF inverter, supplies, S inverter, SB, gap, supplies, Q inverter, Q.
@@ -198,18 +217,8 @@ class OrDfftg(ActiveColumnsCell):
         sb = circuit.new_net(name="sb", external=False)
         sf = circuit.new_net(name="sf", external=False)
 
-        def sds(name, net, left=()):
-            nsd = self.signal_nsd(name=f"{name}_nsd", net=net, with_contact=True)
-            psd = self.signal_psd(name=f"{name}_psd", net=net, with_contact=True)
-            column = self.activecolumn(
-                name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left,
-            )
-            return nsd, psd, column
-
-        def supply(index, left=()):
-            return self.activecolumn(name=f"supply{index}", connect=False, elements=(
-                self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
-            ), left=left)
+        sds = self.diffusion
+        supply = self.supplies
 
         def split(name, net, left=()):
             """An inverter or TG column whose gates end on their own pads to the right."""
@@ -375,7 +384,7 @@ class OrDfftg(ActiveColumnsCell):
         )
 
 
-class OrMaj3(ActiveColumnsCell):
+class OrMaj3(StackColumns):
     """Columns from left to right: the A and AT inverters, the C inverter, the BT and B
     inverters, rail Y's eight series NMOS, rail YN's eight, the PMOS restorers over an empty
     NMOS side and the output inverters.
@@ -403,20 +412,15 @@ class OrMaj3(ActiveColumnsCell):
             return element
 
         def sds(name, left=()):
-            nsd = self.signal_nsd(name=f"{name}_nsd", net=nets[name], with_contact=True)
-            psd = self.signal_psd(name=f"{name}_psd", net=nets[name], with_contact=True)
-            columns.append(self.activecolumn(
-                name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left,
-            ))
+            nsd, psd, column = self.diffusion(name, nets[name], left=left)
+            columns.append(column)
             return nsd, psd
 
         def supply(index, left=()):
-            columns.append(self.activecolumn(name=f"supply{index}", connect=False, elements=(
-                self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
-            ), left=left))
+            columns.append(self.supplies(index, left))
 
         def gap(index):
-            columns.append(self.activecolumn(name=f"gap{index}", connect=False, elements=()))
+            columns.append(self.spacer(index))
 
         def inverter(name, gate, left=()):
             nmos = self.nmos(name=f"{name}_nmos", net=nets[gate], w_size="min")
@@ -608,7 +612,7 @@ class OrMaj3(ActiveColumnsCell):
         )
 
 
-class OrTfilt(ActiveColumnsCell):
+class OrTfilt(StackColumns):
     """Columns from left to right: the four delay inverters, each pair of them apart, the
     guard gate (A, AD and X over the nodes G1/H1, ZN and G3/H3) and the output inverter.
 
@@ -626,24 +630,17 @@ class OrTfilt(ActiveColumnsCell):
         pads = {name: [] for name in nets}
 
         def sds(name, nsd_net=None, psd_net=None, left=(), contact=True):
-            nsd = self.signal_nsd(
-                name=f"{name}_nsd", net=nets[nsd_net or name], with_contact=contact,
+            nsd, psd, column = self.diffusion(
+                name, nets[nsd_net or name], nets[psd_net or name], left=left, contact=contact,
             )
-            psd = self.signal_psd(
-                name=f"{name}_psd", net=nets[psd_net or name], with_contact=contact,
-            )
-            columns.append(self.activecolumn(
-                name=f"{name}_sds", connect=False, elements=(nsd, psd), left=left,
-            ))
+            columns.append(column)
             return nsd, psd
 
         def supply(index, left=()):
-            columns.append(self.activecolumn(name=f"supply{index}", connect=False, elements=(
-                self.vss_sd(name=f"vss_sd{index}"), self.vdd_sd(name=f"vdd_sd{index}"),
-            ), left=left))
+            columns.append(self.supplies(index, left))
 
         def gap(index):
-            columns.append(self.activecolumn(name=f"gap{index}", connect=False, elements=()))
+            columns.append(self.spacer(index))
 
         def gate(name, net, height, w_size="min", left=()):
             """A column with one gate net, its poly knot and a pad to its right."""
