@@ -183,23 +183,21 @@ def layout(template: dict | None = None) -> Canvas:
     for name in ("g1", "g2", "g3", "g6", "g7", "g10", "g11", "g12"):
         canvas.gate(c[name], n_end, p_end)
 
-    # master TG pair: MT (N on CKN, P on CKP), MFT (N on CKP, P on CKN)
-    canvas.gate(c["g4"], n_end, low)
-    canvas.gate(c["g4"], j4, p_end)
-    canvas.poly_line(j4, c["g4"], c["g5"])
-    canvas.gate(c["g5"], n_end, j4)
-    canvas.gate(c["g5"], j5, p_end)
-    canvas.poly_line(j5, c["g5"], c["x5"])
-    canvas.gate(c["x5"], low, j5)
+    def swapped_pair(outer: str, inner: str, spare: str):
+        """A TG pair whose gates swap clocks: the outer N gate ends on the lower line, its P gate
+        joins the inner N gate at j4, and the inner P gate goes over to the spare column at j5."""
+        canvas.gate(c[outer], n_end, low)
+        canvas.gate(c[outer], j4, p_end)
+        canvas.poly_line(j4, c[outer], c[inner])
+        canvas.gate(c[inner], n_end, j4)
+        canvas.gate(c[inner], j5, p_end)
+        canvas.poly_line(j5, c[inner], c[spare])
+        canvas.gate(c[spare], low, j5)
 
-    # slave TG pair, mirrored: ST (N on CKP, P on CKN), SFT (N on CKN, P on CKP)
-    canvas.gate(c["g9"], n_end, low)
-    canvas.gate(c["g9"], j4, p_end)
-    canvas.poly_line(j4, c["g8"], c["g9"])
-    canvas.gate(c["g8"], n_end, j4)
-    canvas.gate(c["g8"], j5, p_end)
-    canvas.poly_line(j5, c["x8"], c["g8"])
-    canvas.gate(c["x8"], low, j5)
+    # master: MT (N on CKN, P on CKP), MFT (N on CKP, P on CKN)
+    swapped_pair("g4", "g5", "x5")
+    # slave, mirrored: ST (N on CKP, P on CKN), SFT (N on CKN, P on CKP)
+    swapped_pair("g9", "g8", "x8")
 
     # clock lines and their contacts
     for name in ("g2", "g4", "x5", "x8", "g9"):
