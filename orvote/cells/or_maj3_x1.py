@@ -241,6 +241,17 @@ def layout(template: dict | None = None) -> Canvas:
         n_bottom = min(n_low, n_high - n_size) - endcap
         canvas.gate(x, n_bottom if bottom is None else min(bottom, n_bottom), p_top + endcap)
 
+    def jumped_drain(drain: float, jumper: float, bottom: float | None = None, levels: tuple = ()):
+        """An inverter's NMOS and PMOS drains joined through a poly column beside them, so that
+        the buses pass over; extra pad levels on the column take the net elsewhere."""
+        n_contact(drain)
+        p_contact(drain)
+        hwire(y_n, jumper, drain)
+        hwire(y_p, jumper, drain)
+        canvas.gate(jumper, y_n if bottom is None else bottom, y_p)
+        for y in (y_n, *levels, y_p):
+            pad(jumper, y)
+
     # output inverter XN at the left edge
     n_active(x_xn, s0, width("MN_XN"))
     p_active(x_xn, s0, width("MP_XN"), [x_xn, s0])
@@ -345,15 +356,9 @@ def layout(template: dict | None = None) -> Canvas:
     # BT inverter, its output jumps from the lower track to its PMOS drain
     n_active(d_bt, s_bt, width("MN_BT"))
     p_active(d_bt, s_bt, width("MP_BT"), [d_bt, s_bt])
-    n_contact(d_bt)
+    jumped_drain(d_bt, j_bt)
     vwire(d_bt, low[1], y_n)
     hwire(low[1], x4, d_bt)
-    p_contact(d_bt)
-    hwire(y_p, j_bt, d_bt)
-    hwire(y_n, j_bt, d_bt)
-    canvas.gate(j_bt, y_n, y_p)
-    pad(j_bt, y_n)
-    pad(j_bt, y_p)
     inverter_gate(g_bn, width("MN_BT"))
     pad(g_bn, bus["BN"])
     pads["BN"].append(g_bn)
@@ -366,13 +371,7 @@ def layout(template: dict | None = None) -> Canvas:
     # AT and B inverters share their supply contacts
     n_active(d_at, d_b, width("MN_AT"))
     p_active(d_at, d_b, width("MP_AT"), [d_at, s_ab, d_b])
-    n_contact(d_at)
-    hwire(y_n, j_at, d_at)
-    p_contact(d_at)
-    hwire(y_p, j_at, d_at)
-    canvas.gate(j_at, low[0], y_p)
-    pad(j_at, y_n)
-    pad(j_at, y_p)
+    jumped_drain(d_at, j_at, bottom=low[0])
     # AN reaches the AT inverter's gate in poly from its contact in the YN row
     inverter_gate(g_an, width("MN_AT"), low[0])
     canvas.poly_line(low[0], g_an, z4)
@@ -381,15 +380,9 @@ def layout(template: dict | None = None) -> Canvas:
     inverter_gate(g_b, width("MN_B"))
     pad(g_b, bus["B"])
     pads["B"].append(g_b)
-    n_contact(d_b)
+    jumped_drain(d_b, j_b, levels=(bus["BN"],))
     vwire(d_b, low[1], y_n)
     hwire(low[1], d_b, z2)
-    p_contact(d_b)
-    hwire(y_n, d_b, j_b)
-    hwire(y_p, d_b, j_b)
-    canvas.gate(j_b, y_n, y_p)
-    for y in (y_n, bus["BN"], y_p):
-        pad(j_b, y)
     pads["BN"].append(j_b)
 
     # A and X inverters share their supply contacts, the C inverter sits at the right edge
@@ -397,15 +390,9 @@ def layout(template: dict | None = None) -> Canvas:
     n_active(s1, d_x, width("MN_X"))
     p_active(d_a, s1, width("MP_A"), [d_a, s1])
     p_active(s1, d_x, width("MP_X"), [s1, d_x])
-    n_contact(d_a)
+    jumped_drain(d_a, j_a)
     vwire(d_a, low[1], y_n)
     hwire(low[1], z4, d_a)
-    p_contact(d_a)
-    hwire(y_n, j_a, d_a)
-    hwire(y_p, j_a, d_a)
-    canvas.gate(j_a, y_n, y_p)
-    pad(j_a, y_n)
-    pad(j_a, y_p)
     inverter_gate(g_a, width("MN_A"))
     pad(g_a, upper[2])
     vss(s1)
@@ -413,13 +400,7 @@ def layout(template: dict | None = None) -> Canvas:
     inverter_gate(g_yn, width("MN_X"))
     pad(g_yn, out_pad)
     vwire(g_yn, upper[0], out_pad)
-    n_contact(d_x)
-    p_contact(d_x)
-    hwire(y_n, d_x, j_x)
-    hwire(y_p, d_x, j_x)
-    canvas.gate(j_x, y_n, y_p)
-    pad(j_x, y_n)
-    pad(j_x, y_p)
+    jumped_drain(d_x, j_x)
 
     n_active(s2, d_cn, width("MN_C"))
     p_active(s2, d_cn, width("MP_C"), [s2, d_cn])
