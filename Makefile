@@ -8,9 +8,12 @@ export PDK_ROOT ?= /opt/pdk
 # empty builds every drawn cell (orvote.build.DRAWN)
 CELLS ?=
 
-.PHONY: all venv gds views update-lef template test pytest signoff backends clean
+.PHONY: all venv gds views lib update-lef update-lib template test pytest signoff backends clean
 
-all: gds views
+# the drawn cells, read once the venv exists
+DRAWN = $(shell $(PYTHON) -c 'from orvote.build import DRAWN; print(*DRAWN)')
+
+all: gds views lib
 
 venv: $(VENV)/installed
 
@@ -25,6 +28,16 @@ gds: venv
 
 views: venv
 	$(PYTHON) -m orvote.build lef $(CELLS)
+
+# Liberty at every corner, characterised on the netlists that signoff extracts
+lib: gds
+	for cell in $(or $(CELLS),$(DRAWN)); do signoff extract signoff/orvote.toml $$cell || exit 1; done
+	$(PYTHON) -m orvote.char $(CELLS)
+
+# copy the rebuilt Liberty over the committed one and renew the Verilog specify blocks from it
+update-lib: lib
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m orvote.views.specify lib/orvote_tt.lib verilog
 
 # copy the rebuilt LEF over the committed one, after a change that moves it
 update-lef: views

@@ -1,3 +1,4 @@
+// Generated specify block: orvote.views.specify from lib/orvote_tt.lib; the rest of this file is written by hand.
 // or_mux2_x1: 2:1 multiplexer, X = S ? A1 : A0
 `timescale 1ns/10ps
 `celldefine
@@ -7,5 +8,11 @@ module or_mux2_x1 (A0, A1, S, X);
 
 	// equal data gives X even while S is unknown
 	assign X = S ? A1 : A0;
+
+	specify
+		(A0 => X) = (0.2514, 0.2591);
+		(A1 => X) = (0.2485, 0.2595);
+		(S => X) = (0.2535, 0.2568);
+	endspecify
 endmodule
 `endcelldefine

@@ -1,3 +1,4 @@
+// Generated specify block: orvote.views.specify from lib/orvote_tt.lib; the rest of this file is written by hand.
 // or_tfilt_x1: glitch filter, X follows A; pulses on A up to 150 ps never reach X
 `timescale 1ns/10ps
 `celldefine
@@ -7,5 +8,9 @@ module or_tfilt_x1 (A, X);
 
 	// the filter is analog; in logic it is a buffer
 	assign X = A;
+
+	specify
+		(A => X) = (0.5365, 0.5330);
+	endspecify
 endmodule
 `endcelldefine
