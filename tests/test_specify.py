@@ -154,3 +154,12 @@ def test_refuses(tmp_path, spoil, message):
     with pytest.raises(SystemExit, match=message):
         specify.main([liberty, str(folder), "--out", str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
+
+
+def test_committed_verilog_carries_the_block_of_the_committed_liberty(tmp_path):
+    root = Path(__file__).parents[1]
+    out = tmp_path / "out"
+    assert specify.main([str(root / "lib/orvote_tt.lib"), str(REPOSITORY_VERILOG), "--out", str(out)]) == 0
+    for built in sorted(out.glob("*.v")):
+        committed = (REPOSITORY_VERILOG / built.name).read_text()
+        assert built.read_text().replace(str(root / "lib/orvote_tt.lib"), "lib/orvote_tt.lib") == committed

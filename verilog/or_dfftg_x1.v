@@ -10,11 +10,11 @@ module or_dfftg_x1 (CK, D, Q);
 		Q <= D;
 
 	specify
-		(posedge CK => (Q +: D)) = (0.4089, 0.4508);
+		(posedge CK => (Q +: D)) = (0.4086, 0.4505);
 		$setuphold(posedge CK, D, 0.0842, 0.0314);
 `ifndef YOSYS
 		$width(posedge CK, 0.1297);
-		$width(negedge CK, 0.1663);
+		$width(negedge CK, 0.1672);
 `endif
 	endspecify
 endmodule

@@ -10,9 +10,9 @@ module or_mux2_x1 (A0, A1, S, X);
 	assign X = S ? A1 : A0;
 
 	specify
-		(A0 => X) = (0.2514, 0.2591);
+		(A0 => X) = (0.2512, 0.2591);
 		(A1 => X) = (0.2485, 0.2595);
-		(S => X) = (0.2535, 0.2568);
+		(S => X) = (0.2532, 0.2566);
 	endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module or_tfilt_x1 (A, X);
 	assign X = A;
 
 	specify
-		(A => X) = (0.5365, 0.5330);
+		(A => X) = (0.5358, 0.5329);
 	endspecify
 endmodule
 `endcelldefine

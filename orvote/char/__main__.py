@@ -68,12 +68,12 @@ def main(argv=None) -> int:
         print(f"orvote.char: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'cell/corner':<24} {'ngspice runs':>12} {'analyses':>9} {'ngspice s':>10}")
+    print(f"{'cell/corner':<32} {'ngspice runs':>12} {'analyses':>9} {'ngspice s':>10}")
     for key in sorted(pool.runs):
         runs, analyses, seconds = pool.runs[key]
-        print(f"{key:<24} {runs:>12} {analyses:>9} {seconds:>10.0f}")
+        print(f"{key:<32} {runs:>12} {analyses:>9} {seconds:>10.0f}")
     total = [sum(row[k] for row in pool.runs.values()) for k in range(3)]
-    print(f"{'all':<24} {total[0]:>12} {total[1]:>9} {total[2]:>10.0f}"
+    print(f"{'all':<32} {total[0]:>12} {total[1]:>9} {total[2]:>10.0f}"
           f"  ({elapsed:.0f} s on {pool.workers} workers)")
     return 0
 

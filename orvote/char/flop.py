@@ -312,9 +312,10 @@ def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limi
         name = f"{flop.name}.{kind}.{edge}.d{d_index}.ck{ck_index}"
         deck = constraint_deck(flop, netlist, corner, kind, edge, ends[d_index], ends[ck_index],
                                load, low, high, name, limit)
-        _, log = pool.run(name, deck, f"{flop.name}/{corner.name}", 0)
+        tally = f"{flop.name}/{corner.name} constraints"
+        _, log = pool.run(name, deck, tally, 0)
         value, steps = read_search(log)
-        pool.tally(f"{flop.name}/{corner.name}", 0, steps + 1)
+        pool.tally(tally, 0, steps + 1)
         values[(d_index, ck_index)] = value
         previous = ((d_index, ck_index), value)
     return values

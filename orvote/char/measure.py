@@ -84,5 +84,5 @@ def supply_energy(time, current, vdd, start, stop):
 
 
 def pin_charge(time, current, start, stop):
-    """Charge a driving source puts into a pin over [start, stop], less its settled current."""
-    return -integral(time, current, start, stop) + at(time, current, stop) * (stop - start)
+    """Charge a driving source puts into a pin over [start, stop]."""
+    return -integral(time, current, start, stop)

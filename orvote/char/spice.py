@@ -98,7 +98,7 @@ def spiceinit() -> str:
     return path.read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 
-OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
+OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 trtol=1"
 
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:

@@ -1,0 +1,243 @@
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from orvote.char import decks, liberty, measure, tables
+from orvote.char.cells import CELLS, Combinational, condition, evaluate
+from orvote.char.decks import Grid
+from orvote.char.search import read_search, search_deck
+from orvote.char.spice import Corner, Pool, SimError, corners, read_netlist, read_wrdata
+
+CASES = "tests/cases"
+TT = Corner("tt", "tt", 1.2, 25)
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+@pytest.fixture
+def pool(tmp_path):
+    return Pool(tmp_path / "runs", workers=2)
+
+
+def rc_crossing(fraction, ramp, tau):
+    """Time at which an RC driven by a straight ramp of length ramp reaches fraction of the swing."""
+    def level(t):
+        if t <= ramp:
+            return (t - tau * (1 - math.exp(-t / tau))) / ramp
+        at_end = (ramp - tau * (1 - math.exp(-ramp / tau))) / ramp
+        return 1 - (1 - at_end) * math.exp(-(t - ramp) / tau)
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if level(middle) < fraction else (low, middle)
+    return low
+
+
+def run_toggle(pool, cell, netlist, grid, state, outputs):
+    deck, timing = tables.toggle_deck(cell, netlist, TT, grid, "A", state, outputs, "case")
+    folder, _ = pool.run("case", deck, "case", len(timing))
+    return tables.read_toggle(folder, "case", cell, TT, grid, "A", state, outputs, timing)
+
+
+@needs_ngspice
+def test_rc_delay_slew_and_capacitance_match_the_hand_calculation(pool):
+    cell = Combinational("rc_cell", ["A"], {"X": "A"}, settle_ns=4.0)
+    netlist = read_netlist(__import__("pathlib").Path(CASES) / "rc_cell.spice")
+    grid = Grid([0.0186, 0.6408], [0.001, 0.03])
+    edges = run_toggle(pool, cell, netlist, grid, {}, ("X",))["X"]
+    for i, slew in enumerate(grid.slews):
+        ramp = slew * 1e-9 / 0.6
+        for j, load in enumerate(grid.loads):
+            tau = 10e3 * (20e-15 + load * 1e-12)
+            delay = rc_crossing(0.5, ramp, tau) - ramp / 2
+            slew_out = rc_crossing(0.8, ramp, tau) - rc_crossing(0.2, ramp, tau)
+            for edge in ("rise", "fall"):
+                assert edges.delay[edge][i, j] == pytest.approx(delay * 1e9, rel=0.01)
+                assert edges.slew[edge][i, j] == pytest.approx(slew_out * 1e9, rel=0.01)
+                # the source charges both capacitors through the resistor
+                assert edges.charge[edge][i, j] == pytest.approx(20e-3 + load, rel=0.01)
+
+
+@needs_ngspice
+def test_inverter_delay_and_slew_match_a_second_simulation(pool, tmp_path):
+    cell = Combinational("inv_cell", ["A"], {"X": "!A"})
+    netlist = read_netlist(__import__("pathlib").Path(CASES) / "inv_cell.spice")
+    grid = Grid([0.0966], [0.0234])
+    edges = run_toggle(pool, cell, netlist, grid, {}, ("X",))["X"]
+
+    # the same edges measured by ngspice's own meas, from one hand-written deck
+    ramp = 0.0966e-9 / 0.6
+    deck = "\n".join([
+        "* inverter edges measured by meas", *TT.header(), f'.include "{netlist.path}"',
+        "xdut a x vdd vss inv_cell", "vvdd vdd 0 1.2", "vvss vss 0 0", "cx x 0 23.4f",
+        f"va a 0 pwl(0 0 0.1n 0 {0.1e-9 + ramp:.6g} 1.2 2n 1.2 {2e-9 + ramp:.6g} 0)",
+        ".option klu method=gear reltol=1e-4", ".control", "tran 1p 4n 0 5p",
+        "meas tran fall trig v(a) val=0.6 rise=1 targ v(x) val=0.6 fall=1",
+        "meas tran rise trig v(a) val=0.6 fall=1 targ v(x) val=0.6 rise=1",
+        "meas tran fslew trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1",
+        "meas tran rslew trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1",
+        "echo @meas $&rise $&fall $&rslew $&fslew", "quit", ".endc", ".end", ""])
+    _, log = pool.run("second", deck, "case", 1)
+    from orvote.char.spice import echoed
+    rise, fall, rise_slew, fall_slew = (float(w) * 1e9 for w in echoed(log, "meas")[0])
+    assert edges.delay["rise"][0, 0] == pytest.approx(rise, rel=0.01)
+    assert edges.delay["fall"][0, 0] == pytest.approx(fall, rel=0.01)
+    assert edges.slew["rise"][0, 0] == pytest.approx(rise_slew, rel=0.01)
+    assert edges.slew["fall"][0, 0] == pytest.approx(fall_slew, rel=0.01)
+    # equal widths make the rising edge clearly slower, so a swapped edge would show
+    assert rise > 1.2 * fall
+
+
+def synthetic_results(cell, grid, slow_first):
+    """Edges for every toggle of or_mux2_x1, zero but for the two side states of the A0 arc."""
+    shape = (len(grid.slews), len(grid.loads))
+    results = {}
+    for pin in cell.inputs:
+        for output in cell.functions:
+            for state, _ in cell.sensitised(pin, output):
+                edges = tables.Edges()
+                for edge in ("rise", "fall"):
+                    edges.delay[edge] = np.full(shape, 0.1)
+                    edges.slew[edge] = np.full(shape, 0.05)
+                    edges.energy[edge] = np.full(shape, 0.001)
+                    edges.charge[edge] = np.full(shape, 0.002)
+                results[(pin, condition(state), output)] = edges
+        for state in cell.passive(pin):
+            edges = tables.Edges()
+            for edge in ("rise", "fall"):
+                edges.energy[edge] = np.full((len(grid.slews), 1), 0.001)
+                edges.charge[edge] = np.full((len(grid.slews), 1), 0.002)
+            results[(pin, condition(state), None)] = edges
+    first = results[("A0", "!A1&!S", "X")]
+    second = results[("A0", "A1&!S", "X")]
+    # each state is the slower one at one grid point
+    first.delay["rise"][0, 0], second.delay["rise"][0, 0] = (0.3, 0.2) if slow_first else (0.2, 0.3)
+    first.delay["rise"][1, 1], second.delay["rise"][1, 1] = (0.4, 0.5) if slow_first else (0.5, 0.4)
+    first.slew["fall"][0, 1], second.slew["fall"][0, 1] = (0.09, 0.07) if slow_first else (0.07, 0.09)
+    return results
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_the_slowest_side_state_is_taken_at_every_point(slow_first):
+    cell = CELLS["or_mux2_x1"]
+    grid = Grid([0.0186, 0.0966], [0.001, 0.0234])
+    leakage = {condition(state): 100.0 for state in cell.states()}
+    built = tables.assemble(cell, synthetic_results(cell, grid, slow_first), leakage, grid, 1.0)
+    output = next(pin for pin in built.pins if pin.name == "X")
+    arc = next(t for t in output.timing if t.related_pin == "A0")
+    assert arc.when is None
+    assert arc.tables["cell_rise"].values[0, 0] == 0.3
+    assert arc.tables["cell_rise"].values[1, 1] == 0.5
+    assert arc.tables["fall_transition"].values[0, 1] == 0.09
+    assert arc.tables["cell_fall"].values[0, 0] == 0.1
+
+
+def test_arcs_follow_the_function():
+    mux = CELLS["or_mux2_x1"]
+    select = [(arc.sense, arc.when) for arc in mux.arcs() if arc.pin == "S"]
+    assert select == [("negative_unate", "A0&!A1"), ("positive_unate", "!A0&A1"), ("non_unate", None)]
+    majority = CELLS["or_maj3_x1"]
+    senses = {(arc.pin, arc.output): arc.sense for arc in majority.arcs()}
+    assert senses[("A", "X")] == "positive_unate" and senses[("A", "XN")] == "negative_unate"
+    assert majority.passive("A") == [{"B": 0, "C": 0}, {"B": 1, "C": 1}]
+    assert evaluate("(!S*A0)+(S*A1)", {"S": 1, "A0": 0, "A1": 1}) == 1
+
+
+RC_SEARCH = ["* rc search case", "r1 in out 1k", "c1 out 0 1p", "vin in 0 pwl(0 0 1p 1 1 1)",
+             ".option reltol=1e-6"]
+RC_TRIAL = ["tran 1p 3n 0 5p", "meas tran v find v(out) at=$&x", "let ok = v gt 0.5", "destroy all"]
+
+
+@needs_ngspice
+def test_bisection_finds_the_rc_half_time_to_a_picosecond(pool):
+    # the bracket misses the answer on purpose, so it must widen first
+    deck = search_deck(RC_SEARCH, RC_TRIAL, 0.1e-9, 0.3e-9, variables=["v"])
+    _, log = pool.run("search", deck, "case", 0)
+    value, steps = read_search(log)
+    assert value == pytest.approx(1e-9 * math.log(2), abs=1.5e-12)
+    assert steps < 20
+
+
+@needs_ngspice
+def test_bisection_that_meets_its_count_limit_fails(pool):
+    deck = search_deck(RC_SEARCH, RC_TRIAL, 0.1e-9, 0.3e-9, limit=5, variables=["v"])
+    _, log = pool.run("search", deck, "case", 0)
+    with pytest.raises(SimError, match="limit of 5 steps"):
+        read_search(log)
+
+
+def test_search_output_without_a_result_fails():
+    with pytest.raises(SimError, match="no result"):
+        read_search("@step 0 1e-10 1\n")
+    with pytest.raises(SimError, match="unreadable"):
+        read_search("@result 1e-10 zz 3 0\n")
+
+
+def test_missing_and_garbled_wrdata_fail(tmp_path):
+    with pytest.raises(SimError, match="wrote no"):
+        read_wrdata(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(x)\n0 0\n1e-9 0.6\n2e-9 nonsense\n")
+    with pytest.raises(SimError, match="unreadable"):
+        read_wrdata(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(x)\n0 0 1\n1e-9 0.6 1\n")
+    with pytest.raises(SimError, match="another width"):
+        read_wrdata(short)
+
+
+def test_leakage_output_missing_a_state_fails():
+    with pytest.raises(SimError, match="1 of 2 states"):
+        tables.read_leakage("@leak 0 1.5e-10\n", ["!A", "A"])
+    with pytest.raises(SimError, match="unreadable"):
+        tables.read_leakage("@leak 0 1.5e-10\n@leak 1 nan?\n", ["!A", "A"])
+
+
+@needs_ngspice
+def test_an_ngspice_error_fails_the_run(pool):
+    with pytest.raises(SimError):
+        pool.run("broken", "* broken deck\nr1 a 0 1k\n.control\nlet y = nosuchvector + 1\nquit\n.endc\n.end\n",
+                 "case", 1)
+
+
+def test_an_output_that_does_not_settle_fails():
+    time = np.linspace(0, 2e-9, 201)
+    inp = np.clip((time - 0.1e-9) / 0.1e-9, 0, 1) * 1.2
+    out = np.clip((time - 0.2e-9) / 10e-9, 0, 1) * 1.2
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        measure.edge(time, inp, out, 1.2, True, True, 0.05e-9, 2e-9)
+
+
+def test_crossings_are_interpolated_in_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, value, 0.25, True).tolist() == [0.25]
+    assert measure.crossings(time, value, 0.25, False).tolist() == [2.75]
+
+
+def test_kit_grid_and_corners_are_read_from_their_files(tmp_path):
+    grid = liberty.kit_grid(liberty.kit_header())
+    assert len(grid.slews) == 7 and len(grid.loads) == 7
+    assert grid.slews[0] == pytest.approx(0.0186) and grid.loads[-1] == pytest.approx(0.3)
+    found = corners(__import__("pathlib").Path("signoff/orvote.limits.toml"))
+    assert found["ss"].process == "ss" and found["ss"].vdd == pytest.approx(1.08)
+    with pytest.raises(SimError, match="no specification"):
+        corners(tmp_path / "absent.toml")
+
+
+def test_a_garbled_kit_header_or_lef_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(liberty.LibertyError):
+        liberty.kit_header(garbled)
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO x\n  CLASS CORE ;\nEND x\n")
+    with pytest.raises(liberty.LibertyError, match="no SIZE"):
+        liberty.lef_area(lef)
+
+
+def test_decks_use_the_ramp_of_the_kit_thresholds():
+    # 20 to 80 % of a straight ramp is 60 % of its length
+    assert decks.RAMP * 0.6 == pytest.approx(1.0)
