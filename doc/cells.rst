@@ -55,7 +55,7 @@ X = maj(A,B,C) and XN = !X, from the CPL module of the lecture's section "CPL" w
      - BT
      - BN
 
-For each code exactly one branch of each rail conducts, so every branch is the only path that pulls its rail low for some code. The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, so their input capacitance is about twice that of A.
+For each code exactly one branch of each rail conducts, so every branch is the only path that pulls its rail low for some code. The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, eight 0.42 um NMOS gates each, so their input capacitance in the typical Liberty is 11.1 fF and 12.9 fF against 1.6 fF for A (``make lib``, 2026-12-22). That is several times the kit's usual input load, and buffering B and C as A is would cut it at the cost of four transistors.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,8 @@ or_dfftg_x1
 -----------
 
 Q takes D at the rising edge of CK. D is buffered by an inverter (DN), so the pin drives gates only, and a clock inverter pair gives CKN and CKP. The master latch is open while CK = 0: its forward TG passes DN into M, the inverter gives MB, and the loop closes through a feedback inverter and a TG that conducts while CK = 1. The slave has the same form with the clock phases swapped, passing MB into S, and the output inverter gives Q = !SB. The feedback inverters are the narrowest devices (0.22 um NMOS, 0.30 um PMOS), the others are 0.30 um and 0.45 um, and the output inverter is 0.50 um and 0.80 um. On the schematic, clock-to-Q into 5 fF was 173 ps at tt and 278 ps at ss.
+
+Its setup, hold and pulse-width searches use the rule for every flip-flop below: a trial passes only when Q takes the right value and clock-to-Q stays within 10 % of its value with early, stable data at the same slews and with 1 fF on Q, the least load of the index. In the typical Liberty of ``make lib`` (2026-12-22), setup is 84 ps for a rising and 58 ps for a falling D, hold is -37 ps and 31 ps, and the least CK pulses are 130 ps high and 167 ps low, all with 18.6 ps edges. The kit's sg13g2_dfrbp_1 gives 112 ps and 115 ps of setup and -56 ps and -32 ps of hold at the same slews.
 
 or_tfilt_x1
 -----------
@@ -213,7 +215,7 @@ or_mux2n_x1
    200 ps after the edge the pass node sits at least 50 mV above the output inverter's trip, at ss both at 125 C and at -40 C. A passed 1 is lowest when cold, because Vtn rises as the temperature falls. A bench on the extracted cell prints the node voltage and the trip at both temperatures, and its delay at ss, 1.08 V, -40 C.
 
 Constraints of every flip-flop
-   A setup, hold or recovery trial passes only when the cell captures the right value and its clock-to-Q is at most 10 % above its value with early, stable data at the same slew and load.
+   A setup, hold, recovery or pulse-width trial passes only when the cell captures the right value and its clock-to-Q is at most 10 % above its value with early, stable data at the same slew and load. ``orvote.char`` applies this to or_dfftg_x1 already, and or_dfftgr_x1 takes it over for recovery and removal.
 
 or_tmrdff_x1
    A setup, hold or minimum pulse width trial passes only when the slave nodes of all three copies hold the right value, and the worst copy's limit is written to Liberty. A limit found at the voted Q would let one copy keep the old value for a cycle, in which a single strike on another copy flips Q.

@@ -17,7 +17,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - A fault entry that only applies its patch rebuilds nothing, so the old GDS is judged and every planted fault is missed. Building with plain ``make`` instead reruns characterisation on the broken cell, and a build that fails is no catch.
      - high
      - Each fault entry builds with ``make gds CELLS=...``, so the generator does not compare its drawing with its circuit and the characteriser is not run on a faulted copy.
-     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is in and caught by lvs (run of 2026-12-22), and its build log shows only the GDS of or_maj3_x1 being remade. The other four stand as ``faults:*`` rows.
+     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is caught by lvs and dfftg_swap_d_ck by logic (runs of 2026-12-22), and each build remakes only the GDS of its cell while the committed Liberty is judged. The other three stand as ``faults:*`` rows.
    * - 2
      - The cross-coupled restorers of the CPL voter drive a rail whose branch is cut, so a cut in a branch that only passes a 1 leaves all eight codes right. In binary code order the floating rail keeps the previous code's value, which hides five of the eight cuts.
      - high
@@ -32,7 +32,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - Full 7x7 tables for every arc and side state, with setup and hold bisected to 1 ps on 16 points, cost about 2,440 core-seconds per corner. That is 41 minutes on 2 cores rather than 15, and the kit's slew index ends at 2.5074 ns, not 1.26 ns.
      - high
      - Delay and slew stay 7x7 on the index values read from the kit's Liberty. Setup, hold, recovery and removal become 2x2 tables on the index end points, each bisection bracketed from its neighbour and run in one ngspice process, and the budget is counted in runs.
-     - The characteriser prints its run count for each cell, and ``make lib`` is timed on 2 cores. Pending ``orvote:liberty`` and ``orvote:arcs``.
+     - ``make lib`` prints its ngspice runs, analyses and simulator seconds for each cell and corner, with the constraint searches apart. For the four drawn cells at tt and ss it made 114 runs with 2,226 analyses and took 237 s on 2 cores (run of 2026-12-22, two workers pinned to two cores), 21 % of the plan's 19 minutes for all ten cells. The liberty and arcs checks pass for the four cells at both corners (signoff run of 2026-12-22).
    * - 5
      - The critical-charge search over 73 nodes, two states and two corners takes about 24 minutes on 2 cores and had no place in the budget.
      - high
@@ -67,7 +67,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - As first listed, or_dfftg_x1 put D on a TG diffusion, so D's capacitance was 6.2 fF with CK low and 1.0 fF with CK high, beyond the factor of 1.35 that arcs allows. CPL cells also took true inputs straight from their pins.
      - medium
      - Data inputs drive gates only. The flip-flops buffer D, and CPL cells pass true data from a second inverter.
-     - It holds in the four drawn cells. Their LVS against the hand-written CDL passes (signoff lvs, run of 2026-12-22), and in those CDLs every input reaches gates only: D of or_dfftg_x1 drives only its inverter, and the branches of or_maj3_x1 pass AT and BT from the second inverters. The capacitance items of the arcs check cover it once Liberty exists, pending ``orvote:arcs``.
+     - It holds in the four drawn cells. Their LVS against the hand-written CDL passes (signoff lvs, run of 2026-12-22), and in those CDLs every input reaches gates only: D of or_dfftg_x1 drives only its inverter, and the branches of or_maj3_x1 pass AT and BT from the second inverters. The arcs check's capacitance items pass for every input of the four cells at tt and ss (run of 2026-12-22): D of or_dfftg_x1 is 1.86 fF in the typical Liberty, and signoff's charge over swing gave 1.862 fF.
    * - 12
      - At ss the pass node of the NMOS-only mux reaches 0.50 V 200 ps after the edge while the output trips at 0.545 V, so X falls in 1.3 ns against 236 ps for the kit mux.
      - medium
@@ -107,7 +107,7 @@ These four cases come from the issue "Cases from a second review of the plan". N
      - A passing setup, hold or recovery trial has no bound on clock-to-Q. The written constraint can then sit where the flop is close to metastable and clock-to-Q is far longer than the table gives.
      - high
      - A trial passes only with the right capture and a clock-to-Q at most 10 % above its value for early, stable data at the same slew and load.
-     - Constraint trials in the characteriser with the clock-to-Q bound, pending ``case:constraint_clock_to_q``.
+     - ``orvote.char`` applies the bound to every setup, hold and pulse-width trial of or_dfftg_x1, with the load at the index's least value (1 fF). The test ``test_setup_sits_at_the_clock_to_q_bound_of_the_drawn_flop`` checks with a second deck that clock-to-Q is within the bound at the written setup and past it, or the capture wrong, 2 ps earlier. The signoff arcs check found the cell working at each written setup and hold and disturbed 30 % short of it (run of 2026-12-22).
    * - S4
      - The NMOS-only mux is sized at ss and 125 C, but the passed 1 is lowest when cold, because Vtn rises by about 0.7 mV/K (some 115 mV from 125 C to -40 C) while the trip of an NMOS-heavy inverter does not fall with it. The 50 mV margin can therefore turn negative at ss, 1.08 V, -40 C.
      - medium

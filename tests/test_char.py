@@ -241,3 +241,42 @@ def test_a_garbled_kit_header_or_lef_fails(tmp_path):
 def test_decks_use_the_ramp_of_the_kit_thresholds():
     # 20 to 80 % of a straight ramp is 60 % of its length
     assert decks.RAMP * 0.6 == pytest.approx(1.0)
+
+
+@needs_ngspice
+def test_setup_sits_at_the_clock_to_q_bound_of_the_drawn_flop(pool):
+    """At the setup found, clock-to-Q is within 10 % of its early-data value; 2 ps earlier it is not,
+    or the flop misses the data. A second deck with ngspice's meas judges both."""
+    from pathlib import Path
+
+    from orvote.char import flop
+
+    path = Path("build/extracted/or_dfftg_x1.spice")
+    assert path.is_file(), "run make lib first: the drawn flip-flop's extracted netlist is missing"
+    cell = CELLS["or_dfftg_x1"]
+    netlist = read_netlist(path)
+    slew, load = 0.0186, 0.001
+    deck = flop.constraint_deck(cell, netlist, TT, "setup", "rise", slew, slew, load,
+                                -0.2e-9, 0.3e-9, "setup", 40)
+    _, log = pool.run("setup", deck, "case", 0)
+    setup, _ = read_search(log)
+
+    ramp = slew * 1e-9 / 0.6
+    tc = 2.5e-9
+    lines = flop.circuit(cell, netlist, TT, "setup case", load)
+    lines += [".control"]
+    ck = flop.preamble_clock(1.2) + [(tc - ramp / 2, 0), (tc + ramp / 2, 1.2), (6e-9, 1.2)]
+    lines.append(f"alter @vck[pwl] = {decks.pwl(ck)}")
+    for k, before in enumerate((1.5e-9, setup, setup - 2e-12)):
+        d = [(0, 0), (tc - before - ramp / 2, 0), (tc - before + ramp / 2, 1.2), (6e-9, 1.2)]
+        lines += [f"alter @vd[pwl] = {decks.pwl(d)}", "tran 1p 5n 0 5p",
+                  f"meas tran q{k} when v(q)=0.6 rise=1 td={tc - ramp / 2:.6g}",
+                  "meas tran end find v(q) at=4.9n", f"echo @case {k} $&q{k} $&end", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    _, log = pool.run("second", "\n".join(lines), "case", 3)
+    from orvote.char.spice import echoed
+    cases = {int(w[0]): (float(w[1]) - tc, float(w[2])) for w in echoed(log, "case")}
+    reference = cases[0][0]
+    at_setup, short = cases[1], cases[2]
+    assert at_setup[1] > 1.08 and at_setup[0] <= 1.1 * reference * 1.002
+    assert short[1] < 1.08 or short[0] > 1.1 * reference

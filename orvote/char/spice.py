@@ -138,7 +138,7 @@ class Pool:
 
     def __init__(self, folder: Path, workers: int | None = None):
         self.folder = folder
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.runs = {}
         self.lock = threading.Lock()
         self.local = threading.local()

@@ -6,7 +6,7 @@ orvote is a small cell library for IHP SG13G2 built from transmission gates (TG)
 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`), two commands do everything:
 
-    make          # venv with the pinned packages, GDS of every drawn cell, LEF
+    make          # venv with the pinned packages, GDS of every drawn cell, LEF, Liberty
     make test     # pytest, then signoff run signoff/orvote.toml
 
 `make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it.
@@ -17,10 +17,10 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 
 | cell | function | state |
 |---|---|---|
-| or_mux2_x1 | X = S ? A1 : A0 | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
-| or_maj3_x1 | X = maj(A,B,C), XN = !X | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
-| or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
-| or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original and logic pass in `make test` |
+| or_mux2_x1 | X = S ? A1 : A0 | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
+| or_maj3_x1 | X = maj(A,B,C), XN = !X | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
+| or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
+| or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
 | or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | not drawn |
 | or_xor2_x1 | X = A ^ B | not drawn |
 | or_maj3_x2 | as or_maj3_x1, twice the output drive | not drawn |
@@ -60,7 +60,7 @@ Each rail of the voter has four branches of two series NMOS, and every one of th
 | area | 38.10 um2 | 52.62 um2 |
 | transistors | 24 | 34 |
 
-The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 lacks. CKN and CKP run as two Metal1 lines through the middle of the cell, and the nets that cross them go under in poly. On the extracted cell with 5 fF on Q, clock-to-Q was 244 ps (Q rising) and 302 ps (Q falling) at tt, and 398 ps and 494 ps at ss, against 181 ps and 199 ps at tt on the CDL without wiring (one-off ngspice runs of 2026-12-22). The largest wiring term is 1.6 fF between the two clock lines, which switch in opposite directions.
+The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 lacks. CKN and CKP run as two Metal1 lines through the middle of the cell, and the nets that cross them go under in poly. On the extracted cell with 5 fF on Q, clock-to-Q was 244 ps (Q rising) and 302 ps (Q falling) at tt, and 398 ps and 494 ps at ss, against 181 ps and 199 ps at tt on the CDL without wiring (one-off ngspice runs of 2026-12-22). The Liberty below gives it at the kit's reference point. The largest wiring term is 1.6 fF between the two clock lines, which switch in opposite directions.
 
 ### or_tfilt_x1
 
@@ -71,6 +71,33 @@ The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 l
 | transistors | 22 |
 
 A glitch on A that ends before the four-inverter delay line has passed it never reaches the guard gate's output. In bisection runs of 2026-12-22 on the extracted cell with 5 fF on X, the widest glitch kept off X was 167 ps at ff, 1.32 V, -40 C with 10 ps edges (176 ps with the kit's sg13g2_buf_1 driving A), and the narrowest pulse that passed was 539 ps at ss, 1.08 V, -40 C with the buffer, against the specification's 150 ps and 600 ps. Forty mismatch samples kept both within the limits at three sigma with 5 fF on X. With 20 fF the pass figure's mean plus three sigma is about 600 ps, at the limit. The documentation page "Cells", section or_tfilt_x1, gives the sizing and these runs. They are the design's own figures, because the specification's filter bench is not written yet. The kit has no cell of this function.
+
+## Liberty
+
+`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For or_dfftg_x1 setup and hold are 2 by 2 tables on the end points of the slew index, and the least CK pulses are found at both end slews. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
+
+Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the typical Liberty of `make lib` on 2026-12-22, beside the kit's typical Liberty. Delays are rise/fall in ps, with the slowest pin given.
+
+| cell | slowest delay | input capacitance | leakage, mean / worst state | kit cell | its delay | its capacitance | its leakage |
+|---|---|---|---|---|---|---|---|
+| or_mux2_x1 | 253/257 (S to X) | 2.0 to 4.5 fF | 187 / 244 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
+| or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | none chosen yet | | | |
+| or_dfftg_x1 | 409/451 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
+| or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
+
+or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive eight branch gates each, which is why their capacitance is high.
+
+`make lib` prints its ngspice runs per cell and corner. With two workers pinned to two cores it took 237 s in all on 2026-12-22:
+
+| cell | corner | ngspice runs | analyses | simulator seconds |
+|---|---|---|---|---|
+| or_mux2_x1 | tt / ss | 13 / 13 | 337 / 337 | 22 / 25 |
+| or_maj3_x1 | tt / ss | 13 / 13 | 337 / 337 | 90 / 94 |
+| or_dfftg_x1, tables and leakage | tt / ss | 9 / 9 | 93 / 93 | 38 / 30 |
+| or_dfftg_x1, constraint searches | tt / ss | 20 / 20 | 296 / 296 | 77 / 68 |
+| or_tfilt_x1 | tt / ss | 2 / 2 | 50 / 50 | 14 / 9 |
+
+The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells.
 
 ## Layout back ends
 
@@ -91,9 +118,9 @@ At this height the stack draws its rails inside the cell rather than centred on 
 
 | path | holds |
 |---|---|
-| `orvote/` | template reader, layout back ends, cell generators, LEF writer |
+| `orvote/` | template reader, layout back ends, cell generators, LEF writer, characteriser (`orvote.char`) and specify generator |
 | `cells/` | hand-written CDL of each cell, and the back-end record |
-| `lef/`, `verilog/` | committed LEF abstracts (equal to the rebuilt ones) and Verilog models |
+| `lef/`, `lib/`, `verilog/` | committed LEF abstracts and Liberty (equal to the rebuilt ones), and Verilog models with generated specify blocks |
 | `template/sg13g2.toml` | the row template, generated from the kit |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/design_review.rst` | the findings of the plan's design reviews and what covers each |
