@@ -9,7 +9,7 @@ from orvote.char import decks, liberty, measure, tables
 from orvote.char.cells import CELLS, Combinational, condition, evaluate
 from orvote.char.decks import Grid
 from orvote.char.search import read_search, search_deck
-from orvote.char.spice import Corner, Pool, SimError, corners, read_netlist, read_wrdata
+from orvote.char.spice import Corner, Pool, SimError, corners, read_leakage, read_netlist, read_wrdata
 
 CASES = "tests/cases"
 TT = Corner("tt", "tt", 1.2, 25)
@@ -190,9 +190,9 @@ def test_missing_and_garbled_wrdata_fail(tmp_path):
 
 def test_leakage_output_missing_a_state_fails():
     with pytest.raises(SimError, match="1 of 2 states"):
-        tables.read_leakage("@leak 0 1.5e-10\n", ["!A", "A"])
+        read_leakage("@leak 0 1.5e-10\n", ["!A", "A"])
     with pytest.raises(SimError, match="unreadable"):
-        tables.read_leakage("@leak 0 1.5e-10\n@leak 1 nan?\n", ["!A", "A"])
+        read_leakage("@leak 0 1.5e-10\n@leak 1 nan?\n", ["!A", "A"])
 
 
 @needs_ngspice

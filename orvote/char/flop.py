@@ -3,10 +3,11 @@
 import numpy as np
 
 from orvote.char import decks, measure
+from orvote.char import liberty as lib
 from orvote.char.cells import FlipFlop
 from orvote.char.decks import Grid
-from orvote.char.search import read_search, search_deck
-from orvote.char.spice import Corner, Netlist, Pool, SimError, echoed, read_wrdata
+from orvote.char.search import STEP_LIMIT, read_search, search_deck
+from orvote.char.spice import Corner, Netlist, Pool, SimError, echoed, read_leakage, read_wrdata
 
 # a constraint trial passes only if Q is right and clock-to-Q is at most this much above its
 # value with early, stable data at the same slews and load
@@ -126,7 +127,8 @@ def passive(flop, netlist, corner, grid: Grid, pool: Pool, pin: str, clock_level
     lines += ["quit", ".endc", ".end", ""]
     folder, _ = pool.run(name, "\n".join(lines), f"{flop.name}/{corner.name}", len(timing))
 
-    first_rises = toggled == clock or not stored
+    # D leaves its stored level first, so it falls first where Q holds 1
+    first, second = ("fall", "rise") if toggled == data and stored else ("rise", "fall")
     found = {key: np.zeros(len(grid.slews)) for key in ("rise", "fall", "charge_rise", "charge_fall")}
     for k, t1, t3, stop in timing:
         wave = read_wrdata(folder / f"{name}.{k}.txt")
@@ -134,8 +136,7 @@ def passive(flop, netlist, corner, grid: Grid, pool: Pool, pin: str, clock_level
         if abs(measure.at(time, q, stop) - level) > 0.1 * vdd or \
                 abs(measure.at(time, q, t1) - level) > 0.1 * vdd:
             raise measure.MeasureError(f"{folder / name}.{k}: Q does not hold {stored}")
-        for edge, start, end in ((("rise", "fall") if first_rises else ("fall", "rise"))[0], t1, t3), \
-                ((("fall", "rise") if first_rises else ("rise", "fall"))[0], t3, stop):
+        for edge, start, end in ((first, t1, t3), (second, t3, stop)):
             found[edge][k] = measure.supply_energy(time, wave["i(vvdd)"], vdd, start, end) * 1e12
             charge = measure.pin_charge(time, wave[f"i(v{toggled})"], start, end)
             found[f"charge_{edge}"][k] = abs(charge) / vdd * 1e12
@@ -195,7 +196,6 @@ def leakage(flop, netlist, corner, pool: Pool) -> dict[str, float]:
         k, value = int(words[0]), float(words[1])
         if abs(value - states[k][2] * vdd) > 0.1 * vdd:
             raise SimError(f"{flop.name}: state {names[k]} lost its stored value (Q at {value:.3g} V)")
-    from orvote.char.tables import read_leakage
     return read_leakage(log, names)
 
 
@@ -295,7 +295,6 @@ CHAINS = [(kind, edge, ((0, 0), (1, 0), (1, 1), (0, 1)))
 def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limit=None):
     """Searches at the end points of the slew index, setup and hold on a 2 by 2 table and pulses on
     both CK slews; each search after the first is bracketed around its neighbour's result."""
-    from orvote.char.search import STEP_LIMIT
     limit = limit or STEP_LIMIT
     ends = [grid.slews[0], grid.slews[-1]]
     load = grid.loads[0]
@@ -323,7 +322,6 @@ def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limi
 
 def assemble(flop: FlipFlop, ckq, passives, searches, leakage_pw, grid: Grid, area: float):
     """The Liberty cell of the flip-flop."""
-    from orvote.char import liberty as lib
 
     index2 = [grid.slews, grid.loads]
     index1 = [grid.slews]

@@ -133,6 +133,20 @@ def echoed(log: str, key: str) -> list[list[str]]:
     return rows
 
 
+def read_leakage(log: str, names: list[str]) -> dict[str, float]:
+    found = {}
+    for words in echoed(log, "leak"):
+        if len(words) != 2:
+            raise SimError(f"leakage line unreadable: {' '.join(words)}")
+        try:
+            found[names[int(words[0])]] = float(words[1]) * 1e12
+        except (ValueError, IndexError):
+            raise SimError(f"leakage line unreadable: {' '.join(words)}") from None
+    if len(found) != len(names):
+        raise SimError(f"leakage printed for {len(found)} of {len(names)} states")
+    return found
+
+
 class Pool:
     """ngspice in batch, one thread each, on a pool of workers that each own a run folder."""
 

@@ -5,9 +5,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from orvote.char import decks, measure
-from orvote.char.cells import Combinational, condition
+from orvote.char import liberty as lib
+from orvote.char.cells import Combinational, condition, evaluate
 from orvote.char.decks import Grid
-from orvote.char.spice import Corner, Netlist, Pool, read_wrdata
+from orvote.char.spice import Corner, Netlist, Pool, read_leakage, read_wrdata
 
 
 @dataclass
@@ -100,7 +101,6 @@ def read_toggle(folder, name, cell, corner, grid, pin, state, outputs, timing) -
 
 
 def cell_value(cell: Combinational, output, state, pin, value):
-    from orvote.char.cells import evaluate
     return evaluate(cell.functions[output], {**state, pin: value})
 
 
@@ -157,24 +157,8 @@ def leakage(cell: Combinational, netlist: Netlist, corner: Corner, pool: Pool) -
     return read_leakage(log, [condition(state) for state in states])
 
 
-def read_leakage(log: str, names: list[str]) -> dict[str, float]:
-    from orvote.char.spice import SimError, echoed
-    found = {}
-    for words in echoed(log, "leak"):
-        if len(words) != 2:
-            raise SimError(f"leakage line unreadable: {' '.join(words)}")
-        try:
-            found[names[int(words[0])]] = float(words[1]) * 1e12
-        except (ValueError, IndexError):
-            raise SimError(f"leakage line unreadable: {' '.join(words)}") from None
-    if len(found) != len(names):
-        raise SimError(f"leakage printed for {len(found)} of {len(names)} states")
-    return found
-
-
 def assemble(cell: Combinational, results, leakage: dict[str, float], grid: Grid, area: float):
     """The Liberty cell: slowest side state for delay and slew, mean energy over the states."""
-    from orvote.char import liberty as lib
 
     index2 = [grid.slews, grid.loads]
     index1 = [grid.slews]
