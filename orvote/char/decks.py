@@ -31,7 +31,13 @@ def window(corner: Corner, settle_ns: float, load_pf: float) -> float:
 
 
 def pwl(points) -> str:
+    """A PWL vector as alter takes it."""
     return "[ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
+
+
+def source(node: str, points) -> str:
+    """A voltage source named after its node, driving a PWL waveform from ground."""
+    return f"v{node} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
 def top(title: str, corner: Corner, netlist: Netlist) -> list[str]:

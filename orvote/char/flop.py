@@ -159,9 +159,9 @@ def leakage(flop, netlist, corner, pool: Pool) -> dict[str, float]:
         lines.append(decks.instance(netlist, prefix))
         lines += decks.supplies(corner, prefix)
         ck_points = preamble_clock(vdd, stay_high=bool(ck))
-        lines.append(f"v{prefix}{clock} {prefix}{clock} 0 pwl{decks.pwl(ck_points)[1:-1].join('()')}")
+        lines.append(decks.source(f"{prefix}{clock}", ck_points))
         d_points = [(0, q * vdd), (D_SET, q * vdd), (D_SET + FAST, d * vdd)]
-        lines.append(f"v{prefix}{data} {prefix}{data} 0 pwl{decks.pwl(d_points)[1:-1].join('()')}")
+        lines.append(decks.source(f"{prefix}{data}", d_points))
         saved += [f"v(x{prefix}dut.{net})" if net != out else f"v({prefix}{out})" for net in nets]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "tran 10p 3n",
               f"wrdata {flop.name}.states.txt {' '.join(saved)}", "quit", ".endc", ".end", ""]
@@ -292,10 +292,9 @@ CHAINS = [(kind, edge, ((0, 0), (1, 0), (1, 1), (0, 1)))
     [(kind, "rise", ((0, 0), (0, 1))) for kind in ("high", "low")]
 
 
-def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limit=None):
+def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limit=STEP_LIMIT):
     """Searches at the end points of the slew index, setup and hold on a 2 by 2 table and pulses on
     both CK slews; each search after the first is bracketed around its neighbour's result."""
-    limit = limit or STEP_LIMIT
     ends = [grid.slews[0], grid.slews[-1]]
     load = grid.loads[0]
     values = {}
