@@ -4,16 +4,17 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 # empty builds every drawn cell (orvote.build.DRAWN)
 CELLS ?=
 
-.PHONY: all venv gds views lib update-lef update-lib template test pytest signoff backends clean
+.PHONY: all venv gds views lib block update-lef update-lib template test pytest signoff backends clean
 
 # the drawn cells, read once the venv exists
 DRAWN = $(shell $(PYTHON) -c 'from orvote.build import DRAWN; print(*DRAWN)')
 
-all: gds views lib
+all: gds views lib block
 
 venv: $(VENV)/installed
 
@@ -42,6 +43,18 @@ update-lib: lib
 # copy the rebuilt LEF over the committed one, after a change that moves it
 update-lef: views
 	cp $(if $(CELLS),$(foreach cell,$(CELLS),build/lef/$(cell).lef),build/lef/*.lef) lef/
+
+# orvote_tmr4 placed and routed by OpenROAD-flow-scripts; the final odb, GDS and netlist are
+# copied to where signoff's [routed] section and the block's bench read them, and the build
+# fails if the routed netlist lost an orvote instance of the elaborated design
+BLOCK_RESULTS = build/block/results/ihp-sg13g2/orvote_tmr4/base
+
+# (Yosys's ABC has hung where TERM is unset and TMPDIR is long, so TMPDIR is set short)
+block: gds
+	mkdir -p build/block
+	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+	$(PYTHON) -m orvote.block $(BLOCK_RESULTS)/1_1_yosys_canonicalize.rtlil build/block/6_final.v
 
 template: venv
 	$(PYTHON) -m orvote.template

@@ -78,6 +78,11 @@ Where that test is only planned, the table names its row in the pending list (``
      - medium
      - These cells are compared with the kit cells that Yosys and ABC map the same function to, measured by the same bench, and the list names all TG and CPL cells.
      - The ``orvote.leakage`` list test, which checks that all TG and CPL cells are named, pending ``leakage:kit_comparison``.
+   * - 14
+     - Found in the first run of the block: or_tfilt_x1 is a buffer by its Liberty function, so OpenROAD-flow-scripts removed both filters of orvote_tmr4 at global placement and rst_n reached the flag's reset through a plain buffer, with every check of the flow passing. Marking the filters dont_touch alone then left their supply pins unjoined, which signoff's LVS of the routed block found.
+     - high
+     - ``block/keep_filters.tcl`` joins the filters' supply pins and sets dont_touch on them after synthesis, and stops the flow if the netlist has no filter. The README tells a flow that uses or_tfilt_x1 to do the same.
+     - signoff's routed check (uses/or_tfilt_x1 and lvs pass, run of 2026-12-22). Its uses/ item fails only when no filter is left, so ``make block`` also runs ``orvote.block``, which fails when the routed netlist holds fewer or more instances of an orvote cell than the elaborated design (tests in ``tests/test_block.py``).
 
 Second review
 -------------

@@ -1,0 +1,43 @@
+// orvote_tmr4: a 4-bit register held in three copies and voted bit by bit. Each copy takes
+// the voted bit back on every edge while load is low, so we mend an upset copy at the next
+// edge, and err records that the copies differed until rst_n clears it. load and rst_n pass
+// through glitch filters; the err logic is left to Yosys and the kit's cells.
+module orvote_tmr4 (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       load,
+    input  wire [3:0] d,
+    output wire [3:0] q,
+    output wire [3:0] qn,
+    output reg        err
+);
+    wire load_f;
+    wire rst_nf;
+    or_tfilt_x1 u_load_filt (.A(load),  .X(load_f));
+    or_tfilt_x1 u_rst_filt  (.A(rst_n), .X(rst_nf));
+
+    // copy k of bit i is c0[i], c1[i], c2[i]
+    wire [3:0] c0, c1, c2;
+    wire [3:0] n0, n1, n2;
+
+    genvar i;
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : g_bit
+            or_mux2_x1  u_mux0 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n0[i]));
+            or_mux2_x1  u_mux1 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n1[i]));
+            or_mux2_x1  u_mux2 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n2[i]));
+            or_dfftg_x1 u_ff0  (.D(n0[i]), .CK(clk), .Q(c0[i]));
+            or_dfftg_x1 u_ff1  (.D(n1[i]), .CK(clk), .Q(c1[i]));
+            or_dfftg_x1 u_ff2  (.D(n2[i]), .CK(clk), .Q(c2[i]));
+            or_maj3_x1  u_vote (.A(c0[i]), .B(c1[i]), .C(c2[i]), .X(q[i]), .XN(qn[i]));
+        end
+    endgenerate
+
+    wire differ = |((c0 ^ c1) | (c1 ^ c2));
+
+    always @(posedge clk or negedge rst_nf)
+        if (!rst_nf)
+            err <= 1'b0;
+        else if (differ)
+            err <= 1'b1;
+endmodule

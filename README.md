@@ -6,12 +6,12 @@ orvote is a small cell library for IHP SG13G2 built from transmission gates (TG)
 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`), two commands do everything:
 
-    make          # venv with the pinned packages, GDS of every drawn cell, LEF, Liberty
+    make          # venv with the pinned packages, GDS of every drawn cell, LEF, Liberty, the routed block
     make test     # pytest, then signoff run signoff/orvote.toml
 
 `make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it.
 
-The project needs the machine's sign-off command `signoff`, together with ngspice, Magic, Netgen and KLayout, which it drives. `signoff run signoff/orvote.toml` judges the library against the locked specification in `signoff/orvote.limits.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library while cells are still missing. `make test` prints the project's own open rows of that list after signoff's.
+The project needs the machine's sign-off command `signoff`, together with ngspice, Magic, Netgen and KLayout, which it drives, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys for the block, and Icarus Verilog for the block's bench. `signoff run signoff/orvote.toml` judges the library against the locked specification in `signoff/orvote.limits.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library while cells are still missing. `make test` prints the project's own open rows of that list after signoff's.
 
 ## Cells
 
@@ -99,6 +99,28 @@ or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, who
 
 The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells.
 
+## Block
+
+`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is an or_mux2_x1 (load ? d : voted bit) into an or_dfftg_x1, and the three copies of a bit meet in an or_maj3_x1, whose X is the output q and whose XN is qn. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err, mapped by Yosys onto kit cells, is set when the copies differ at an edge and cleared by rst_n. So the block holds 12 or_mux2_x1, 12 or_dfftg_x1, 4 or_maj3_x1 and 2 or_tfilt_x1.
+
+`block/config.mk` adds the committed LEF and Liberty and the built GDS of the four cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS.
+
+**A flow removes or_tfilt_x1 unless its instances are dont_touch.** Its Liberty function is X = A, so OpenROAD's resizer takes it for a buffer. In the first run of this block both filters were gone from the final netlist, and rst_n reached the flag's reset through a plain buffer. A run of the same configuration without the hook below logged "Removed 2 buffers" (RSZ-0026) at global placement, and `orvote.block` failed it with "or_tfilt_x1: 2 written, 0 routed". `block/keep_filters.tcl` runs after synthesis (POST_SYNTH_TCL): it joins the supply pins of every or_tfilt_x1 to VDD and VSS and then sets dont_touch on them. The supply pins must be joined first, because a dont_touch instance takes no later connection: in the second run signoff's LVS found the two filters' supplies unconnected in the netlist. Any flow that uses or_tfilt_x1 needs the same two steps.
+
+Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SEED 1):
+
+| figure | value |
+|---|---|
+| flow time, Verilog to final GDS | 50 s on 8 cores; 52 s on 2 cores (pinned with taskset) |
+| instances | 61 (30 orvote, 31 kit: glue, port and clock buffers), and 698 fill and decap cells |
+| core | 99.84 um by 94.50 um, 9,435 um2, in a 140 um by 140 um die |
+| cell area and utilisation | 1,339 um2, 14 % |
+| worst setup slack at tt, 5 ns clock | 2.75 ns in the flow's report; worst hold slack 0.32 ns from OpenSTA on the final odb and SPEF |
+| worst setup and hold slack at ss | 1.93 ns and 0.51 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files |
+| routing | no DRC error left by the router, no antenna violation found by the global router |
+
+signoff's routed check passes drc and lvs (2,060 devices match) and its uses/ items for the four drawn cells; the items of the six cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err and its clear. The same bench must fail on two broken copies of the RTL.
+
 ## Layout back ends
 
 Every cell has a generator under `orvote/cells/` that states its circuit once as a transistor table (handed to PDKMaster as a circuit) and draws it. The hand-written CDL in `cells/` is the schematic that signoff matches the layout against. The layout comes from klayout.db (`orvote.layout.kdb`) on the template that `orvote.template` reads from the kit's own cells into `template/sg13g2.toml`. Every rule value is read at run time from the kit's rule table by its rule name. The PDKMaster stack (pdkmaster, c4m-flexcell, c4m-pdk-ihpsg13g2) is tried first for each cell by `orvote.layout.flex`. `cells/backends.toml` records what it gave, and this table is generated from that file.
@@ -121,6 +143,7 @@ At this height the stack draws its rails inside the cell rather than centred on 
 | `orvote/` | template reader, layout back ends, cell generators, LEF writer, characteriser (`orvote.char`) and specify generator |
 | `cells/` | hand-written CDL of each cell, and the back-end record |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts and Liberty (equal to the rebuilt ones), and Verilog models with generated specify blocks |
+| `block/` | the routed block orvote_tmr4: Verilog, SDC, flow configuration and its Tcl hook |
 | `template/sg13g2.toml` | the row template, generated from the kit |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/design_review.rst` | the findings of the plan's design reviews and what covers each |
