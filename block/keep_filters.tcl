@@ -1,6 +1,6 @@
 # Run by OpenROAD-flow-scripts after synthesis (POST_SYNTH_TCL). or_tfilt_x1's Liberty function
-# is X = A, so the resizer takes it for a buffer and removes it in floorplan and placement;
-# dont_touch keeps every filter instance in the block. A dont_touch instance takes no later
+# is X = A, so the resizer takes it for a buffer, and a run without this script lost both
+# filters at global placement (RSZ-0026); dont_touch keeps every filter instance in the block. A dont_touch instance takes no later
 # connection, so its supply pins are joined to VDD and VSS here first, as the platform's
 # power grid script joins every other instance's.
 set filters [get_cells -filter "ref_name == or_tfilt_x1" *]

@@ -22,7 +22,7 @@ def root() -> Path:
 
 
 def stdcell(kind: str) -> Path:
-    """A file of the kit's sg13g2_stdcell library: gds, lef, tech_lef, cdl, spice or a Liberty corner."""
+    """A file of the kit's sg13g2_stdcell library: gds, lef, tech_lef, cdl, spice, verilog, udp or a Liberty corner."""
     base = root() / "libs.ref" / "sg13g2_stdcell"
     names = {
         "gds": "gds/sg13g2_stdcell.gds",
@@ -30,6 +30,8 @@ def stdcell(kind: str) -> Path:
         "tech_lef": "lef/sg13g2_tech.lef",
         "cdl": "cdl/sg13g2_stdcell.cdl",
         "spice": "spice/sg13g2_stdcell.spice",
+        "verilog": "verilog/sg13g2_stdcell.v",
+        "udp": "verilog/sg13g2_udp.v",
         "typ": "lib/sg13g2_stdcell_typ_1p20V_25C.lib",
         "slow": "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
     }

@@ -1,24 +1,22 @@
 """Block orvote_tmr4: its bench in Icarus Verilog, and the instance count of orvote.block."""
-import os
 import subprocess
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from orvote import block
+from orvote import block, kit
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "tests" / "cases" / "tb_orvote_tmr4.v"
 RTL = ROOT / "block" / "orvote_tmr4.v"
 ROUTED = ROOT / "build" / "block" / "6_final.v"
 CELL_MODELS = sorted((ROOT / "verilog").glob("or_*.v"))
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
 def bench(folder: Path, design: Path, *extra: Path, gate: bool = False) -> str:
-    """Compile and run the bench on one design; return its last line. A failed compile or run
-    and output with no verdict line raise."""
+    """Compile and run the bench on one design and return its verdict line. A failed compile or
+    run, and output without exactly one verdict line, raise."""
     image = folder / "bench.vvp"
     args = ["iverilog", "-g2005", "-o", str(image)] + (["-DGATE"] if gate else [])
     args += [str(BENCH), str(design), *map(str, CELL_MODELS), *map(str, extra)]
@@ -26,7 +24,7 @@ def bench(folder: Path, design: Path, *extra: Path, gate: bool = False) -> str:
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     verdicts = [line for line in run.stdout.splitlines() if line.startswith("tb_orvote_tmr4: ")]
     if len(verdicts) != 1:
-        raise RuntimeError(f"the bench printed no verdict line:\n{run.stdout}")
+        raise RuntimeError(f"the bench printed {len(verdicts)} verdict lines:\n{run.stdout}")
     return verdicts[0]
 
 
@@ -36,8 +34,8 @@ def test_rtl_passes_the_bench(tmp_path):
 
 def test_routed_netlist_passes_the_bench(tmp_path):
     assert ROUTED.is_file(), f"{ROUTED} is missing; `make block` writes it"
-    kit = [KIT_MODELS / "sg13g2_stdcell.v", KIT_MODELS / "sg13g2_udp.v"]
-    assert bench(tmp_path, ROUTED, *kit, gate=True) == "tb_orvote_tmr4: pass"
+    models = [kit.stdcell("verilog"), kit.stdcell("udp")]
+    assert bench(tmp_path, ROUTED, *models, gate=True) == "tb_orvote_tmr4: pass"
 
 
 def test_bench_fails_when_a_copy_keeps_its_own_value(tmp_path):
