@@ -147,6 +147,21 @@ def read_leakage(log: str, names: list[str]) -> dict[str, float]:
     return found
 
 
+def batch(folder: Path, deck: str) -> str:
+    """Run one deck in folder with ngspice in batch mode; returns its log. Any ngspice error fails."""
+    # the kit's .spiceinit finds its models through PDK_ROOT and PDK
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{Path(deck).stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimError(f"ngspice failed on {folder / deck} (exit {result.returncode})")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "rror(s)" not in line:
+            raise SimError(f"{folder / deck}: {line.strip()}")
+    return log
+
+
 class Pool:
     """ngspice in batch, one thread each, on a pool of workers that each own a run folder."""
 
@@ -176,18 +191,11 @@ class Pool:
         for old in folder.glob(f"{name}.*"):
             old.unlink()
         (folder / f"{name}.sp").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2")
         started = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"{name}.log").write_text(log)
-        self.tally(tally, 1, analyses, time.monotonic() - started)
-        if result.returncode != 0:
-            raise SimError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
-        for line in log.splitlines():
-            if re.search(r"\berror\b", line, re.IGNORECASE) and "rror(s)" not in line:
-                raise SimError(f"{folder / name}.sp: {line.strip()}")
+        try:
+            log = batch(folder, f"{name}.sp")
+        finally:
+            self.tally(tally, 1, analyses, time.monotonic() - started)
         return folder, log
 
     def tally(self, key: str, runs: int, analyses: int, seconds: float = 0.0):
