@@ -9,12 +9,13 @@ export FLOW_HOME ?= /opt/orfs/flow
 # empty builds every drawn cell (orvote.build.DRAWN)
 CELLS ?=
 
-.PHONY: all venv gds views lib block update-lef update-lib template test pytest signoff backends clean
+.PHONY: all venv gds views lib block benches leakage datasheets update-datasheets tfilt-ff update-lef \
+	update-lib template test pytest signoff backends clean
 
 # the drawn cells, read once the venv exists
 DRAWN = $(shell $(PYTHON) -c 'from orvote.build import DRAWN; print(*DRAWN)')
 
-all: gds views lib block
+all: gds views lib block benches leakage datasheets
 
 venv: $(VENV)/installed
 
@@ -56,13 +57,37 @@ block: gds
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
 	$(PYTHON) -m orvote.block $(BLOCK_RESULTS)/1_1_yosys_canonicalize.rtlil build/block/6_final.v
 
+# the generated bench decks, rebuilt for signoff's comparison with the committed ones; the
+# leakage decks of the kit netlists need the Yosys mapping that `make leakage` writes
+benches: leakage
+	$(PYTHON) -m orvote.standby --write build/benches/leakage
+	$(PYTHON) -m orvote.bench.voter --out build/benches/voter
+
+# standby power of every drawn cell and its kit counterpart at every corner, in build/leakage
+leakage: lib
+	$(PYTHON) -m orvote.leakage
+
+# one-page datasheets from the committed views, the GDS and the leakage results
+datasheets: gds leakage
+	$(PYTHON) -m orvote.datasheet $(CELLS) --out build/datasheets
+
+# copy the rebuilt datasheets over the committed ones
+update-datasheets: datasheets
+	mkdir -p doc/datasheets
+	cp $(if $(CELLS),$(foreach cell,$(CELLS),build/datasheets/$(cell).md build/datasheets/$(cell).png),build/datasheets/*.md build/datasheets/*.png) doc/datasheets/
+
+# the filter bench at ff, 1.32 V, -40 C, where the delay line is shortest and which signoff does not judge
+tfilt-ff: lib
+	signoff extract signoff/orvote.toml sg13g2_buf_1
+	$(PYTHON) -m orvote.bench.tfilt
+
 template: venv
 	$(PYTHON) -m orvote.template
 
 backends: venv
 	$(PYTHON) -m orvote.backends README.md
 
-test: all pytest signoff
+test: all tfilt-ff pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q
@@ -72,6 +97,7 @@ signoff:
 	signoff run signoff/orvote.toml
 	@echo "Open rows of the project's own (signoff/pending):"
 	@grep -v -e '^#' -e '^orvote:' signoff/pending || echo '(none)'
+	@$(PYTHON) -m orvote.leakage --list
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells are drawn. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
+Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells are drawn, and their datasheets are in ``doc/datasheets``. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
 
 or_mux2_x1
 ----------
@@ -55,7 +55,7 @@ X = maj(A,B,C) and XN = !X, from the CPL module of the lecture's section "CPL" w
      - BT
      - BN
 
-For each code exactly one branch of each rail conducts, so every branch is the only path that pulls its rail low for some code. The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, eight 0.42 um NMOS gates each, so their input capacitance in the typical Liberty is 11.1 fF and 12.9 fF against 1.6 fF for A (``make lib``, 2026-12-22). That is several times the kit's usual input load, and buffering B and C as A is would cut it at the cost of four transistors.
+For each code exactly one branch of each rail conducts. Six of the eight branches are the only path that pulls their rail low for some code. Branches 1 of Y and 4 of YN only ever pass a 1, so a cut in one of them leaves the rail to its restorer alone and shows as delay (the design review, section "Single cuts of the voter"). The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, eight 0.42 um NMOS gates each, so their input capacitance in the typical Liberty is 11.1 fF and 12.9 fF against 1.6 fF for A (``make lib``, 2026-12-22). That is several times the kit's usual input load, and buffering B and C as A is would cut it at the cost of four transistors.
 
 .. list-table::
    :header-rows: 1
@@ -203,13 +203,42 @@ With 20 fF on X and the buffer on A, the pass figure at ss, 1.08 V is 561 ps at 
      - 591
      - 600
 
-So the figures hold at three sigma with 5 fF on X, and with 20 fF the three-sigma pass figure reaches the 600 ps limit. The same search on the hand CDL, without wiring and with 10 ps edges, rejects 158 ps at tt, 1.32 V, -40 C and 130 ps at ff. The drawn cell is about 30 % slower than its schematic, which is why the line was sized on the extracted netlist. The specification's filter rows are judged by the filter bench, which is not written yet, so these figures are the design's own and not a sign-off.
+So the figures hold at three sigma with 5 fF on X, and with 20 fF the three-sigma pass figure reaches the 600 ps limit. The same search on the hand CDL, without wiring and with 10 ps edges, rejects 158 ps at tt, 1.32 V, -40 C and 130 ps at ff. The drawn cell is about 30 % slower than its schematic, which is why the line was sized on the extracted netlist. The figures above are the design's own one-off runs.
+
+The filter bench ``benches/tfilt/or_tfilt_x1.sp`` now gives the signed-off figures. It drives A from sg13g2_buf_1 with 10 ps edges at the buffer's input and puts 10 fF on X, the largest load for which the figures are claimed. Each glitch follows 1 ns at its rest level, and each figure is a bisection to 1 ps inside the deck. signoff judges it at tt and ss, and ``python -m orvote.bench.tfilt`` runs it at ff in ``make test``, failing below 150 ps. Figures of ``signoff sim`` and of the ff check (2026-12-22), reject over pass in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - 5 fF on X
+     - 10 fF on X
+     - 20 fF on X
+   * - ff, 1.32 V, -40 C
+     - 177 / 197
+     - 181 / 199
+     - 188 / 215
+   * - tt, 1.32 V, -40 C
+     - 221 / 250
+     - 226 / 252
+     - 233 / 265
+   * - tt, 1.08 V, 125 C
+     - 355 / 397
+     - 364 / 401
+     - 377 / 428
+   * - ss, 1.08 V, -40 C
+     - 480 / 541
+     - 490 / 544
+     - 504 / 562
+   * - ss, 1.08 V, 125 C
+     - 467 / 519
+     - 479 / 524
+     - 494 / 553
+
+Forty mismatch samples of the bench at ss, 1.08 V, -40 C with 10 fF gave a pass figure of 549.6 ps mean and 9.6 ps sigma, 578 ps at three sigma, with 571 ps the worst sample. signoff does not sample mismatch in every run, so that figure stands as an open row of ``signoff/pending``.
 
 Rules for parts not built yet
 -----------------------------
-
-Filter bench
-   A is driven by the kit's sg13g2_buf_1 and X carries a stated load, the largest for which the figures are claimed, because the pass figure grows with both the input edge and the load. The bench also runs at ff, 1.32 V, -40 C, where the line is shortest, with a project check that fails below 150 ps, since signoff judges the filter rows at tt and ss only. Mismatch samples at ss, 1.08 V, -40 C back the pass figure. A glitch means a single pulse after a quiet time longer than the line's delay. In the review run on an earlier sizing, two 150 ps glitches 30 to 50 ps apart reached X at ff.
 
 or_mux2n_x1
    200 ps after the edge the pass node sits at least 50 mV above the output inverter's trip, at ss both at 125 C and at -40 C. A passed 1 is lowest when cold, because Vtn rises as the temperature falls. A bench on the extracted cell prints the node voltage and the trip at both temperatures, and its delay at ss, 1.08 V, -40 C.

@@ -17,17 +17,17 @@ Where that test is only planned, the table names its row in the pending list (``
      - A fault entry that only applies its patch rebuilds nothing, so the old GDS is judged and every planted fault is missed. Building with plain ``make`` instead reruns characterisation on the broken cell, and a build that fails is no catch.
      - high
      - Each fault entry builds with ``make gds CELLS=...``, so the generator does not compare its drawing with its circuit and the characteriser is not run on a faulted copy.
-     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is caught by lvs and dfftg_swap_d_ck by logic (runs of 2026-12-22), and each build remakes only the GDS of its cell while the committed Liberty is judged. The other three stand as ``faults:*`` rows.
+     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is caught by lvs, dfftg_swap_d_ck by logic, maj3_cut_both by spec:maj3_codes (24 of 32 right) and tfilt_short_delay by spec:tfilt_reject (131 ps at tt, 1.32 V, -40 C), in signoff runs of 2026-12-22. Each build remakes only the GDS of its cell while the committed Liberty is judged. mux2n_no_restorer stands as ``faults:mux2n_no_restorer`` until or_mux2n_x1 is drawn.
    * - 2
      - The cross-coupled restorers of the CPL voter drive a rail whose branch is cut, so a cut in a branch that only passes a 1 leaves all eight codes right. In binary code order the floating rail keeps the previous code's value, which hides five of the eight cuts.
      - high
      - The bench enters each code from one of the opposite majority (000, 111, 001, 110, 010, 101, 100, 011), and the planted cut is in the only branch that pulls a rail low for some code. A cut in a branch that only passes a 1 shows as extra delay, which the arcs check catches.
-     - The planted cut maj3_cut_layout removes the inner node of branch Y4, the only path that pulls Y low for codes 000 and 100, and lvs catches it (run of 2026-12-22). Spec row maj3_codes and the table of the eight single cuts wait for the voter bench, pending ``orvote:spec:maj3_codes`` and ``faults:maj3_cut_both``.
+     - The planted cut maj3_cut_layout removes the inner node of branch Y4, the only path that pulls Y low for codes 000 and 100, and lvs catches it. maj3_cut_both makes the same cut in layout and CDL, so lvs matches, and spec:maj3_codes catches it with 24 of 32 right at tt and ss (signoff runs of 2026-12-22). The section "Single cuts of the voter" below gives all eight cuts and the check that catches each.
    * - 3
      - A pulse on one input rightly changes the majority in 12 of the 24 pulsed cases, so the code's majority cannot be the expected value for the whole case.
      - high
      - In the 12 cases where the pulse leaves the majority unchanged, X and XN must stay within 10 % of the rail of maj(code) throughout. In all 24 they must settle to maj(code) within 1 ns after the pulse.
-     - Spec row maj3_codes, which counts 32 right cases, pending ``orvote:spec:maj3_codes``.
+     - Spec row maj3_codes, judged by the voter bench ``benches/voter/or_maj3_x1.sp``, which counts 32 right cases at tt and at ss (signoff run of 2026-12-22). Its tests in ``tests/test_voter.py`` check the 12 unchanged and 12 changed pulsed cases and push each judged limit 5 mV or 10 ps past its edge in ngspice.
    * - 4
      - Full 7x7 tables for every arc and side state, with setup and hold bisected to 1 ps on 16 points, cost about 2,440 core-seconds per corner. That is 41 minutes on 2 cores rather than 15, and the kit's slew index ends at 2.5074 ns, not 1.26 ns.
      - high
@@ -42,7 +42,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - A leakage row with one maximum is judged at both corners. Because ss leaks five to six times as much as tt, a limit meant for tt fails a clean cell at ss.
      - high
      - Each leakage row carries a single corner with its reason. This is done in the specification.
-     - ``signoff run --only spec -v`` notes the single corner of each leak row, which it already prints (run of 2026-12-22). The rows wait for the leakage benches, pending ``orvote:spec:leak_*``.
+     - ``signoff run --only spec -v`` notes the single corner of each leak row. The rows of the four drawn cells pass at their own corner (run of 2026-12-22), and those of the cells not drawn yet are pending.
    * - 7
      - A TG flop's master node survives 100 fC with CK low but upsets at 14.6 fC with CK high, so a bench in one phase reports a weak node as "> 100 fC". Clock inverters shared by the copies of a TMR flop upset all three at about 22 fC.
      - high
@@ -57,12 +57,12 @@ Where that test is only planned, the table names its row in the pending list (``
      - At the fast condition a long-channel delay line gives 0.68 of its tt delay, so a width with margin at tt and ss passes a glitch at ff. Adding ff later would fail a cell that was already signed off.
      - medium
      - The filter is sized for the fast condition from the start, and its rows are judged at 1.08 V and 1.32 V and at -40 C and 125 C at each corner.
-     - The drawn or_tfilt_x1 was sized on its extracted netlist at ff, 1.32 V, -40 C and at ss, 1.08 V (page "Cells", section or_tfilt_x1). Spec rows tfilt_reject and tfilt_pass with their ``at`` conditions wait for the filter bench, pending ``orvote:spec:tfilt_reject`` and ``orvote:spec:tfilt_pass``.
+     - The drawn or_tfilt_x1 was sized on its extracted netlist at ff, 1.32 V, -40 C and at ss, 1.08 V (page "Cells", section or_tfilt_x1). Spec rows tfilt_reject and tfilt_pass pass at all eight conditions, with 226 ps the least reject figure (tt, 1.32 V, -40 C) and 544 ps the greatest pass figure (ss, 1.08 V, -40 C) in the signoff run of 2026-12-22. ``python -m orvote.bench.tfilt`` runs the same bench at ff in ``make test`` (row S2).
    * - 10
      - Comparing runs with and without the restorer shows it as a 7 nW saving in the worst state, because the output inverter is half on without it. A 10 ns average after an edge also reads 100 times the settled current, so neither figure is what the restorer and output inverters cost.
      - medium
      - Standby figures are DC operating points per state, with stored states held by .nodeset from a clocked transient and a 10 ns average as the second simulation. The cost is the supply current through the restorer and output-inverter devices of the intact netlist, and the run without the restorer only backs the fault.
-     - The leakage bench, with its DC operating points, its transient second simulation and its device currents, pending ``orvote:spec:leak_*``.
+     - The leakage bench ``python -m orvote.standby`` (decks in ``benches/leakage``), whose figures signoff judges. ``tests/test_standby.py`` checks that the VDD currents of every device of or_mux2_x1 sum to the cell's within 5 %, that the keeper current of a test cell matches one off PMOS simulated alone within 5 %, that the power of a resistor case matches V²/R, and that the operating point and the transient average after 2 us agree within a factor of 2 in every state of the four drawn cells.
    * - 11
      - As first listed, or_dfftg_x1 put D on a TG diffusion, so D's capacitance was 6.2 fF with CK low and 1.0 fF with CK high, beyond the factor of 1.35 that arcs allows. CPL cells also took true inputs straight from their pins.
      - medium
@@ -77,7 +77,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - The kit comparison gave or_maj3_x1, or_maj3_x2 and or_errdet_x1 no counterpart, so the CPL voters could not appear in the printed list of misses.
      - medium
      - These cells are compared with the kit cells that Yosys and ABC map the same function to, measured by the same bench, and the list names all TG and CPL cells.
-     - The ``orvote.leakage`` list test, which checks that all TG and CPL cells are named, pending ``leakage:kit_comparison``.
+     - ``python -m orvote.leakage`` maps the voter onto kit cells with Yosys and ABC (2 sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_and2_1) and prints the list in ``make test``. Its test checks that every TG and CPL cell of the library is named, drawn or not.
    * - 14
      - Found in the first run of the block: or_tfilt_x1 is a buffer by its Liberty function, so OpenROAD-flow-scripts removed both filters of orvote_tmr4 at global placement and rst_n reached the flag's reset through a plain buffer, with every check of the flow passing. Marking the filters dont_touch alone then left their supply pins unjoined, which signoff's LVS of the routed block found.
      - high
@@ -87,7 +87,7 @@ Where that test is only planned, the table names its row in the pending list (``
 Second review
 -------------
 
-These four cases come from the issue "Cases from a second review of the plan". Nothing was simulated for them, and each concerns a part that is not built yet, so each is covered only by a pending row.
+These four cases come from the issue "Cases from a second review of the plan", whose review simulated nothing. S2 and S3 are covered by the runs named below, and S1 and S4 concern cells that are not drawn yet, so each is covered only by a pending row.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ These four cases come from the issue "Cases from a second review of the plan". N
      - The filter is sized on typical silicon at 1.32 V and -40 C, so fast silicon at the ff corner added later passes a 150 ps glitch. Lengthening the line at that stage may then break the 600 ps pass limit at ss, 1.08 V.
      - medium
      - The delay line is sized at ff, 1.32 V, -40 C now, and the filter bench runs there as well as at the locked conditions. The 600 ps limit is checked at ss with the same sizing.
-     - The filter bench at ff, 1.32 V, -40 C and at ss, 1.08 V on one sizing, pending ``case:tfilt_sized_at_ff``.
+     - ``python -m orvote.bench.tfilt`` runs the filter bench at ff, 1.32 V, -40 C in ``make test`` and fails below 150 ps. On one sizing, runs of 2026-12-22 gave 181 ps rejected at ff and 544 ps passed at ss, 1.08 V, -40 C.
    * - S3
      - A passing setup, hold or recovery trial has no bound on clock-to-Q. The written constraint can then sit where the flop is close to metastable and clock-to-Q is far longer than the table gives.
      - high
@@ -137,27 +137,27 @@ The plan's or_tfilt_x1 had a delay line of long-channel inverters. It was built 
      - Mismatch at ss, 1.08 V, -40 C: 40 samples gave a pass figure of 557 ps mean and 15.4 ps sigma, so three sigma reached 603 ps, over the 600 ps limit.
      - high
      - The line was resized on the extracted cell to move the margin toward ss, and the two narrowest NMOS were widened. Forty samples of the final cell gave 574 ps at three sigma with 5 fF on X.
-     - One-off mismatch runs of 2026-12-22 (page "Cells"). A mismatch run of the filter bench is pending, ``case:tfilt_bench_conditions``.
+     - One-off mismatch runs of 2026-12-22 (page "Cells"). A ``signoff sim`` of the filter bench with 40 samples at ss, 1.08 V, -40 C and 10 fF on X gave 549.6 ps mean, 9.6 ps sigma and 571 ps worst (2026-12-22). signoff does not sample it in every run, pending ``case:tfilt_bench_conditions``.
    * - R2
      - With the kit's sg13g2_buf_1 driving A the pass figure grew by about 25 ps, and four of 40 mismatch samples passed only above 600 ps.
      - high
      - The final sizing is judged both with 10 ps edges and with the buffer on A. The filter bench must drive A from sg13g2_buf_1.
-     - The same runs. The bench's driver is pending, ``case:tfilt_bench_conditions``.
+     - The filter bench drives A from sg13g2_buf_1 and takes the width at the buffer's input.
    * - R3
      - The guard gate took its hold from X, so the pass figure grew with the load: 622 ps at 20 fF and 978 ps at 50 fF.
      - high
      - A hold inverter XH = !ZN now feeds the guard gate, so X drives only its load. The pass figure at 20 fF is 561 ps, and at three sigma it reaches 600 ps, so the datasheet must state the load.
-     - The runs with 20 fF on X (page "Cells"). The stated load is pending, ``case:tfilt_bench_conditions``.
+     - The filter bench states 10 fF on X. At ss, 1.08 V, -40 C its pass figure was 541, 544 and 562 ps with 5, 10 and 20 fF (``signoff sim``, 2026-12-22).
    * - R4
      - Signoff judges the filter rows at tt and ss only, so the ff condition that the line is sized for is checked nowhere. A line widened throughout rejects 140 ps at ff and still passes the tt row.
      - medium
-     - None yet. A project check that runs the filter bench at ff, 1.32 V, -40 C and fails below 150 ps comes with the bench.
-     - Pending ``case:tfilt_sized_at_ff``.
+     - ``python -m orvote.bench.tfilt`` runs the filter bench at ff, 1.32 V, -40 C and fails below 150 ps.
+     - ``make test``. The drawn cell gives 181 ps there, and the netlist of the fault tfilt_short_delay gives 106 ps.
    * - R5
      - The planted fault tfilt_short_delay, if it only removes two stages, is caught by 4 ps at tt, 1.32 V, -40 C, and not at all with the buffer on A.
      - medium
-     - The patch must shorten the line by far more than the margin (for example two stages removed and the others widened), with its expected figure written in it.
-     - Pending ``faults:tfilt_short_delay``.
+     - The patch removes D1 and D2 and skews the two stages left for a rising AD. Widening them evenly as far as the row allows reached only 139 ps.
+     - ``signoff run --only faults`` printed "caught by spec:tfilt_reject: 131 ps (at least 150) at tt temp=-40 vdd=1.32" (2026-12-22).
    * - R6
      - Several texts became false: the plan's row still names long-channel inverters, the stack outcome cited 0.25 um devices, the README said "not drawn", and a generator comment named the wrong sizing corner.
      - low
@@ -167,6 +167,63 @@ The plan's or_tfilt_x1 had a delay line of long-channel inverters. It was built 
      - Two 150 ps glitches 30 to 50 ps apart reach X at ff, which a single-glitch bench cannot see. The long-channel line behaves the same.
      - low
      - The rules of the filter bench define a glitch as a single pulse after a quiet time longer than the line's delay.
-     - The rule in the page "Cells", section "Rules for parts not built yet".
+     - The filter bench enters each pulse after 1 ns at its rest level, longer than the line's delay.
 
-The reviewer found no fault in single-event strikes on the delay nodes (X moved at most 5.3 % of the rail for 30 and 100 fC), at the skewed corners fs and sf, or in leakage (133 pW at tt and 587 pW at ss on the first short-line sizing). The final sizing's leakage has not been measured; it comes with the leakage bench.
+The reviewer found no fault in single-event strikes on the delay nodes (X moved at most 5.3 % of the rail for 30 and 100 fC), at the skewed corners fs and sf, or in leakage (133 pW at tt and 587 pW at ss on the first short-line sizing). The final sizing's worst state draws 181 pW at tt and 813 pW at ss in the leakage bench (signoff run of 2026-12-22).
+
+Single cuts of the voter
+------------------------
+
+Each rail of or_maj3_x1 has four branches, and a cut in one of them is a drawing or manufacturing fault, so none of these rows changes the design. ``python -m orvote.studies.voter_cuts --arcs Y1 Z4`` planted each cut in layout and CDL alike (lvs matched in every copy) and ran signoff's fault check with the voter bench, and with arcs for the two branches that pass only a 1 (run of 2026-12-22). Y4 is also the planted fault maj3_cut_both, which every signoff run tries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 20 34
+
+   * - branch
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1 (B, C)
+     - It passes only a 1, so at 011 and 111 Y rises through MP_RY alone. All 32 cases are right at tt, and at ss 011 entered from 100 is still wrong 2 ns later (30 of 32).
+     - medium
+     - none, a fault of the drawing
+     - spec:maj3_codes at ss; arcs at tt (B to X rise 1546 ps against 1167 ps in the Liberty)
+   * - Y2 (B, CN)
+     - The only path that pulls Y low at 010, so 010 is wrong (28 of 32 at tt and ss).
+     - high
+     - none, a fault of the drawing
+     - spec:maj3_codes
+   * - Y3 (BN, C)
+     - The only path that pulls Y low at 001 (28 of 32 at tt and ss).
+     - high
+     - none, a fault of the drawing
+     - spec:maj3_codes
+   * - Y4 (BN, CN)
+     - The only path that pulls Y low at 000 and 100, which are wrong after a code of majority 1 (24 of 32 at tt and ss).
+     - high
+     - none, a fault of the drawing
+     - spec:maj3_codes, and the fault maj3_cut_both in every signoff run
+   * - Z1 (B, C)
+     - The only path that pulls YN low at 011 and 111 (24 of 32 at tt and ss).
+     - high
+     - none, a fault of the drawing
+     - spec:maj3_codes
+   * - Z2 (B, CN)
+     - The only path that pulls YN low at 110 (28 of 32 at tt and ss).
+     - high
+     - none, a fault of the drawing
+     - spec:maj3_codes
+   * - Z3 (BN, C)
+     - The only path that pulls YN low at 101. At ss 001 is also still wrong 2 ns after entry (28 of 32 at tt, 24 at ss).
+     - high
+     - none, a fault of the drawing
+     - spec:maj3_codes
+   * - Z4 (BN, CN)
+     - It passes only a 1, so at 000 and 100 YN rises through MP_RYN alone. All 32 are right at tt, and at ss 000 and 100 entered from codes of majority 1 are still wrong after 2 ns (25 of 32).
+     - medium
+     - none, a fault of the drawing
+     - spec:maj3_codes at ss; arcs at tt (B to X fall 2293 ps against 1597 ps)
+
+Y1 and Z4 are caught by the voter bench only at ss, where entering a code through the restorer alone takes just over 2 ns. The same run found that the 50 fC pulses drive the inputs well past the rails (A from -0.94 V to 2.12 V at tt), yet X and XN never flipped in the 12 cases where the pulse changes the majority, because the pulse is over before the voter responds. Those 12 cases therefore test settling only.

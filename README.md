@@ -6,21 +6,22 @@ orvote is a small cell library for IHP SG13G2 built from transmission gates (TG)
 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`), two commands do everything:
 
-    make          # venv with the pinned packages, GDS of every drawn cell, LEF, Liberty, the routed block
-    make test     # pytest, then signoff run signoff/orvote.toml
+    make          # venv with the pinned packages, GDS of every drawn cell, LEF, Liberty, the routed block,
+                  # bench decks, standby leakage beside the kit, datasheets
+    make test     # the filter at ff, pytest, then signoff run signoff/orvote.toml
 
 `make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it.
 
-The project needs the machine's sign-off command `signoff`, together with ngspice, Magic, Netgen and KLayout, which it drives, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys for the block, and Icarus Verilog for the block's bench. `signoff run signoff/orvote.toml` judges the library against the locked specification in `signoff/orvote.limits.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library while cells are still missing. `make test` prints the project's own open rows of that list after signoff's.
+The project needs the machine's sign-off command `signoff`, together with ngspice, Magic, Netgen and KLayout, which it drives, Yosys for the kit comparison, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys for the block, and Icarus Verilog for the block's bench. `signoff run signoff/orvote.toml` judges the library against the locked specification in `signoff/orvote.limits.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library while cells are still missing. `make test` prints the project's own open rows of that list after signoff's, and then the list of cells that leak more than their kit counterparts.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| or_mux2_x1 | X = S ? A1 : A0 | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
-| or_maj3_x1 | X = maj(A,B,C), XN = !X | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
-| or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
-| or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass in `make test` |
+| or_mux2_x1 | X = S ? A1 : A0 | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_mux2_x1.md) |
+| or_maj3_x1 | X = maj(A,B,C), XN = !X | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and voter rows pass in `make test`; [datasheet](doc/datasheets/or_maj3_x1.md) |
+| or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_dfftg_x1.md) |
+| or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and filter rows pass in `make test`; [datasheet](doc/datasheets/or_tfilt_x1.md) |
 | or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | not drawn |
 | or_xor2_x1 | X = A ^ B | not drawn |
 | or_maj3_x2 | as or_maj3_x1, twice the output drive | not drawn |
@@ -50,7 +51,7 @@ The TG pair swaps S and SN between its two gates, and this swap, the crossing of
 | area | 65.32 um2 |
 | transistors | 32 |
 
-Each rail of the voter has four branches of two series NMOS, and every one of the sixteen branch gates, the five data nets and the two rails have to cross in poly and Metal1 alone. The branch rows sit in the NMOS row with the four gate buses above them, and each inverter's NMOS and PMOS drains are joined by a poly column under those buses, which is what makes the cell wide. The kit comparison cells (what Yosys and ABC map the function to) are not chosen yet.
+Each rail of the voter has four branches of two series NMOS, and every one of the sixteen branch gates, the five data nets and the two rails have to cross in poly and Metal1 alone. The branch rows sit in the NMOS row with the four gate buses above them, and each inverter's NMOS and PMOS drains are joined by a poly column under those buses, which is what makes the cell wide. Its kit comparison is kit_maj3, the kit cells that Yosys and ABC map the same function to: two sg13g2_nand2_1, one sg13g2_o21ai_1 and one sg13g2_and2_1, 32.66 um2 and 20 transistors in all.
 
 ### or_dfftg_x1
 
@@ -70,7 +71,7 @@ The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 l
 | area | 29.03 um2 |
 | transistors | 22 |
 
-A glitch on A that ends before the four-inverter delay line has passed it never reaches the guard gate's output. In bisection runs of 2026-12-22 on the extracted cell with 5 fF on X, the widest glitch kept off X was 167 ps at ff, 1.32 V, -40 C with 10 ps edges (176 ps with the kit's sg13g2_buf_1 driving A), and the narrowest pulse that passed was 539 ps at ss, 1.08 V, -40 C with the buffer, against the specification's 150 ps and 600 ps. Forty mismatch samples kept both within the limits at three sigma with 5 fF on X. With 20 fF the pass figure's mean plus three sigma is about 600 ps, at the limit. The documentation page "Cells", section or_tfilt_x1, gives the sizing and these runs. They are the design's own figures, because the specification's filter bench is not written yet. The kit has no cell of this function.
+A glitch on A that ends before the four-inverter delay line has passed it never reaches the guard gate's output. In bisection runs of 2026-12-22 on the extracted cell with 5 fF on X, the widest glitch kept off X was 167 ps at ff, 1.32 V, -40 C with 10 ps edges (176 ps with the kit's sg13g2_buf_1 driving A), and the narrowest pulse that passed was 539 ps at ss, 1.08 V, -40 C with the buffer, against the specification's 150 ps and 600 ps. Forty mismatch samples kept both within the limits at three sigma with 5 fF on X. With 20 fF the pass figure's mean plus three sigma is about 600 ps, at the limit. The documentation page "Cells", section or_tfilt_x1, gives the sizing and these runs, which are the design's own. The specification's filter bench (below) judges the cell with the buffer on A and 10 fF on X. The kit has no cell of this function.
 
 ## Liberty
 
@@ -80,9 +81,9 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 
 | cell | slowest delay | input capacitance | leakage, mean / worst state | kit cell | its delay | its capacitance | its leakage |
 |---|---|---|---|---|---|---|---|
-| or_mux2_x1 | 253/257 (S to X) | 2.0 to 4.5 fF | 187 / 244 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
-| or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | none chosen yet | | | |
-| or_dfftg_x1 | 409/451 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
+| or_mux2_x1 | 253/260 (S, A1 to X) | 2.0 to 4.5 fF | 187 / 244 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
+| or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
+| or_dfftg_x1 | 409/450 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
 | or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
 
 or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive eight branch gates each, which is why their capacitance is high.
@@ -98,6 +99,46 @@ or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, who
 | or_tfilt_x1 | tt / ss | 2 / 2 | 50 / 50 | 14 / 9 |
 
 The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells.
+
+## Benches
+
+The specification's own benches run inside `signoff run` on the extracted netlists, and their decks are in `benches/`. The generated decks are committed with their generators, and signoff's rebuilt check holds them equal to the ones that `make benches` writes.
+
+| bench | deck | what it prints |
+|---|---|---|
+| leak_CELL | `benches/leakage/CELL.sp` and `CELL.tran.sp`, run by `python -m orvote.standby CELL` | worst_pw and the power of every input and stored state, the power through the restorer and through the output inverters, and the average of a settled transient |
+| voter_maj3_x1 | `benches/voter/or_maj3_x1.sp`, from `python -m orvote.bench.voter` | right, the cases of 32 in which X and XN are right |
+| tfilt | `benches/tfilt/or_tfilt_x1.sp` | reject_ps and pass_ps, each a bisection to 1 ps inside the deck |
+
+The leakage bench is a command rather than a plain deck, because it also runs a copy of the extracted netlist in which the restorer and output-inverter devices draw VDD through zero-volt sources. A transient first enters each state from the opposite input levels (a flip-flop's stored value is clocked in) and settles for 2 us, and its last point seeds the operating point by `.nodeset`. The operating point gives the figures, and the transient's 10 ns average is the second simulation that the tests compare with it.
+
+The voter bench drives A, B and C through the kit's sg13g2_buf_1 and loads X and XN with one sg13g2_buf_1 input each. It enters the eight codes so that each follows a code of the other majority, and then strikes each input of each code with 50 fC (5 ps rise, 50 ps fall) in the direction away from its level. The filter bench drives A through sg13g2_buf_1 with 10 ps edges, takes the width at the buffer's input and puts 10 fF on X.
+
+Results of `signoff run` on 2026-12-22 against the specification's limits:
+
+| row | figure | limit |
+|---|---|---|
+| leak_or_mux2_x1_tt / _ss | 244.1 / 1438.4 pW | 350 / 1900 pW |
+| leak_or_maj3_x1_tt / _ss | 288.8 / 1335.1 pW | 450 / 2700 pW |
+| leak_or_dfftg_x1_tt / _ss | 243.6 / 1470.5 pW | 820 / 4000 pW |
+| leak_or_tfilt_x1_tt / _ss | 181.3 / 812.8 pW | 500 / 3000 pW |
+| maj3_codes | 32 at tt and at ss | at least 32 |
+| tfilt_reject | 226 ps, the least of eight conditions (tt, 1.32 V, -40 C) | at least 150 ps |
+| tfilt_pass | 544 ps, the greatest of eight conditions (ss, 1.08 V, -40 C) | at most 600 ps |
+
+Signoff judges the filter only at tt and ss, but its delay line is shortest on fast silicon, so `make test` also runs `python -m orvote.bench.tfilt`, the same deck at ff, 1.32 V, -40 C, which fails below 150 ps. It gave 181 ps on 2026-12-22.
+
+`python -m orvote.leakage` (part of `make`) measures every drawn cell and its kit counterpart with the same leakage bench at tt and ss, writes `build/leakage/CORNER/CELL.json` and prints every TG and CPL cell whose worst state leaks more than its counterpart's. None did on 2026-12-22. The worst states, in pW at tt / ss:
+
+| cell | worst | kit counterpart | its worst |
+|---|---|---|---|
+| or_mux2_x1 | 244.1 / 1438.4 | sg13g2_mux2_1 | 252.4 / 1478.3 |
+| or_maj3_x1 | 288.8 / 1335.1 | kit_maj3 | 486.0 / 2248.9 |
+| or_dfftg_x1 | 243.6 / 1470.5 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
+
+In or_maj3_x1 the restorers draw 10 to 16 % of the standby power at tt and the output inverters 23 to 28 %; at ss the output inverters' share rises to 31 to 43 %. Each datasheet in `doc/datasheets/` (`make datasheets` writes them to `build/datasheets/`, and `make update-datasheets` copies them over) gives every state, the shares, area and delay beside the kit counterpart, and a picture of the layout.
+
+Four planted faults are tried by every `signoff run`, each a patch in `tests/faults/` that signoff applies to a copy: maj3_cut_layout (caught by lvs), dfftg_swap_d_ck (logic), maj3_cut_both (spec:maj3_codes, 24 of 32 right) and tfilt_short_delay (spec:tfilt_reject, 131 ps). The design review lists all eight single cuts of the voter and the check that catches each.
 
 ## Block
 
@@ -140,12 +181,14 @@ At this height the stack draws its rails inside the cell rather than centred on 
 
 | path | holds |
 |---|---|
-| `orvote/` | template reader, layout back ends, cell generators, LEF writer, characteriser (`orvote.char`) and specify generator |
+| `orvote/` | template reader, layout back ends, cell generators, LEF writer, characteriser (`orvote.char`), specify generator, leakage bench and kit comparison (`orvote.standby`, `orvote.leakage`), bench generators (`orvote.bench`), datasheets and the voter cut study (`orvote.studies`) |
 | `cells/` | hand-written CDL of each cell, and the back-end record |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts and Liberty (equal to the rebuilt ones), and Verilog models with generated specify blocks |
 | `block/` | the routed block orvote_tmr4: Verilog, SDC, flow configuration and its Tcl hook |
 | `template/sg13g2.toml` | the row template, generated from the kit |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `benches/` | the specification's benches: leakage, voter and filter decks |
+| `doc/datasheets/` | one generated datasheet and layout picture for each drawn cell |
 | `doc/design_review.rst` | the findings of the plan's design reviews and what covers each |
 | `tests/` | pytest cases; inputs written here are in `tests/cases/` |
 
