@@ -15,6 +15,7 @@ from orvote import kit
 from orvote.build import DRAWN
 from orvote.char.liberty import LibertyError, kit_grid
 from orvote.char.spice import Corner, SimError, corners
+from orvote.leakage import COUNTERPARTS
 from orvote.views.specify import OUTPUT_ARCS, SpecifyError, axis, read_library, text, values
 
 GENERATOR = "python -m orvote.datasheet"
@@ -26,16 +27,6 @@ KIT_LIBERTY = {"tt": "typ", "ss": "slow"}
 # the kit's reference point is the second slew and the third load of its delay index
 # (96.6 ps, 39 fF), the point of the README's figures and of orvote.views.specify
 REFERENCE = (1, 2)
-
-COUNTERPARTS = {
-    "or_mux2_x1": "sg13g2_mux2_1",
-    "or_maj3_x1": "kit_maj3",
-    "or_dfftg_x1": "sg13g2_dfrbp_1",
-    "or_tfilt_x1": None,
-}
-
-# counterparts made of several kit cells, listed under "cells" in their leakage files
-COMPOSITES = {"kit_maj3"}
 
 NOTES = {
     "or_dfftg_x1": "sg13g2_dfrbp_1 also has an asynchronous reset (RESET_B) and the output Q_N, "
@@ -467,7 +458,7 @@ def kit_figures(name: str, sources: Sources) -> Figures:
     found = leakage_corners(sources.inputs.leakage, sources.spec, name)
 
     # a composite has the sums of its cells and no delay of its own
-    if name in COMPOSITES:
+    if name.startswith("kit_"):
         parts = found["tt"].cells
         if not parts:
             raise DatasheetError(f"{found['tt'].path}: cells lists no kit cell of {name}")
@@ -560,7 +551,7 @@ def leakage_section(ours: Figures, theirs: Figures | None) -> str:
 
 
 def datasheet(cell: str, sources: Sources) -> str:
-    counterpart = COUNTERPARTS[cell]
+    counterpart = COUNTERPARTS.get(cell)
     gds = Path(sources.inputs.gds) / f"{cell}.gds"
     if not gds.is_file():
         raise DatasheetError(f"no GDS for {cell}: {gds}")
@@ -605,7 +596,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     cells = args.cells or DRAWN
-    unknown = [cell for cell in cells if cell not in COUNTERPARTS]
+    unknown = [cell for cell in cells if cell not in DRAWN]
     if unknown:
         raise SystemExit(f"{GENERATOR}: no datasheet is written for {', '.join(unknown)}")
     inputs = Inputs(args.lib, args.lef, args.cdl, args.gds, args.leakage, args.limits)
