@@ -80,22 +80,27 @@ class Device:
         return self.model, self.gate.lower(), frozenset((self.drain.lower(), self.source.lower()))
 
 
-def read_subckt(text: str, cell: str, where: str) -> tuple[list[str], list[Device], list[str]]:
-    """Ports, MOS devices and the other element lines of one subcircuit in CDL or SPICE."""
-    lines, inside, ports = [], False, None
+def subckt_lines(text: str, cell: str, where: str) -> tuple[list[str], list[str]]:
+    """Ports and element lines of one complete subcircuit in CDL or SPICE, comments left out."""
+    lines, ports = [], None
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside, ports = True, words[2:]
-        elif head == ".ends" and inside:
-            break
-        elif inside:
+            ports = words[2:]
+        elif head == ".ends" and ports is not None:
+            return ports, lines
+        elif ports is not None:
             lines.append(line)
     if ports is None:
         raise StandbyError(f"{where}: no subcircuit {cell}")
+    raise StandbyError(f"{where}: subcircuit {cell} has no .ends")
+
+
+def split_devices(lines: list[str]) -> tuple[list[Device], list[str]]:
+    """MOS devices, and the other element lines."""
     devices, others = [], []
     for line in lines:
         words = line.split()
@@ -103,7 +108,7 @@ def read_subckt(text: str, cell: str, where: str) -> tuple[list[str], list[Devic
             devices.append(Device(words[0], words[5], *words[1:5]))
         else:
             others.append(line)
-    return ports, devices, others
+    return devices, others
 
 
 def schematic(bench: Bench) -> tuple[list[str], list[Device], list[str]]:
@@ -114,7 +119,8 @@ def schematic(bench: Bench) -> tuple[list[str], list[Device], list[str]]:
         path = Path(bench.schematic.format(cell=bench.cell))
     if not path.is_file():
         raise StandbyError(f"no schematic at {path}")
-    ports, devices, others = read_subckt(path.read_text(), bench.cell, str(path))
+    ports, lines = subckt_lines(path.read_text(), bench.cell, str(path))
+    devices, others = split_devices(lines)
     # an instance of another cell lists its nets before the cell's name
     terminals = [[d.drain, d.gate, d.source] for d in devices]
     terminals += [line.split()[1:-1] for line in others if line.split()[0][0] in "Xx"]
@@ -131,7 +137,8 @@ def group_ports(bench: Bench) -> list[str]:
 
 def probed(netlist: str, bench: Bench, devices: list[Device]) -> str:
     """The cell's netlist as CELL_probed, each group's devices drawing VDD through a port of its own."""
-    ports, extracted, others = read_subckt(netlist, bench.cell, "netlist")
+    ports, body = subckt_lines(netlist, bench.cell, "netlist")
+    extracted, _ = split_devices(body)
     by_name = {device.name: device for device in devices}
     moved = {}
     for group, names in bench.groups.items():
@@ -145,9 +152,9 @@ def probed(netlist: str, bench: Bench, devices: list[Device]) -> str:
                 if moved.setdefault(device.name, group) != group:
                     raise StandbyError(f"{bench.cell}: device {device.name} falls in two groups")
     lines = [f".subckt {bench.cell}_probed {' '.join(ports + group_ports(bench))}"]
-    for line in netlist_lines(netlist, bench.cell):
+    for line in body:
         words = line.split()
-        group = moved.get(words[0]) if words and words[0][0] in "Xx" else None
+        group = moved.get(words[0]) if words[0][0] in "Xx" else None
         if group:
             port = f"VDD_{group.upper()}"
             words[1:5] = [port if net == "VDD" else net for net in words[1:5]]
@@ -155,19 +162,6 @@ def probed(netlist: str, bench: Bench, devices: list[Device]) -> str:
         lines.append(line)
     lines.append(f".ends {bench.cell}_probed")
     return "\n".join(lines) + "\n"
-
-
-def netlist_lines(text: str, cell: str) -> list[str]:
-    found, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif words and words[0].lower() == ".ends" and inside:
-            return found
-        elif inside:
-            found.append(line)
-    raise StandbyError(f"netlist: no complete subcircuit {cell}")
 
 
 # states

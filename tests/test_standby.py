@@ -195,3 +195,9 @@ def test_operating_point_and_settled_transient_agree_within_a_factor_of_two(tmp_
     for result in results:
         for key, value in result.total.items():
             assert 0.5 < result.settled[key] / value < 2, (result.bench.cell, key)
+
+
+def test_a_subcircuit_without_its_end_fails():
+    text = (CASES / "standby_keeper.spice").read_text().replace(".ends", "")
+    with pytest.raises(StandbyError, match="has no .ends"):
+        standby.subckt_lines(text, "standby_keeper", "netlist")
