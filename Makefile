@@ -9,7 +9,8 @@ export FLOW_HOME ?= /opt/orfs/flow
 # empty builds every drawn cell (orvote.build.DRAWN)
 CELLS ?=
 
-.PHONY: all venv gds views lib block benches leakage datasheets update-datasheets tfilt-ff update-lef \
+.PHONY: all venv gds views lib block benches leakage datasheets update-datasheets tfilt-ff mux2n-pass-level \
+	update-lef \
 	update-lib template test pytest signoff backends clean
 
 # the drawn cells, read once the venv exists
@@ -50,8 +51,11 @@ update-lef: views
 # fails if the routed netlist lost an orvote instance of the elaborated design
 BLOCK_RESULTS = build/block/results/ihp-sg13g2/orvote_tmr4/base
 
-# (Yosys's ABC has hung where TERM is unset and TMPDIR is long, so TMPDIR is set short)
+# (Yosys's ABC has hung where TERM is unset and TMPDIR is long, so TMPDIR is set short). The
+# flow starts from an empty build/block: it keeps its KLayout technology file, with the list of
+# LEF files, from the run before, and a cell added since then was merged as an empty dummy macro.
 block: gds
+	rm -rf build/block
 	mkdir -p build/block
 	TMPDIR=/tmp $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
@@ -62,6 +66,7 @@ block: gds
 benches: leakage
 	$(PYTHON) -m orvote.standby --write build/benches/leakage
 	$(PYTHON) -m orvote.bench.voter --out build/benches/voter
+	$(PYTHON) -m orvote.bench.passlevel --write build/benches/mux2n_pass_level
 
 # standby power of every drawn cell and its kit counterpart at every corner, in build/leakage
 leakage: lib
@@ -81,13 +86,19 @@ tfilt-ff: lib
 	signoff extract signoff/orvote.toml sg13g2_buf_1
 	$(PYTHON) -m orvote.bench.tfilt
 
+# the pass node of or_mux2n_x1 against its output inverter's trip at ss, 1.08 V, 125 C and -40 C,
+# which signoff does not judge
+mux2n-pass-level: gds
+	for cell in or_mux2n_x1 sg13g2_mux2_1 sg13g2_buf_1; do signoff extract signoff/orvote.toml $$cell || exit 1; done
+	$(PYTHON) -m orvote.bench.passlevel
+
 template: venv
 	$(PYTHON) -m orvote.template
 
 backends: venv
 	$(PYTHON) -m orvote.backends README.md
 
-test: all tfilt-ff pytest signoff
+test: all tfilt-ff mux2n-pass-level pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q

@@ -1,7 +1,8 @@
 // orvote_tmr4: a 4-bit register held in three copies and voted bit by bit. Each copy takes
-// the voted bit back on every edge while load is low, so we mend an upset copy at the next
+// the voted bit back on every edge while load is low, so an upset copy is mended at the next
 // edge, and err records that the copies differed until rst_n clears it. load and rst_n pass
-// through glitch filters; the err logic is left to Yosys and the kit's cells.
+// through glitch filters; the err logic is left to Yosys and the kit's cells. Copy 2 loads
+// through the NMOS-only mux, so that the three copies do not all share one mux design.
 module orvote_tmr4 (
     input  wire       clk,
     input  wire       rst_n,
@@ -25,7 +26,7 @@ module orvote_tmr4 (
         for (i = 0; i < 4; i = i + 1) begin : g_bit
             or_mux2_x1  u_mux0 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n0[i]));
             or_mux2_x1  u_mux1 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n1[i]));
-            or_mux2_x1  u_mux2 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n2[i]));
+            or_mux2n_x1 u_mux2 (.A0(q[i]), .A1(d[i]), .S(load_f), .X(n2[i]));
             or_dfftg_x1 u_ff0  (.D(n0[i]), .CK(clk), .Q(c0[i]));
             or_dfftg_x1 u_ff1  (.D(n1[i]), .CK(clk), .Q(c1[i]));
             or_dfftg_x1 u_ff2  (.D(n2[i]), .CK(clk), .Q(c2[i]));

@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells are drawn, and their datasheets are in ``doc/datasheets``. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
+Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells and or_mux2n_x1 are drawn, and their datasheets are in ``doc/datasheets``. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
 
 or_mux2_x1
 ----------
@@ -237,11 +237,156 @@ The filter bench ``benches/tfilt/or_tfilt_x1.sp`` now gives the signed-off figur
 
 Forty mismatch samples of the bench at ss, 1.08 V, -40 C with 10 fF gave a pass figure of 549.6 ps mean and 9.6 ps sigma, 578 ps at three sigma, with 571 ps the worst sample. signoff does not sample mismatch in every run, so that figure stands as an open row of ``signoff/pending``.
 
+or_mux2n_x1
+-----------
+
+X = S ? A1 : A0 with NMOS-only pass gates ("NMOS-Only TG with Level Restorer" in the lecture). The S, A0 and A1 inverters drive T0 (gate SN) and T1 (gate S), which pass the inverted data into Y. An NMOS passes a 1 only up to VDD - Vtn, so the output inverter is skewed low, to trip below that level, and the PMOS restorer MP_R (gate X) lifts Y to VDD once X has fallen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - S, A0 and A1 inverters
+     - 0.42
+     - 0.50
+   * - T0 and T1
+     - 0.96
+     -
+   * - restorer MP_R
+     -
+     - 0.30, L = 0.26 um
+   * - output inverter
+     - 0.96
+     - 0.30
+
+Every other device has L = 0.13 um. 0.96 um is the widest NMOS that the row takes in one finger: the N active must stay 0.31 um from the NWell (NW.d), and the first drawing with 1.00 um failed there. The layout (5.76 um by 3.78 um, 11 transistors, against 4.80 um and 12 transistors for sg13g2_mux2_1) is or_mux2_x1's without the TG PMOS, with the restorer in a PMOS island of its own at the right end. Y reaches it in poly, under the X strap, and X reaches its gate in Metal1 below.
+
+Restorer
+~~~~~~~~
+
+MP_R (W 0.30 um, L 0.26 um) is sized by the ratio of a pseudo-NMOS gate, as in the sections "NMOS-Only TG with Level Restorer" and "Design of an NMOS-Only TG" of the lecture "Transmission gate and Pass-Transistor Logic". The hard case starts with Y restored to VDD and X = 0, so MP_R is fully on. When A0 rises with S = 0, MN_A0 and MN_T0 in series pull Y down against MP_R, and Y must fall below the output inverter's trip for X to rise. The trip measured on the schematic devices stands for VOL here rather than VDD/2, because the output inverter is skewed low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - W (um)
+     - L (um)
+   * - MN_A0
+     - data inverter, gate at VDD
+     - 0.42
+     - 0.13
+   * - MN_T0
+     - pass gate, gate at VDD
+     - 0.96
+     - 0.13
+   * - MP_R
+     - restorer, gate at 0
+     - 0.30
+     - 0.26
+   * - MN_X, MP_X
+     - output inverter
+     - 0.96, 0.30
+     - 0.13
+
+The stack counts as one NMOS with W/L = 1 / (0.13/0.42 + 0.13/0.96) = 2.247. Vt and k' come from single-device sweeps of sg13_lv_nmos and sg13_lv_pmos (W/L = 1/0.13 um, \|VDS\| = 50 mV), extrapolated linearly from the point of greatest gm. The trip is a DC operating point of MN_X and MP_X with input and output tied together. All figures below come from the run of ``python -m orvote.studies.mux2n_sizing`` on 2026-12-22, which writes them to ``build/studies/mux2n_sizing/sizing.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Vtn (V)
+     - k'n (uA/V²)
+     - \|Vtp\| (V)
+     - k'p (uA/V²)
+     - trip (V)
+   * - tt, 1.2 V, 25 C
+     - 0.548
+     - 294
+     - 0.471
+     - 103
+     - 0.523
+   * - ss, 1.08 V, 125 C
+     - 0.536
+     - 222
+     - 0.461
+     - 79
+     - 0.470
+   * - ss, 1.08 V, -40 C
+     - 0.648
+     - 346
+     - 0.573
+     - 111
+     - 0.500
+
+The largest restorer is the one whose current equals the stack's with Y at the trip. At tt both devices are in triode there. The stack carries k'n times its W/L times ((VDD - Vtn) VOL - VOL²/2), that is 294 uA/V² × 2.247 × (0.652 V × 0.523 V - (0.523 V)²/2) = 135 uA. The restorer carries k'p times (W/L)MR times ((VDD - \|Vtp\|)(VDD - VOL) - (VDD - VOL)²/2), that is 103 uA/V² × (0.729 V × 0.677 V - (0.677 V)²/2) = 27.2 uA for each unit of W/L. The bound is 135 / 27.2 = 4.97. At ss and 125 C both devices are again in triode at the trip. At ss and -40 C the trip lies above VDD - Vtn and below \|Vtp\|, so both are saturated and each current is k' times W/L times the squared overdrive over 2. The stack then carries 346 uA/V² × 2.247 × (0.432 V)²/2 = 72.6 uA and the restorer 111 uA/V² × (0.507 V)²/2 = 14.2 uA per unit W/L, which gives 5.11.
+
+The chosen ratio (W/L)MR = 0.30/0.26 = 1.15 is about a quarter of the bound at every corner. The formula's VOL for this restorer is found by bisection on the same current balance, with the stack in triode and the restorer saturated. The DC operating point of MN_A0 and MN_T0 (gates at VDD, MN_T0's bulk at VSS) against MP_R (gate at 0) on the schematic devices gives the second figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - (W/L)MR bound
+     - 1.15 of the bound
+     - VOL, formula (V)
+     - VOL, DC (V)
+   * - tt, 1.2 V, 25 C
+     - 4.97
+     - 23 %
+     - 0.078
+     - 0.090
+   * - ss, 1.08 V, 125 C
+     - 4.80
+     - 24 %
+     - 0.069
+     - 0.081
+   * - ss, 1.08 V, -40 C
+     - 5.11
+     - 23 %
+     - 0.052
+     - 0.081
+
+The formula treats the stack as one device at full gate drive, although MN_T0's source sits at A0N, and takes k' from the point of greatest gm. The DC figures lie 12 to 29 mV above the formula's, and all of them stay more than 380 mV below the trip. The widths of the pass gates and the skew of the output inverter are set by the pass-level rule for or_mux2n_x1 under "Rules for parts not built yet" (at ss, 200 ps after the edge, the pass node sits at least 50 mV above the trip), which a separate bench judges.
+
+Pass level
+~~~~~~~~~~
+
+The rule: 200 ps after a data or select edge, the pass node sits at least 50 mV above the output inverter's trip, at ss, 1.08 V, both at 125 C and at -40 C. A passed 1 is lowest when cold, because Vtn rises as the temperature falls. ``python -m orvote.bench.passlevel`` (``make mux2n-pass-level``, in ``make test``) runs the deck ``benches/mux2n_pass_level/mux2n_pass_level.sp`` on the extracted cell and, beside it on the same drivers and load, on sg13g2_mux2_1: sg13g2_buf_1 drives A0, A1 and S, one sg13g2_buf_1 input loads X, and each of the eight edges that move X starts from a settled state 4 ns after the last. It reads V(Y) 200 ps after the pin's 50 % crossing and the trip of the extracted MN_X and MP_X with input tied to output. A lifting edge's margin is V(Y) minus the trip, a pulling edge's the trip minus V(Y). Its run of 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - trip (V)
+     - least margin (mV)
+     - worst delay, or_mux2n_x1 (ps)
+     - worst delay, sg13g2_mux2_1 (ps)
+   * - ss, 1.08 V, 125 C
+     - 0.4699
+     - 70.6 (S falling, A0 = 0, A1 = 1)
+     - 391
+     - 248
+   * - ss, 1.08 V, -40 C
+     - 0.4995
+     - -15.2 (the same edge)
+     - 1917
+     - 253
+
+At 125 C every edge holds the rule. At -40 C the four edges that lift Y sit between -15.2 and 4.4 mV, and X takes about 1.9 ns, because Y passes the trip only by the slow rise that follows the edge and X falls through an NMOS barely on until the restorer takes over. The pulling edges keep more than 300 mV at both temperatures. The cold miss is listed in ``signoff/pending`` as ``case:mux2n_cold_pass_level`` with its value, and the bench fails any miss that is not listed there.
+
+Delay and standby
+~~~~~~~~~~~~~~~~~
+
+The same weak 1 sets the delay. At the kit's reference point (96.6 ps, 39 fF) the typical Liberty gives 622 ps rising and 704 ps falling, the slow one 997 ps and 1274 ps, against 262 ps and 274 ps, 396 ps and 421 ps for sg13g2_mux2_1 (``make lib``, 2026-12-22). X rises through the 0.30 um PMOS that the skew allows, and it falls through MN_X while Y sits near VDD - Vtn. Liberty's settling window for this cell grows by 40 ps for each fF of load, against 12 ps for the others, because the first characterisation left X at 1.11 V at 65 fF.
+
+In standby the cell draws less than both muxes: its worst state takes 188.1 pW at tt and 927.6 pW at ss, against 244.1 pW and 1438.4 pW for or_mux2_x1 and 252.4 pW and 1478.3 pW for sg13g2_mux2_1 (``python -m orvote.leakage``, 2026-12-22). The datasheet sets every state beside the other two. The restorer carries 3.7 pW at tt while X is high. While X is low it supplies what Y loses, 40 to 66 pW at tt: mostly the gate current of MN_X, which a single 0.96 um NMOS with its gate at VDD puts at 28 pA at tt and 5.3 pA at ss (one-off ngspice operating points, 2026-12-22), and at ss the restorer's current is mostly the leakage of an off pass gate whose source is low (188 pW in the worst such state). The output inverter takes 16 to 31 pW at tt and 106 to 181 pW at ss. Without the restorer Y stays near VDD - Vtn, MP_X conducts, and the cell draws 1404.5 pW at tt (the fault ``mux2n_no_restorer``, run of 2026-12-22), four times the specification's 350 pW.
+
 Rules for parts not built yet
 -----------------------------
-
-or_mux2n_x1
-   200 ps after the edge the pass node sits at least 50 mV above the output inverter's trip, at ss both at 125 C and at -40 C. A passed 1 is lowest when cold, because Vtn rises as the temperature falls. A bench on the extracted cell prints the node voltage and the trip at both temperatures, and its delay at ss, 1.08 V, -40 C.
 
 Constraints of every flip-flop
    A setup, hold, recovery or pulse-width trial passes only when the cell captures the right value and its clock-to-Q is at most 10 % above its value with early, stable data at the same slew and load. ``orvote.char`` applies this to or_dfftg_x1 already, and or_dfftgr_x1 takes it over for recovery and removal.

@@ -72,7 +72,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - At ss the pass node of the NMOS-only mux reaches 0.50 V 200 ps after the edge while the output trips at 0.545 V, so X falls in 1.3 ns against 236 ps for the kit mux.
      - medium
      - At ss the pass node must sit at least 50 mV above the trip of a skewed output inverter 200 ps after the edge. The datasheet shows the ss delay beside sg13g2_mux2_1.
-     - A bench on the extracted or_mux2n_x1 at ss that prints the node voltage and the trip, pending ``bench:mux2n_pass_level``.
+     - ``python -m orvote.bench.passlevel`` (``make mux2n-pass-level``, in ``make test``) prints V(Y) 200 ps after each of the eight edges that move X, the output inverter's trip and the delays beside sg13g2_mux2_1 on the same drivers and load. On the extracted or_mux2n_x1 at ss, 1.08 V, 125 C the least margin is 70.6 mV (trip 0.4699 V) and the worst delay 391 ps against 248 ps (run of 2026-12-22). The datasheet gives the ss delay beside sg13g2_mux2_1 (1274 ps against 421 ps at 96.6 ps and 39 fF). Its tests in ``tests/test_passlevel.py`` push the margin 0.1 mV past 50 mV on each side and check the trip against a transfer-curve crossing.
    * - 13
      - The kit comparison gave or_maj3_x1, or_maj3_x2 and or_errdet_x1 no counterpart, so the CPL voters could not appear in the printed list of misses.
      - medium
@@ -87,7 +87,7 @@ Where that test is only planned, the table names its row in the pending list (``
 Second review
 -------------
 
-These four cases come from the issue "Cases from a second review of the plan", whose review simulated nothing. S2 and S3 are covered by the runs named below, and S1 and S4 concern cells that are not drawn yet, so each is covered only by a pending row.
+These four cases come from the issue "Cases from a second review of the plan", whose review simulated nothing. S2, S3 and S4 are covered by the runs named below, S4 with a miss that stays open, and S1 concerns a cell that is not drawn yet, so it is covered only by a pending row.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ These four cases come from the issue "Cases from a second review of the plan", w
      - The NMOS-only mux is sized at ss and 125 C, but the passed 1 is lowest when cold, because Vtn rises by about 0.7 mV/K (some 115 mV from 125 C to -40 C) while the trip of an NMOS-heavy inverter does not fall with it. The 50 mV margin can therefore turn negative at ss, 1.08 V, -40 C.
      - medium
      - The rule of 50 mV at 200 ps also applies at ss, 1.08 V, -40 C, and the extracted mux's delay is benched there.
-     - A pass-level bench on the extracted or_mux2n_x1 at ss, 1.08 V, -40 C, pending ``case:mux2n_cold_pass_level``.
+     - The same bench at ss, 1.08 V, -40 C: the least margin is -15.2 mV (trip 0.4995 V) and the worst delay 1917 ps against 253 ps (run of 2026-12-22), so the case holds as predicted. The miss stays open in ``signoff/pending`` as ``case:mux2n_cold_pass_level`` with its value, and the bench fails a miss that is not listed there.
 
 Review of the short delay line
 ------------------------------

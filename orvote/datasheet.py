@@ -34,6 +34,10 @@ NOTES = {
     "or_tfilt_x1": "The kit has no cell of this function, so no kit figures are given.",
 }
 
+# cells of the same pins whose leakage is set beside the cell's own state by state, with the counterpart
+# added to each list
+RELATED = {"or_mux2n_x1": ["or_mux2_x1"]}
+
 GROUPS = {"restorer": "restorer", "output": "output inverters"}
 LEAKAGE_KEYS = ("cell", "corner", "process", "vdd", "temp", "run", "states", "worst_pw", "worst_state", "cells")
 STATE_KEYS = ("name", "total_pw", "tran_pw", "groups")
@@ -360,6 +364,39 @@ def leakage_corners(folder: Path, spec: dict[str, Corner], cell: str) -> dict[st
             raise DatasheetError(f"{other.path}: its states differ from those of {first.path}")
         if other.cells != first.cells:
             raise DatasheetError(f"{other.path}: its cells differ from those of {first.path}")
+        if sorted(other.states[0].groups) != sorted(first.states[0].groups):
+            raise DatasheetError(f"{other.path}: its groups differ from those of {first.path}")
+    return found
+
+
+def related(cell: str) -> list[str]:
+    """The cells that this one is compared with state by state, its counterpart last."""
+    names = list(RELATED.get(cell, []))
+    counterpart = COUNTERPARTS.get(cell)
+    if names and counterpart and counterpart not in names:
+        names.append(counterpart)
+    return names
+
+
+def related_leakage(folder: Path, spec: dict[str, Corner], cell: str,
+                    counterpart: "Figures | None") -> list[dict[str, Leakage]]:
+    """Leakage of the related cells at each corner, the counterpart's taken from its figures."""
+    return [counterpart.leakage if counterpart and name == counterpart.name
+            else leakage_corners(folder, spec, name) for name in related(cell)]
+
+
+def matched(ours: dict[str, Leakage], other: dict[str, Leakage]) -> dict[str, dict[str, State]]:
+    """The other cell's states by corner and name, which must be exactly the states of ours."""
+    found = {}
+    for corner, mine in ours.items():
+        theirs = {state.name: state for state in other[corner].states}
+        names = {state.name for state in mine.states}
+        missing, extra = sorted(names - set(theirs)), sorted(set(theirs) - names)
+        if missing:
+            raise DatasheetError(f"{other[corner].path}: no state {', '.join(missing)} of {mine.cell}")
+        if extra:
+            raise DatasheetError(f"{other[corner].path}: state {', '.join(extra)} is not one of {mine.cell}")
+        found[corner] = theirs
     return found
 
 
@@ -518,9 +555,34 @@ def delay_section(cell: str, ours: Figures, theirs: Figures | None, sources: Sou
             + table(header, rows) + f"\n{made}\n")
 
 
-def leakage_section(ours: Figures, theirs: Figures | None) -> str:
+def group_names(found: dict[str, Leakage]) -> list[str]:
+    return sorted(found["tt"].states[0].groups, key=list(GROUPS).index)
+
+
+def comparison(ours: dict[str, Leakage], others: list[dict[str, Leakage]]) -> str:
+    """Every state of ours at each corner beside the same state of the other cells, with their groups."""
+    cells = [ours] + others
+    states = [matched(ours, found) for found in cells]
+    groups = [group_names(found) for found in cells]
+    header = ["state", "corner"]
+    for found, names in zip(cells, groups):
+        cell = found["tt"].cell
+        header += [f"{cell} (pW)"] + [f"{GROUPS[group]} of {cell} (pW)" for group in names]
+    rows = []
+    for state in ours["tt"].states:
+        for corner in KIT_LIBERTY:
+            row = [state.name, corner]
+            for by_name, names in zip(states, groups):
+                found = by_name[corner][state.name]
+                row.append(f"{found.total:.1f}")
+                row += [f"{found.groups[group]:.1f} ({share(found, group) * 100:.1f} %)" for group in names]
+            rows.append(row)
+    return table(header, rows)
+
+
+def leakage_section(ours: Figures, theirs: Figures | None, compared: list[dict[str, Leakage]]) -> str:
     names = list(KIT_LIBERTY)
-    groups = sorted(ours.leakage["tt"].states[0].groups, key=list(GROUPS).index)
+    groups = group_names(ours.leakage)
     intro = "Power drawn from all sources in every input and stored state, in pW, with the worst in bold."
     if groups:
         named = " and ".join(f"the {GROUPS[group]}" for group in groups)
@@ -544,8 +606,18 @@ def leakage_section(ours: Figures, theirs: Figures | None) -> str:
     worst_rows = [[corner] + [f"{figures.leakage[corner].worst.total:.1f} ({figures.leakage[corner].worst.name})"
                               for figures in cells] for corner in names]
     runs = [figures.leakage[corner] for figures in cells for corner in names]
+
+    # every state beside the same state of the related cells
+    beside = ""
+    if compared:
+        listed = [found["tt"].cell for found in compared]
+        beside = (f"\nEach state of {ours.name} is set beside the same state of {' and '.join(listed)} at both "
+                  "corners. A group column gives the power through those devices in pW, with its share of that "
+                  "cell's total in parentheses.\n\n" + comparison(ours.leakage, compared))
+        listed_runs = {run.cell for run in runs}
+        runs += [found[corner] for found in compared if found["tt"].cell not in listed_runs for corner in names]
     return ("## Standby leakage\n\n" + intro + "\n\n" + table(header, rows) + "\n"
-            + table(["corner"] + [f"worst of {figures.name} (pW)" for figures in cells], worst_rows)
+            + table(["corner"] + [f"worst of {figures.name} (pW)" for figures in cells], worst_rows) + beside
             + "\nThe figures come from these runs:\n\n"
             + "".join(f"- {run.cell} at {run.corner}: {run.run} ({shown(run.path)})\n" for run in runs))
 
@@ -557,6 +629,7 @@ def datasheet(cell: str, sources: Sources) -> str:
         raise DatasheetError(f"no GDS for {cell}: {gds}")
     ours = our_figures(cell, sources)
     theirs = kit_figures(counterpart, sources) if counterpart else None
+    compared = related_leakage(sources.inputs.leakage, sources.spec, cell, theirs)
     typical = find_cell(sources.ours["tt"], cell, sources.our_liberty("tt"))
 
     if theirs and theirs.parts:
@@ -582,7 +655,7 @@ def datasheet(cell: str, sources: Sources) -> str:
              kit_note + "\n", f"![{cell} layout]({cell}.png)\n", picture + "\n",
              "## Function\n", functions_table, "## Pins\n", pins_table, liberty_note + "\n",
              size_section(cell, ours, theirs, sources), delay_section(cell, ours, theirs, sources),
-             leakage_section(ours, theirs)]
+             leakage_section(ours, theirs, compared)]
     return "\n".join(parts)
 
 

@@ -57,6 +57,7 @@ BENCHES = {bench.cell: bench for bench in [
           groups={"restorer": ["MP_RY", "MP_RYN"], "output": OUTPUT_X + ["MN_XN", "MP_XN"]}),
     Bench("or_dfftg_x1", ["CK", "D"], Flop("CK", "D", "Q"), groups={"output": ["MN_Q", "MP_Q"]}),
     Bench("or_tfilt_x1", ["A"], groups={"output": OUTPUT_X}),
+    Bench("or_mux2n_x1", ["A0", "A1", "S"], groups={"restorer": ["MP_R"], "output": OUTPUT_X}),
     # kit counterparts, measured by the same decks
     Bench("sg13g2_mux2_1", ["A0", "A1", "S"], schematic="kit"),
     Bench("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B"], Flop("CLK", "D", "Q"), held={"RESET_B": 1},

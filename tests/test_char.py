@@ -280,3 +280,14 @@ def test_setup_sits_at_the_clock_to_q_bound_of_the_drawn_flop(pool):
     at_setup, short = cases[1], cases[2]
     assert at_setup[1] > 1.08 and at_setup[0] <= 1.1 * reference * 1.002
     assert short[1] < 1.08 or short[0] > 1.1 * reference
+
+
+def test_settling_window_grows_with_the_cells_own_figure_per_ff():
+    typical = Corner("tt", "tt", 1.2, 25)
+    slow = Corner("ss", "ss", 1.08, 125)
+    # 1 ns plus 12 ps/fF of 65 fF at tt, twice that at ss
+    assert decks.window(typical, 1.0, 0.065) == pytest.approx(1.78e-9)
+    assert decks.window(slow, 1.0, 0.065) == pytest.approx(3.56e-9)
+    assert decks.window(typical, 1.0, 0.065, 40.0) == pytest.approx(3.6e-9)
+    assert CELLS["or_mux2n_x1"].settle_ps_per_ff == 40.0
+    assert CELLS["or_mux2_x1"].settle_ps_per_ff == 12.0

@@ -250,6 +250,118 @@ def test_leakage_corners_disagree(tmp_path):
         datasheet.leakage_corners(folder, SPEC, "kit_maj3")
 
 
+# related cells
+
+RELATED = CASES / "datasheet_related"
+
+
+def related_folder(tmp_path: Path, cell: str, change) -> Path:
+    """A copy of the made-up files of or_mux2n_x1 and its related cells with one cell's files changed."""
+    folder = tmp_path / "related"
+    shutil.copytree(RELATED, folder)
+    for corner in ("tt", "ss"):
+        path = folder / corner / f"{cell}.json"
+        entry = json.loads(path.read_text())
+        change(entry)
+        path.write_text(json.dumps(entry))
+    return folder
+
+
+def reverse(entry):
+    entry["states"].reverse()
+
+
+def compared(folder: Path) -> str:
+    ours = datasheet.leakage_corners(folder, SPEC, "or_mux2n_x1")
+    return datasheet.comparison(ours, datasheet.related_leakage(folder, SPEC, "or_mux2n_x1", None))
+
+
+def test_related_cells():
+    assert datasheet.related("or_mux2n_x1") == ["or_mux2_x1", "sg13g2_mux2_1"]
+    assert datasheet.related("or_mux2_x1") == []
+
+
+@pytest.mark.parametrize("cell", ["or_mux2n_x1", "or_mux2_x1", "sg13g2_mux2_1"])
+def test_comparison_matches_states_by_name(tmp_path, cell):
+    page = compared(RELATED)
+    assert page.splitlines()[0] == ("| state | corner | or_mux2n_x1 (pW) | restorer of or_mux2n_x1 (pW) | "
+                                    "output inverters of or_mux2n_x1 (pW) | or_mux2_x1 (pW) | "
+                                    "output inverters of or_mux2_x1 (pW) | sg13g2_mux2_1 (pW) |")
+    assert "| A0=1 A1=0 S=0 | ss | 1300.0 | 520.0 (40.0 %) | 130.0 (10.0 %) | 1076.0 | 100.0 (9.3 %) | 1300.0 |" in page
+
+    # the same rows with one cell's states listed the other way round; the rows follow or_mux2n_x1
+    listed = compared(related_folder(tmp_path, cell, reverse))
+    rows = sorted(page.splitlines()[2:])
+    assert sorted(listed.splitlines()[2:]) == rows
+    if cell != "or_mux2n_x1":
+        assert listed == page
+
+
+def test_comparison_share_by_hand():
+    # 12.3 pW of 231.4 pW is 5.3155 %, and 61.7 pW of it 26.664 %
+    assert ("| A0=0 A1=1 S=1 | tt | 231.4 | 12.3 (5.3 %) | 61.7 (26.7 %) | 208.0 | 31.0 (14.9 %) | 252.0 |"
+            in compared(RELATED))
+
+
+def drop_state(name):
+    def change(entry):
+        entry["states"] = [state for state in entry["states"] if state["name"] != name]
+        worst = max(entry["states"], key=lambda state: state["total_pw"])
+        entry["worst_state"], entry["worst_pw"] = worst["name"], worst["total_pw"]
+    return change
+
+
+def add_state(entry):
+    entry["states"].append({"name": "A0=1 A1=1 S=1", "total_pw": 1.0, "tran_pw": 1.0,
+                            "groups": dict.fromkeys(entry["states"][0]["groups"], 0.5)})
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("or_mux2_x1", drop_state("A0=1 A1=0 S=0"), "or_mux2_x1.json: no state A0=1 A1=0 S=0 of or_mux2n_x1"),
+    ("sg13g2_mux2_1", drop_state("A0=0 A1=1 S=1"), "sg13g2_mux2_1.json: no state A0=0 A1=1 S=1 of or_mux2n_x1"),
+    ("sg13g2_mux2_1", add_state, "state A0=1 A1=1 S=1 is not one of or_mux2n_x1"),
+])
+def test_comparison_state_mismatch(tmp_path, cell, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        compared(related_folder(tmp_path, cell, change))
+
+
+@pytest.mark.parametrize("cell", ["or_mux2_x1", "sg13g2_mux2_1"])
+def test_comparison_missing_file(tmp_path, cell):
+    folder = related_folder(tmp_path, cell, lambda entry: None)
+    (folder / "ss" / f"{cell}.json").unlink()
+    with pytest.raises(DatasheetError, match=f"no leakage file for {cell} at ss"):
+        compared(folder)
+
+
+def test_groups_differ_between_corners(tmp_path):
+    folder = tmp_path / "related"
+    shutil.copytree(RELATED, folder)
+    path = folder / "ss" / "or_mux2_x1.json"
+    entry = json.loads(path.read_text())
+    for state in entry["states"]:
+        state["groups"] = {}
+    path.write_text(json.dumps(entry))
+    with pytest.raises(DatasheetError, match="its groups differ"):
+        compared(folder)
+
+
+def test_leakage_section_with_related_cells():
+    ours = datasheet.leakage_corners(RELATED, SPEC, "or_mux2n_x1")
+    kit_mux2 = datasheet.leakage_corners(RELATED, SPEC, "sg13g2_mux2_1")
+    figures = datasheet.Figures("or_mux2n_x1", None, None, 0.0, 0, None, ours, {})
+    theirs = datasheet.Figures("sg13g2_mux2_1", None, None, 0.0, 0, None, kit_mux2, {})
+    section = datasheet.leakage_section(figures, theirs,
+                                        datasheet.related_leakage(RELATED, SPEC, "or_mux2n_x1", theirs))
+    assert "beside the same state of or_mux2_x1 and sg13g2_mux2_1 at both corners" in section
+    assert "| A0=0 A1=0 S=0 | tt | 180.0 | 9.0 (5.0 %) | 45.0 (25.0 %) | 138.0 | 49.0 (35.5 %) | 200.0 |" in section
+
+    # every run once
+    runs = [line for line in section.splitlines() if line.startswith("- ")]
+    assert len(runs) == 6 and len(set(runs)) == 6
+    assert "- or_mux2_x1 at ss: made-up figures" in section
+
+
 # whole pages
 
 def arguments(tmp_path: Path, leakage: Path = LEAKAGE) -> list[str]:

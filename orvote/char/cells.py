@@ -29,8 +29,10 @@ class Combinational:
     name: str
     inputs: list[str]
     functions: dict[str, str]
-    # time the slowest edge needs to settle at the typical corner with no load, in ns
+    # time the slowest edge needs to settle at the typical corner with no load, in ns, and how
+    # much longer for each fF of load
     settle_ns: float = 1.0
+    settle_ps_per_ff: float = 12.0
 
     def states(self, without=()):
         others = [pin for pin in self.inputs if pin not in without]
@@ -90,6 +92,9 @@ MAJORITY = "(A*B)+(B*C)+(A*C)"
 
 CELLS = {
     "or_mux2_x1": Combinational("or_mux2_x1", ["A0", "A1", "S"], {"X": "(!S*A0)+(S*A1)"}),
+    # X rises through a 0.30 um PMOS, so a load takes about three times as long to settle
+    "or_mux2n_x1": Combinational("or_mux2n_x1", ["A0", "A1", "S"], {"X": "(!S*A0)+(S*A1)"},
+                                 settle_ps_per_ff=40.0),
     "or_maj3_x1": Combinational("or_maj3_x1", ["A", "B", "C"],
                                 {"X": MAJORITY, "XN": f"!({MAJORITY})"}),
     "or_dfftg_x1": FlipFlop("or_dfftg_x1", data="D", clock="CK", output="Q"),

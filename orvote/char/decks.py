@@ -7,8 +7,9 @@ from orvote.char.spice import OPTIONS, Corner, Netlist
 # a straight ramp whose 20 to 80 % time is the table's slew
 RAMP = 1 / 0.6
 LEAD = 50e-12
-# settling time grows with load, about 12 ps/fF at the typical corner
-SETTLE_PER_FARAD = 12e-12 / 1e-15
+# settling time grows with load, about 12 ps/fF at the typical corner for a cell whose output
+# inverter is as strong as the kit's; a cell may set its own figure
+SETTLE_PS_PER_FF = 12.0
 # how much longer every settling window is at each process
 SLOWER = {"tt": 1.0, "ff": 0.8, "ss": 2.0}
 
@@ -24,10 +25,10 @@ class Grid:
                 yield i, j, slew, load
 
 
-def window(corner: Corner, settle_ns: float, load_pf: float) -> float:
+def window(corner: Corner, settle_ns: float, load_pf: float, ps_per_ff: float = SETTLE_PS_PER_FF) -> float:
     """Seconds allowed for an output to settle after its input ramp ends."""
     scale = SLOWER.get(corner.process, 2.0)
-    return scale * (settle_ns * 1e-9 + SETTLE_PER_FARAD * load_pf * 1e-12)
+    return scale * (settle_ns * 1e-9 + ps_per_ff * 1e-12 * load_pf * 1e3)
 
 
 def pwl(points) -> str:

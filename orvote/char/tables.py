@@ -41,7 +41,7 @@ def toggle_deck(cell, netlist: Netlist, corner: Corner, grid: Grid, pin: str, st
     timing = []
     for k, (i, j, slew, load) in enumerate(points):
         ramp = slew * 1e-9 * decks.RAMP
-        wait = decks.window(corner, cell.settle_ns, load) + ramp
+        wait = decks.window(corner, cell.settle_ns, load, cell.settle_ps_per_ff) + ramp
         rise = decks.LEAD
         fall = rise + ramp + wait
         stop = fall + ramp + wait

@@ -742,11 +742,145 @@ class OrTfilt(StackColumns):
         )
 
 
+class OrMux2n(StackColumns):
+    """Columns from left to right: SN, S inverter, supplies, A0 inverter, A0N, T0, Y, T1, A1N,
+    A1 inverter, supplies, output inverter, X, gap, and the restorer MP_R over an empty NMOS
+    side: VDD, X pad, MP_R and Y, with the Y pad under Y.
+
+    The poly rows are those of OrMux2 without the TG PMOS gates: SN to T0 (with the A0 NMOS
+    gate), S to T1 (with the A1 NMOS gate), Y from its pad through the output inverter to the
+    restorer (with the A0 PMOS gate), and the top row with the A1 PMOS and MP_R gates. MP_R
+    takes the stack's one gate length, because pmos() has no length argument. The output
+    inverter takes the min widths, which are nearer than max to its skewed pair.
+    """
+
+    def build_generator(self):
+        circuit = self.circuit
+        a0 = circuit.new_net(name="A0", external=True)
+        a1 = circuit.new_net(name="A1", external=True)
+        s = circuit.new_net(name="S", external=True)
+        x = circuit.new_net(name="X", external=True)
+        sn = circuit.new_net(name="sn", external=False)
+        a0n = circuit.new_net(name="a0n", external=False)
+        a1n = circuit.new_net(name="a1n", external=False)
+        y = circuit.new_net(name="y", external=False)
+
+        # S inverter
+        sn_nsd, sn_psd, sn_sds = self.diffusion("sn", sn)
+        s_knot = self.polyknot(name="s_knot", net=s)
+        s_inv = self.activecolumn(name="s_inv", connect=True, elements=(
+            self.nmos(name="s_nmos", net=s, w_size="min"), s_knot,
+            self.pmos(name="s_pmos", net=s, w_size="min"),
+        ))
+        s_pad = self.polypad(name="s_pad", net=s)
+        supply0 = self.supplies(0)
+
+        # A0 inverter, gates split around the S row
+        a0_npad = self.polypad(name="a0_npad", net=a0, left=s_inv)
+        a0_ppad = self.polypad(name="a0_ppad", net=a0, left=s_inv)
+        a0_nmos = self.nmos(name="a0_nmos", net=a0, w_size="min")
+        a0_pmos = self.pmos(name="a0_pmos", net=a0, w_size="min")
+        a0_inv = self.activecolumn(
+            name="a0_inv", connect=False, elements=(a0_nmos, a0_pmos), left=(a0_npad, a0_ppad),
+        )
+
+        # pass gates: T0 from A0N and T1 from A1N into Y
+        sn_pad = self.polypad(name="sn_pad", net=sn, left=a0_inv)
+        a0n_nsd, a0n_psd, a0n_sds = self.diffusion("a0n", a0n, left=sn_pad)
+        t0_nmos = self.nmos(name="t0_nmos", net=sn, w_size="min")
+        t0 = self.activecolumn(name="t0", connect=False, elements=t0_nmos)
+        y_nsd = self.signal_nsd(name="y_nsd", net=y, with_contact=True)
+        y_sds = self.activecolumn(name="y_sds", connect=False, elements=y_nsd)
+        t1_nmos = self.nmos(name="t1_nmos", net=s, w_size="min")
+        t1 = self.activecolumn(name="t1", connect=False, elements=t1_nmos)
+        y_pad = self.polypad(name="y_pad", net=y, left=t1)
+        a1n_nsd, a1n_psd, a1n_sds = self.diffusion("a1n", a1n, left=y_pad)
+
+        # A1 inverter, gates split around the Y row
+        a1_nmos = self.nmos(name="a1_nmos", net=a1, w_size="min")
+        a1_pmos = self.pmos(name="a1_pmos", net=a1, w_size="min")
+        a1_inv = self.activecolumn(name="a1_inv", connect=False, elements=(a1_nmos, a1_pmos))
+        a1_npad = self.polypad(name="a1_npad", net=a1, left=a1_inv)
+        a1_ppad = self.polypad(name="a1_ppad", net=a1, left=a1_inv)
+        supply1 = self.supplies(1)
+
+        # output inverter
+        y_knot = self.polyknot(name="y_knot", net=y)
+        x_inv = self.activecolumn(name="x_inv", connect=True, elements=(
+            self.nmos(name="x_nmos", net=y, w_size="min"), y_knot,
+            self.pmos(name="x_pmos", net=y, w_size="min"),
+        ), left=(a1_npad, a1_ppad))
+        x_nsd, x_psd, x_sds = self.diffusion("x", x)
+        gap = self.spacer(0)
+
+        # restorer
+        restorer_vdd = self.activecolumn(
+            name="restorer_vdd", connect=False, elements=self.vdd_sd(name="vdd_sd2"),
+        )
+        x_pad = self.polypad(name="x_pad", net=x, left=restorer_vdd)
+        r_pmos = self.pmos(name="r_pmos", net=x, w_size="min")
+        restorer = self.activecolumn(name="restorer", connect=False, elements=r_pmos, left=x_pad)
+        y_pad1 = self.polypad(name="y_pad1", net=y)
+        y_psd = self.signal_psd(name="y_psd", net=y, with_contact=True)
+        restorer_y = self.activecolumn(name="restorer_y", connect=False, elements=y_psd)
+
+        # poly rows, bottom to top
+        polyrows = (
+            self.multipolyrow(name="row_sn", rows=(
+                self.polyrow(name="a0_nrow", elements=(a0_npad, a0_nmos)),
+                self.polyrow(name="sn_row", elements=(sn_pad, t0_nmos)),
+            )),
+            self.multipolyrow(name="row_s", rows=(
+                self.polyrow(name="s_row", elements=(s_knot, s_pad, t1_nmos)),
+                self.polyrow(name="a1_nrow", elements=(a1_nmos, a1_npad)),
+            )),
+            self.multipolyrow(name="row_y", rows=(
+                self.polyrow(name="a0_prow", elements=(a0_ppad, a0_pmos)),
+                self.polyrow(name="y_row", elements=(y_pad, y_knot, y_pad1)),
+            )),
+            self.multipolyrow(name="row_p", rows=(
+                self.polyrow(name="a1_prow", elements=(a1_pmos, a1_ppad)),
+                self.polyrow(name="x_row", elements=(x_pad, r_pmos)),
+            )),
+        )
+
+        # Metal1
+        sn_knot = self.m1knot(name="sn_knot", net=sn)
+        sn_m1row = self.m1row(name="sn_m1row", elements=(sn_nsd, sn_knot))
+        y_m1knot = self.m1knot(name="y_m1knot", net=y)
+        y_m1row = self.m1row(name="y_m1row", elements=(y_m1knot, y_pad))
+        x_knot = self.m1knot(name="x_knot", net=x)
+        x_m1row = self.m1row(name="x_m1row", elements=(x_knot, x_pad))
+        m1columns = (
+            self.m1column(name="sn_col0", elements=(sn_nsd, sn_psd)),
+            self.m1pin(name="s_pin", elements=s_pad, bottom=sn_nsd),
+            self.m1pin(name="a0_pin", elements=(a0_npad, a0_ppad), bottom=sn_nsd),
+            self.m1column(name="sn_col1", elements=(sn_knot, sn_pad)),
+            self.m1column(name="a0n_col", elements=(a0n_nsd, a0n_psd)),
+            self.m1column(name="y_col0", elements=(y_nsd, y_m1knot)),
+            self.m1column(name="a1n_col", elements=(a1n_nsd, a1n_psd)),
+            self.m1pin(name="a1_pin", elements=(a1_npad, a1_ppad)),
+            self.m1pin(name="x_pin", elements=(x_nsd, x_knot, x_psd)),
+            self.m1column(name="y_col1", elements=(y_pad1, y_psd)),
+        )
+
+        return self.constraints(
+            activecolumns=(
+                sn_sds, s_inv, supply0, a0_inv, a0n_sds, t0, y_sds, t1, a1n_sds, a1_inv,
+                supply1, x_inv, x_sds, gap, restorer_vdd, restorer, restorer_y,
+            ),
+            polyrows=polyrows,
+            m1rows=(sn_m1row.multim1row, y_m1row.multim1row, x_m1row.multim1row),
+            m1columns=tuple(column.multim1column for column in m1columns),
+        )
+
+
 CELLS = {
     "or_mux2_x1": lambda factory: factory.getcreate_cell(name="or_mux2_x1", cell_class=OrMux2),
     "or_maj3_x1": lambda factory: factory.getcreate_cell(name="or_maj3_x1", cell_class=OrMaj3),
     "or_dfftg_x1": lambda factory: factory.getcreate_cell(name="or_dfftg_x1", cell_class=OrDfftg),
     "or_tfilt_x1": lambda factory: factory.getcreate_cell(name="or_tfilt_x1", cell_class=OrTfilt),
+    "or_mux2n_x1": lambda factory: factory.getcreate_cell(name="or_mux2n_x1", cell_class=OrMux2n),
     "inv_x1": lambda factory: factory.inv(drive=1),
     "nand2_x1": lambda factory: factory.nand(drive=1, inputs=2),
     "mux2_x1": lambda factory: factory.mux(),

@@ -8,7 +8,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`), two comm
 
     make          # venv with the pinned packages, GDS of every drawn cell, LEF, Liberty, the routed block,
                   # bench decks, standby leakage beside the kit, datasheets
-    make test     # the filter at ff, pytest, then signoff run signoff/orvote.toml
+    make test     # the filter at ff, or_mux2n_x1's pass level, pytest, then signoff run signoff/orvote.toml
 
 `make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it. On a fresh clone with an empty HOME and two cores (pinned with taskset), `.ci/run` took 15 min 46 s on 2026-12-22, of the 60 minutes that CI allows.
 
@@ -22,14 +22,14 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 | or_maj3_x1 | X = maj(A,B,C), XN = !X | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and voter rows pass in `make test`; [datasheet](doc/datasheets/or_maj3_x1.md) |
 | or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_dfftg_x1.md) |
 | or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and filter rows pass in `make test`; [datasheet](doc/datasheets/or_tfilt_x1.md) |
-| or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | not drawn |
+| or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; its pass node misses the 50 mV margin at ss, 1.08 V, -40 C (listed in `signoff/pending`); [datasheet](doc/datasheets/or_mux2n_x1.md) |
 | or_xor2_x1 | X = A ^ B | not drawn |
 | or_maj3_x2 | as or_maj3_x1, twice the output drive | not drawn |
 | or_dfftgr_x1 | as or_dfftg_x1, Q = 0 while RN = 0 | not drawn |
 | or_tmrdff_x1 | Q = D at CK rise, triplicated with a voter | not drawn |
 | or_errdet_x1 | X = maj(A,B,C), ERR = !(A == B == C) | not drawn |
 
-Every input drives transistor gates only, and every output comes from a restoring inverter. In or_mux2_x1 the S, A0 and A1 inverters feed two complementary TGs, which pass the inverted data into an inner node, and the output inverter restores it. It has twelve transistors, like the kit's sg13g2_mux2_1.
+Every input drives transistor gates only, and every output comes from a restoring inverter. In or_mux2_x1 the S, A0 and A1 inverters feed two complementary TGs, which pass the inverted data into an inner node, and the output inverter restores it. It has twelve transistors, like the kit's sg13g2_mux2_1. or_mux2n_x1 passes the inverted data through NMOS only, into an output inverter skewed to trip below the level that an NMOS passes, and a PMOS restorer lifts the inner node to VDD once the output has fallen.
 
 The widths and areas below are those of `make` and signoff's lvs figures in the runs of 2026-12-22. Every cell uses Metal1 only, so that the router keeps every Metal2 track over it.
 
@@ -42,6 +42,16 @@ The widths and areas below are those of `make` and signoff's lvs figures in the 
 | transistors | 12 | 12 |
 
 The TG pair swaps S and SN between its two gates, and this swap, the crossing of S and SN over the A0 inverter and the crossing of the inner node Y over the A1 inverter each need a poly and Metal1 change of layer, which costs the site over the kit's width. The kit cell has no such crossings, because it is built from two clocked inverters rather than TGs.
+
+### or_mux2n_x1
+
+| figure | or_mux2n_x1 | sg13g2_mux2_1 |
+|---|---|---|
+| width | 5.76 um (12 sites) | 4.80 um (10 sites) |
+| area | 21.77 um2 | 18.14 um2 |
+| transistors | 11 | 12 |
+
+The layout is or_mux2_x1's without the TG PMOS, with the restorer in a PMOS island of its own at the right end, which costs the site over or_mux2_x1. Without a low-Vt NMOS the passed 1 sits near the output inverter's trip: at ss, 1.08 V, 125 C the inner node is 70.6 mV above it 200 ps after the worst edge, at -40 C 15.2 mV below it, against the 50 mV that the sizing rule asks (`python -m orvote.bench.passlevel`, 2026-12-22). That cold miss stays open. The cell is slower than the kit's mux, 622/704 ps against 262/274 ps at the reference point below, and leaks less, 188.1 pW against 252.4 pW in its worst state at tt. The documentation page "Cells", section or_mux2n_x1, gives the sizing calculation of the restorer and these runs.
 
 ### or_maj3_x1
 
@@ -82,6 +92,7 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 | cell | slowest delay | input capacitance | leakage, mean / worst state | kit cell | its delay | its capacitance | its leakage |
 |---|---|---|---|---|---|---|---|
 | or_mux2_x1 | 253/260 (S, A1 to X) | 2.0 to 4.5 fF | 187 / 244 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
+| or_mux2n_x1 | 622/704 (S to X) | 1.9 to 3.6 fF | 158 / 188 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
 | or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_dfftg_x1 | 409/450 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
 | or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
@@ -97,6 +108,8 @@ or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, who
 | or_dfftg_x1, tables and leakage | tt / ss | 9 / 9 | 93 / 93 | 38 / 30 |
 | or_dfftg_x1, constraint searches | tt / ss | 20 / 20 | 296 / 296 | 77 / 68 |
 | or_tfilt_x1 | tt / ss | 2 / 2 | 50 / 50 | 14 / 9 |
+
+or_mux2n_x1, added later, took 13 / 13 runs, 337 / 337 analyses and 32 / 27 simulator seconds at tt / ss in a run on 8 workers (84 s in all for the five cells, 2026-12-22); the two-core figures above are from before it was drawn.
 
 The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells.
 
@@ -122,45 +135,49 @@ Results of `signoff run` on 2026-12-22 against the specification's limits:
 | leak_or_maj3_x1_tt / _ss | 288.8 / 1335.1 pW | 450 / 2700 pW |
 | leak_or_dfftg_x1_tt / _ss | 243.6 / 1470.5 pW | 820 / 4000 pW |
 | leak_or_tfilt_x1_tt / _ss | 181.3 / 812.8 pW | 500 / 3000 pW |
+| leak_or_mux2n_x1_tt / _ss | 188.1 / 927.6 pW | 350 / 1900 pW |
 | maj3_codes | 32 at tt and at ss | at least 32 |
 | tfilt_reject | 226 ps, the least of eight conditions (tt, 1.32 V, -40 C) | at least 150 ps |
 | tfilt_pass | 544 ps, the greatest of eight conditions (ss, 1.08 V, -40 C) | at most 600 ps |
 
 Signoff judges the filter only at tt and ss, but its delay line is shortest on fast silicon, so `make test` also runs `python -m orvote.bench.tfilt`, the same deck at ff, 1.32 V, -40 C, which fails below 150 ps. It gave 181 ps on 2026-12-22.
 
+The specification has no row for or_mux2n_x1's pass level, so `make test` runs it as the project's own check: `python -m orvote.bench.passlevel` (`make mux2n-pass-level`) runs `benches/mux2n_pass_level/mux2n_pass_level.sp` on the extracted cell beside sg13g2_mux2_1 at ss, 1.08 V, 125 C and -40 C, prints the inner node 200 ps after each of the eight edges that move X, the output inverter's trip and both cells' delays, and fails a condition whose least margin is under 50 mV unless `signoff/pending` lists it. On 2026-12-22 the least margin was 70.6 mV at 125 C and -15.2 mV at -40 C, which is listed as `case:mux2n_cold_pass_level`.
+
 `python -m orvote.leakage` (part of `make`) measures every drawn cell and its kit counterpart with the same leakage bench at tt and ss, writes `build/leakage/CORNER/CELL.json` and prints every TG and CPL cell whose worst state leaks more than its counterpart's. None did on 2026-12-22. The worst states, in pW at tt / ss:
 
 | cell | worst | kit counterpart | its worst |
 |---|---|---|---|
 | or_mux2_x1 | 244.1 / 1438.4 | sg13g2_mux2_1 | 252.4 / 1478.3 |
+| or_mux2n_x1 | 188.1 / 927.6 | sg13g2_mux2_1 | 252.4 / 1478.3 |
 | or_maj3_x1 | 288.8 / 1335.1 | kit_maj3 | 486.0 / 2248.9 |
 | or_dfftg_x1 | 243.6 / 1470.5 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
 
 In or_maj3_x1 the restorers draw 10 to 16 % of the standby power at tt and the output inverters 23 to 28 %; at ss the output inverters' share rises to 31 to 43 %. Each datasheet in `doc/datasheets/` (`make datasheets` writes them to `build/datasheets/`, and `make update-datasheets` copies them over) gives every state, the shares, area and delay beside the kit counterpart, and a picture of the layout.
 
-Four planted faults are tried by every `signoff run`, each a patch in `tests/faults/` that signoff applies to a copy: maj3_cut_layout (caught by lvs), dfftg_swap_d_ck (logic), maj3_cut_both (spec:maj3_codes, 24 of 32 right) and tfilt_short_delay (spec:tfilt_reject, 131 ps). The design review lists all eight single cuts of the voter and the check that catches each.
+Five planted faults are tried by every `signoff run`, each a patch in `tests/faults/` that signoff applies to a copy: maj3_cut_layout (caught by lvs), dfftg_swap_d_ck (logic), maj3_cut_both (spec:maj3_codes, 24 of 32 right), tfilt_short_delay (spec:tfilt_reject, 131 ps) and mux2n_no_restorer (spec:leak_or_mux2n_x1_tt, 1404.5 pW against 350 pW). The design review lists all eight single cuts of the voter and the check that catches each.
 
 ## Block
 
-`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is an or_mux2_x1 (load ? d : voted bit) into an or_dfftg_x1, and the three copies of a bit meet in an or_maj3_x1, whose X is the output q and whose XN is qn. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err, mapped by Yosys onto kit cells, is set when the copies differ at an edge and cleared by rst_n. So the block holds 12 or_mux2_x1, 12 or_dfftg_x1, 4 or_maj3_x1 and 2 or_tfilt_x1.
+`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is a mux (load ? d : voted bit) into an or_dfftg_x1, or_mux2_x1 in copies 0 and 1 and or_mux2n_x1 in copy 2, so that the copies do not all share one mux design, and the three copies of a bit meet in an or_maj3_x1, whose X is the output q and whose XN is qn. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err, mapped by Yosys onto kit cells, is set when the copies differ at an edge and cleared by rst_n. So the block holds 8 or_mux2_x1, 4 or_mux2n_x1, 12 or_dfftg_x1, 4 or_maj3_x1 and 2 or_tfilt_x1.
 
-`block/config.mk` adds the committed LEF and Liberty and the built GDS of the four cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS.
+`block/config.mk` adds the committed LEF and Liberty and the built GDS of the five drawn cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS. `make block` starts from an empty `build/block`, because the flow keeps its KLayout technology file, with its list of LEF files, from the run before: after or_mux2n_x1 was added, a rerun merged it as an empty dummy macro, placed its flipped instances a row too low, and signoff's routed check found NWell errors and VDD shorted to VSS.
 
 **A flow removes or_tfilt_x1 unless its instances are dont_touch.** Its Liberty function is X = A, so OpenROAD's resizer takes it for a buffer. In the first run of this block both filters were gone from the final netlist, and rst_n reached the flag's reset through a plain buffer. A run of the same configuration without the hook below logged "Removed 2 buffers" (RSZ-0026) at global placement, and `orvote.block` failed it with "or_tfilt_x1: 2 written, 0 routed". `block/keep_filters.tcl` runs after synthesis (POST_SYNTH_TCL): it joins the supply pins of every or_tfilt_x1 to VDD and VSS and then sets dont_touch on them. The supply pins must be joined first, because a dont_touch instance takes no later connection: in the second run signoff's LVS found the two filters' supplies unconnected in the netlist. Any flow that uses or_tfilt_x1 needs the same two steps.
 
-Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SEED 1):
+Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SEED 1), with or_mux2n_x1 in the block except where a row says otherwise:
 
 | figure | value |
 |---|---|
-| flow time, Verilog to final GDS | 50 s on 8 cores; 52 s on 2 cores (pinned with taskset) |
-| instances | 61 (30 orvote, 31 kit: glue, port and clock buffers), and 698 fill and decap cells |
+| flow time | 62 s on 8 cores for the whole of `make block`; 52 s on 2 cores (pinned with taskset) for the flow alone, Verilog to final GDS, before or_mux2n_x1 joined the block |
+| instances | 61 (30 orvote, 31 kit: glue, port and clock buffers), and 694 fill and decap cells |
 | core | 99.84 um by 94.50 um, 9,435 um2, in a 140 um by 140 um die |
-| cell area and utilisation | 1,339 um2, 14 % |
-| worst setup slack at tt, 5 ns clock | 2.75 ns in the flow's report; worst hold slack 0.32 ns from OpenSTA on the final odb and SPEF |
-| worst setup and hold slack at ss | 1.93 ns and 0.51 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files |
+| cell area and utilisation | 1,346 um2, 14 % |
+| worst setup slack at tt, 5 ns clock | 2.76 ns in the flow's report; worst hold slack 0.31 ns from OpenSTA on the final odb and SPEF |
+| worst setup and hold slack at ss | 1.94 ns and 0.50 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files |
 | routing | no DRC error left by the router, no antenna violation found by the global router |
 
-signoff's routed check passes drc and lvs (2,060 devices match) and its uses/ items for the four drawn cells; the items of the six cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err and its clear. The same bench must fail on two broken copies of the RTL.
+signoff's routed check passes drc and lvs and its uses/ items for the five drawn cells; the items of the five cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err and its clear. The same bench must fail on two broken copies of the RTL.
 
 ## Layout back ends
 
@@ -173,6 +190,7 @@ Every cell has a generator under `orvote/cells/` that states its circuit once as
 | or_maj3_x1 | klayout.db (orvote.layout.kdb) | drc: 288 violations in the kit's KLayout deck: Gat.c 32, Gat.d 2, Gat.f 21, pSD.i 9, pSD.j 21, Cnt.d 8, Cnt.f 24, Cnt.g1 17, Cnt.j 46, CntB.a 18, CntB.a1 9, CntB.b2 29, CntB.f 4, CntB.h1 8, M1.b 27, M1.c1 9, M1.e 3, LU.a 1. The stack offers Metal1 and four poly rows only, so 28 pairs of nets of the description also cross on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit but the two 0.80 um output PMOS |
 | or_dfftg_x1 | klayout.db (orvote.layout.kdb) | drc: 207 violations in the kit's KLayout deck: Gat.c 24, Gat.f 6, pSD.i 12, pSD.j 6, Cnt.d 10, Cnt.f 18, Cnt.g1 10, Cnt.j 20, CntB.a 20, CntB.a1 10, CntB.b2 30, CntB.d 4, CntB.f 4, CntB.h1 10, CntB.j 2, M1.b 10, M1.c1 10, LU.a 1. The clock lines fill the only poly rows through the middle of the flip-flop, so M and S of the description also cross other nets on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS |
 | or_tfilt_x1 | klayout.db (orvote.layout.kdb) | drc: 173 violations in the kit's KLayout deck: Gat.c 20, pSD.i 10, Cnt.b 4, Cnt.d 6, Cnt.f 16, Cnt.g1 8, Cnt.j 12, CntB.a 20, CntB.a1 10, CntB.b2 32, CntB.f 6, CntB.h1 10, M1.b 8, M1.c1 10, LU.a 1. The nets A, AD, ZN, G3 and X of the description also cross on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit (0.15 to 0.64 um). An earlier circuit with 0.25 um delay devices raised TypeError: ActiveColumnsCell.nmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length |
+| or_mux2n_x1 | klayout.db (orvote.layout.kdb) | drc: 85 violations in the kit's KLayout deck: Gat.c 11, Gat.f 2, pSD.i 5, pSD.j 2, Cnt.b 4, Cnt.d 5, Cnt.f 4, Cnt.g1 5, Cnt.j 13, CntB.a 6, CntB.a1 3, CntB.b2 9, CntB.f 2, CntB.h1 3, M1.b 6, M1.c1 3, M1.e 1, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the three 0.96 um NMOS, and asking for MP_R's 0.26 um gate length raised TypeError: ActiveColumnsCell.pmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length, so MP_R was drawn at 0.13 um |
 <!-- backends end -->
 
 At this height the stack draws its rails inside the cell rather than centred on its edges, so its transistor active runs into the ties under the rails. Its own inv_x1, nand2_x1 and dff_x1, drawn on the same canvas and judged by the same run, broke 24, 36 and 182 rules of the kit's deck, as `cells/backends.toml` records. The stack's configuration for that run is `signoff/flexprobe.toml`, which CI does not run.
