@@ -378,6 +378,77 @@ The rule: 200 ps after a data or select edge, the pass node sits at least 50 mV 
 
 At 125 C every edge holds the rule. At -40 C the four edges that lift Y sit between -15.2 and 4.4 mV, and X takes about 1.9 ns, because Y passes the trip only by the slow rise that follows the edge and X falls through an NMOS barely on until the restorer takes over. The pulling edges keep more than 300 mV at both temperatures. The cold miss is listed in ``signoff/pending`` as ``case:mux2n_cold_pass_level`` with its value, and the bench fails any miss that is not listed there.
 
+Resizing does not close the cold miss. ``python -m orvote.studies.mux2n_sizing --pass-level`` (run started on 2026-12-22, table in ``build/studies/mux2n_sizing/pass_level.txt``) builds the cell from its schematic devices and sweeps 54 sizes: T0 and T1 at 0.96, 1.92 and 2.88 um, MN_X at 0.96, 1.92 and 2.88 um, and MP_X at 0.15, 0.30, 0.42 and 0.60 um with L = 0.13 um and at 0.15 um with L = 0.26 and 0.50 um. Widths above 0.96 um are parallel instances of 0.96 um, and the restorer stays as drawn. Ideal 10 ps edges drive A0, A1 and S in the bench's order, 39 fF loads X, and V(Y) is read 200 ps after the pin's 50 % crossing on each of the four lifting edges at ss, 1.08 V. The delays are A0 to X at tt, 1.2 V, 25 C, with the same load. No size reaches 50 mV at -40 C on every lifting edge. The best is 15.1 mV, with two pass-gate fingers and a 0.15 um MP_X, against 0.4 mV for the drawn sizes, and it costs 161 ps on the rising delay (722 ps against 561 ps) while the falling delay drops from 612 ps to 540 ps. A longer MP_X lowers the trip further, but the least margin drops to between 5.9 and 10.1 mV with two pass-gate fingers, and X then takes 1.5 to 3.0 ns to rise. No layout with more than one pass-gate finger was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - T0, T1 W (um)
+     - MN_X W (um)
+     - MP_X W/L (um)
+     - least margin, 125 C (mV)
+     - trip, -40 C (V)
+     - A0 falling, -40 C (mV)
+     - least margin, -40 C (mV)
+     - rise, tt (ps)
+     - fall, tt (ps)
+   * - 0.96 (drawn)
+     - 0.96
+     - 0.30/0.13
+     - 105.1
+     - 0.500
+     - 11.7
+     - 0.4
+     - 561
+     - 612
+   * - 0.96
+     - 0.96
+     - 0.15/0.13
+     - 127.1
+     - 0.489
+     - 24.8
+     - 13.8
+     - 708
+     - 595
+   * - 2 × 0.96
+     - 0.96
+     - 0.15/0.13
+     - 126.8
+     - 0.489
+     - 40.4
+     - 15.1
+     - 722
+     - 540
+   * - 2 × 0.96
+     - 2 × 0.96
+     - 0.15/0.13
+     - 131.7
+     - 0.478
+     - 42.9
+     - 15.0
+     - 766
+     - 385
+   * - 2 × 0.96
+     - 2 × 0.96
+     - 0.15/0.50
+     - 164.4
+     - 0.478
+     - 39.3
+     - 10.1
+     - 2878
+     - 395
+   * - 3 × 0.96
+     - 2 × 0.96
+     - 0.15/0.13
+     - 114.1
+     - 0.478
+     - 57.1
+     - 6.2
+     - 787
+     - 369
+
+The least margin falls on A1 falling with S = 1 and A0 = 1 for every size and at both temperatures. A0 falling with S = 0 and A1 = 1 alone would mislead, because seven sizes with three pass-gate fingers reach 50 to 57 mV there. T0's gate SN is held by the cell's own select inverter, and the rising channel couples it above VDD (1.15 V for the drawn sizes and 1.17 V for three fingers at -40 C, a one-off probe of 2026-12-22), while T1's gate S is held at VDD by the source. The schematic with ideal edges and 39 fF is kinder than the sign-off bench: the drawn sizes give 0.4 mV here against -15.2 mV (S falling) on the extracted cell. A one-off run of six of the sizes with the bench's sg13g2_buf_1 drivers and load (2026-12-22, not committed) gave -7.0 mV for the drawn sizes and at most 15.1 mV for the others, so for those sizes the drive does not change the outcome.
+
 Delay and standby
 ~~~~~~~~~~~~~~~~~
 

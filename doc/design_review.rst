@@ -117,7 +117,7 @@ These four cases come from the issue "Cases from a second review of the plan", w
      - The NMOS-only mux is sized at ss and 125 C, but the passed 1 is lowest when cold, because Vtn rises by about 0.7 mV/K (some 115 mV from 125 C to -40 C) while the trip of an NMOS-heavy inverter does not fall with it. The 50 mV margin can therefore turn negative at ss, 1.08 V, -40 C.
      - medium
      - The rule of 50 mV at 200 ps also applies at ss, 1.08 V, -40 C, and the extracted mux's delay is benched there.
-     - The same bench at ss, 1.08 V, -40 C: the least margin is -15.2 mV (trip 0.4995 V) and the worst delay 1917 ps against 253 ps (run of 2026-12-22), so the case holds as predicted. The miss stays open in ``signoff/pending`` as ``case:mux2n_cold_pass_level`` with its value, and the bench fails a miss that is not listed there.
+     - The same bench at ss, 1.08 V, -40 C: the least margin is -15.2 mV (trip 0.4995 V) and the worst delay 1917 ps against 253 ps (run of 2026-12-22), so the case holds as predicted. The miss stays open in ``signoff/pending`` as ``case:mux2n_cold_pass_level`` with its value, and the bench fails a miss that is not listed there. ``python -m orvote.studies.mux2n_sizing --pass-level`` sweeps 54 schematic sizes of T0/T1, MN_X and MP_X and reads every lifting edge: none reaches 50 mV at ss, 1.08 V, -40 C, the best is 15.1 mV at 722 ps rising at tt against 561 ps drawn (run started on 2026-12-22). Its tests in ``tests/test_mux2n_sizing.py`` check the 200 ps read-out against an RC by hand.
 
 Review of the short delay line
 ------------------------------
