@@ -1,13 +1,13 @@
 """Pass node of or_mux2n_x1 against its output trip at ss: python -m orvote.bench.passlevel."""
 
 import argparse
-import math
 import re
 import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from orvote.bench.figures import read as read_figures
 from orvote.bench.tfilt import run_deck
 from orvote.char.spice import OPTIONS, Corner, SimError, batch, read_netlist, spiceinit
 from orvote.kit import KitError
@@ -250,37 +250,6 @@ def measure_trip(netlist: Path, cell: str, corner: Corner, folder: Path, gate: s
 
 
 # figures
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-
-
-def read_figures(log: str, names: list[str]) -> dict[str, float]:
-    """Each name printed exactly once as 'name = number', finite."""
-    prefixes = tuple({name.split("_")[0] + "_" for name in names if "_" in name})
-    found = {}
-    for line in log.splitlines():
-        words = line.strip()
-        head = re.split(r"[\s=]", words, maxsplit=1)[0]
-        if head not in names and not (prefixes and head.startswith(prefixes)):
-            continue
-        match = FIGURE.match(words)
-        if not match or match.group(1) not in names:
-            raise SimError(f"figure line unreadable: {words}")
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SimError(f"figure line unreadable: {words}") from None
-        if not math.isfinite(value):
-            raise SimError(f"figure line unreadable: {words}")
-        if name in found:
-            raise SimError(f"{name} printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimError(f"the bench printed no {', '.join(missing)}")
-    return found
-
 
 @dataclass
 class EdgeResult:

@@ -1,12 +1,11 @@
 """The filter bench at ff, 1.32 V, -40 C, where the delay line is shortest: python -m orvote.bench.tfilt."""
 
 import argparse
-import math
-import re
 import shutil
 import sys
 from pathlib import Path
 
+from orvote.bench import figures
 from orvote.char.spice import Corner, SimError, batch, spiceinit
 from orvote.kit import KitError
 
@@ -16,8 +15,6 @@ RUNS = Path("build/bench/tfilt")
 FAST = Corner("ff", "ff", 1.32, -40)
 REJECT_MIN = 150.0
 FIGURES = ("reject_ps", "pass_ps")
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 def run_deck(bench: Path, corner: Corner, netlists: list[Path], folder: Path) -> str:
@@ -47,28 +44,7 @@ def run_deck(bench: Path, corner: Corner, netlists: list[Path], folder: Path) ->
 
 def read_figures(log: str) -> dict[str, float]:
     """reject_ps and pass_ps, each printed exactly once as 'name = number'."""
-    found = {}
-    for line in log.splitlines():
-        words = line.strip()
-        if not words.startswith(FIGURES):
-            continue
-        match = FIGURE.match(words)
-        if not match or match.group(1) not in FIGURES:
-            raise SimError(f"figure line unreadable: {words}")
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SimError(f"figure line unreadable: {words}") from None
-        if not math.isfinite(value):
-            raise SimError(f"figure line unreadable: {words}")
-        if name in found:
-            raise SimError(f"{name} printed twice")
-        found[name] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SimError(f"the bench printed no {' and no '.join(missing)}")
-    return found
+    return figures.read(log, list(FIGURES))
 
 
 def judge(figures: dict[str, float]) -> list[str]:
