@@ -55,7 +55,7 @@ X = maj(A,B,C) and XN = !X, from the CPL module of the lecture's section "CPL" w
      - BT
      - BN
 
-For each code exactly one branch of each rail conducts. Six of the eight branches are the only path that pulls their rail low for some code. Branches 1 of Y and 4 of YN only ever pass a 1, so a cut in one of them leaves the rail to its restorer alone and shows as delay (the design review, section "Single cuts of the voter"). The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, eight 0.42 um NMOS gates each, so their input capacitance in the typical Liberty is 11.1 fF and 12.9 fF against 1.6 fF for A (``make lib``, 2026-12-22). That is several times the kit's usual input load, and buffering B and C as A is would cut it at the cost of four transistors.
+For each code exactly one branch of each rail conducts. Six of the eight branches are the only path that pulls their rail low for some code. Branches 1 of Y and 4 of YN only ever pass a 1, so a cut in one of them leaves the rail to its restorer alone and shows as delay (the design review, section "Single cuts of the voter"). The NMOS pass a 1 only up to VDD - Vtn, and the cross-coupled PMOS restorers MP_RY and MP_RYN lift the high rail to VDD. The output inverters give X = !YN and XN = !Y. The pins B and C also drive the gates of the branches directly, four 0.42 um NMOS gates each besides their own inverter, so their input capacitance in the typical Liberty is 11.1 fF and 12.9 fF against 1.6 fF for A (``make lib``, 2026-12-22). That is several times the kit's usual input load, and buffering B and C as A is would cut it at the cost of four transistors.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,220 @@ For each code exactly one branch of each rail conducts. Six of the eight branche
      - 0.80
 
 On the schematic (ngspice operating points of all eight codes) the worst state drew 273 pW at tt and 1333 pW at ss, and a transient through the codes 000, 111, 001, 110, 010, 101, 100, 011 gave the majority at both corners.
+
+Delay beside the kit mapping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The voter is about twice as slow as the kit cells that Yosys and ABC map maj3 to (two sg13g2_nand2_1, one sg13g2_o21ai_1 and one sg13g2_and2_1). We split each delay by stage to see where the time goes. ``python -m orvote.studies.voter_delay`` runs the extracted cell at the kit's reference point as the characteriser does: a straight ramp of 96.6 ps (20 to 80 %) on the moving pin, 39 fF on X and on XN (the Liberty tables load both outputs), in every side state that moves the output. It reads the 50 % crossings of the pin, its inverter output, the rail that drives the output's inverter (YN for X, Y for XN) and the output. The inverter stage runs from the pin to its inverter output, the rail stage from there to the rail, and the output stage from the rail to the output. The figures below come from its run of 2026-12-23, which writes them to ``build/studies/voter_delay/voter_delay.txt``.
+
+The slowest arc is B to X falling with A = 1 and C = 0. It takes 732 ps at tt and 1206 ps at ss, which is what the committed Liberty gives at the same point (within 0.1 %). Every arc with a falling X is slow, because YN then has to rise through NMOS only. In the slowest arc YN is lifted through branch 4, whose gate and data are both BN and rise together. Y falls 107 ps before YN reaches half the supply (2289 ps against 2396 ps in the run), which suggests that the restorer MP_RYN completes the lift. The output stage alone takes about 256 ps at tt, close to the 234 ps that the kit's last nand2 stage needs to drive the same 39 fF.
+
+.. list-table:: Slowest arcs by stage (ps)
+   :header-rows: 1
+
+   * - arc
+     - inverter (tt)
+     - rail (tt)
+     - output (tt)
+     - total (tt)
+     - total (ss)
+   * - B to X fall, A&!C
+     - 137
+     - 339
+     - 256
+     - 732
+     - 1206
+   * - C to X fall, A&!B
+     - 133
+     - 281
+     - 256
+     - 670
+     - 1103
+   * - B to XN fall, !A&C
+     - 116
+     - 280
+     - 239
+     - 635
+     - 1062
+   * - A to X fall, !B&C
+     - 98
+     - 252
+     - 258
+     - 607
+     - 1002
+   * - B to X rise, !A&C
+     - 116
+     - 202
+     - 269
+     - 587
+     - 950
+
+For A and B the rail stage also holds the second inverter (AT or BT) wherever true data is passed, and the run prints its crossing too. The kit mapping was timed in two ways at the same point, in the same run. We used OpenSTA on the kit's Liberty with no wire load, and ngspice on the kit cells' extracted netlists with no wiring between the cells. Its worst arc is A to X falling in both, and OpenSTA times it through the o21ai and the nand2.
+
+.. list-table:: Worst path of the kit mapping (ps)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - OpenSTA on sg13g2_stdcell_typ_1p20V_25C and slow_1p08V_125C
+     - 368
+     - 562
+   * - ngspice on the extracted kit cells (side state B&!C)
+     - 337
+     - 526
+
+The planned or_maj3_x2 aims at a slowest arc within 1.2 times this path, 441 ps at tt by OpenSTA (404 ps by ngspice). The same run tried sizes on copies of the extracted netlist. Each copy scales W and the junction area and perimeter of the named devices. The wiring capacitances stay as extracted, so a cell drawn with these sizes would carry more wiring than its copy. In the buffered copy, pins B and C drive only their own inverters, and a new inverter of the drawn input size drives the four branch gates that each pin drove. The slowest arc stays B to X falling with A&!C in every copy.
+
+.. list-table:: What-if sizing, slowest arc (ps) and its ratio to the OpenSTA figure
+   :header-rows: 1
+
+   * - copy
+     - inverter
+     - rail
+     - output
+     - tt
+     - ratio
+     - ss
+     - ratio
+     - B (fF)
+   * - as extracted
+     - 137
+     - 339
+     - 256
+     - 732
+     - 1.99
+     - 1206
+     - 2.15
+     - 11.5
+   * - output inverters x2
+     - 136
+     - 386
+     - 195
+     - 718
+     - 1.95
+     - 1179
+     - 2.10
+     - 11.5
+   * - output NMOS x2
+     - 137
+     - 359
+     - 180
+     - 676
+     - 1.84
+     - 1109
+     - 1.97
+     - 11.5
+   * - branch NMOS x1.5
+     - 146
+     - 325
+     - 263
+     - 734
+     - 2.00
+     - 1209
+     - 2.15
+     - 12.4
+   * - branch NMOS x2
+     - 156
+     - 329
+     - 271
+     - 756
+     - 2.06
+     - 1247
+     - 2.22
+     - 13.3
+   * - restorers at 0.15 um
+     - 137
+     - 333
+     - 257
+     - 727
+     - 1.98
+     - 1213
+     - 2.16
+     - 11.5
+   * - restorers x2
+     - 137
+     - 363
+     - 224
+     - 724
+     - 1.97
+     - 1187
+     - 2.11
+     - 11.5
+   * - B and C buffered
+     - 136
+     - 353
+     - 256
+     - 746
+     - 2.03
+     - 1220
+     - 2.17
+     - 9.6
+   * - input and second inverters x2
+     - 94
+     - 252
+     - 250
+     - 596
+     - 1.62
+     - 976
+     - 1.74
+     - 12.6
+   * - input and second inverters x3
+     - 80
+     - 223
+     - 248
+     - 552
+     - 1.50
+     - 904
+     - 1.61
+     - 13.6
+   * - output and inverters x2
+     - 94
+     - 289
+     - 187
+     - 570
+     - 1.55
+     - 929
+     - 1.65
+     - 12.6
+   * - inverters, branch, output x2, restorers 0.15 um
+     - 103
+     - 244
+     - 195
+     - 542
+     - 1.47
+     - 899
+     - 1.60
+     - 14.4
+   * - inverters, branch, output, restorers x2
+     - 103
+     - 240
+     - 156
+     - 499
+     - 1.36
+     - 794
+     - 1.41
+     - 14.4
+   * - inverters x3, branch, output, restorers x2
+     - 86
+     - 199
+     - 152
+     - 437
+     - 1.19
+     - 692
+     - 1.23
+     - 15.5
+   * - inverters x4, branch, output, restorers x2
+     - 78
+     - 179
+     - 151
+     - 408
+     - 1.11
+     - 643
+     - 1.15
+     - 16.6
+
+None of the four changes planned for or_maj3_x2 gets there. Output inverters at twice the width save only 14 ps, because they load the rails and the rail stage grows by 47 ps. Wider branch NMOS load BN and the rails more than they help, narrower restorers change 5 ps, and buffering B and C adds 14 ps. The buffer still helps the driving cell, since B's capacitance falls from 11.5 to 9.6 fF, but an ideal ramp on the pin does not show that saving. The real lever is the 0.30/0.45 um input and second inverters, which drive the branch gates and pass the data. Only copies that make them three or four times as wide, together with branch NMOS, output inverters and restorers at twice, come within 1.2 times the OpenSTA figure at tt (437 ps and 408 ps). At ss only the fourfold one does (643 ps against 674 ps). No copy gets within 1.2 times the ngspice figure of the kit, and the closest is 1.21 at tt. These copies put 15.5 to 16.6 fF on B, against 3.6 fF on the kit mapping's B (ngspice, same run). Wider restorers also change the ratio that every pull-down must win. This run only shows that the outputs settled at tt and ss. The voter bench, the ff corner and the critical charge were not run on any copy.
 
 or_dfftg_x1
 -----------

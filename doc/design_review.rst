@@ -83,6 +83,11 @@ Where that test is only planned, the table names its row in the pending list (``
      - high
      - ``block/keep_filters.tcl`` joins the filters' supply pins and sets dont_touch on them after synthesis, and stops the flow if the netlist has no filter. The README tells a flow that uses or_tfilt_x1 to do the same.
      - signoff's routed check (uses/or_tfilt_x1 and lvs pass, run of 2026-12-22). Its uses/ item fails only when no filter is left, so ``make block`` also runs ``orvote.block``, which fails when the routed netlist holds fewer or more instances of an orvote cell than the elaborated design (tests in ``tests/test_block.py``).
+   * - 15
+     - Found by the delay study of the voter: or_maj3_x2 as planned, with only its output inverters at twice the width, stays 1.95 times the kit mapping's worst path at tt (718 ps against 368 ps by OpenSTA), because the slow stage is the rising rail behind the 0.30/0.45 um input and second inverters, and the wider output inverters load the rails.
+     - medium
+     - or_maj3_x2 is sized from the study: the input and second inverters are the lever, with the branch NMOS, output inverters and restorers widened with them. Copies of the extracted or_maj3_x1 with inverters at three times and the rest at twice the width gave 437 ps at tt and 692 ps at ss (1.19 and 1.23 times), at four times 408 ps and 643 ps (1.11 and 1.15 times).
+     - ``python -m orvote.studies.voter_delay`` (run of 2026-12-23, page "Cells", section "Delay beside the kit mapping") and its tests in ``tests/test_voter_delay.py``. or_maj3_x2 is not drawn yet, so its own figure is open.
 
 Second review
 -------------

@@ -97,7 +97,7 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 | or_dfftg_x1 | 409/450 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
 | or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
 
-or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive eight branch gates each, which is why their capacitance is high.
+or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive four branch gates each besides their inverter, which is why their capacitance is high.
 
 `make lib` prints its ngspice runs per cell and corner. With two workers pinned to two cores it took 237 s in all on 2026-12-22:
 
