@@ -1,8 +1,9 @@
 // orvote_tmr4: a 4-bit register held in three copies and voted bit by bit. Each copy takes
 // the voted bit back on every edge while load is low, so an upset copy is mended at the next
 // edge, and err records that the copies differed until rst_n clears it. load and rst_n pass
-// through glitch filters; the err logic is left to Yosys and the kit's cells. Copy 2 loads
-// through the NMOS-only mux, so that the three copies do not all share one mux design.
+// through glitch filters. or_xor2_x1 compares the copies, and the rest of the err logic is
+// left to Yosys and the kit's cells. Copy 2 loads through the NMOS-only mux, so that the three
+// copies do not all share one mux design.
 module orvote_tmr4 (
     input  wire       clk,
     input  wire       rst_n,
@@ -20,6 +21,7 @@ module orvote_tmr4 (
     // copy k of bit i is c0[i], c1[i], c2[i]
     wire [3:0] c0, c1, c2;
     wire [3:0] n0, n1, n2;
+    wire [3:0] d01, d12;
 
     genvar i;
     generate
@@ -30,11 +32,18 @@ module orvote_tmr4 (
             or_dfftg_x1 u_ff0  (.D(n0[i]), .CK(clk), .Q(c0[i]));
             or_dfftg_x1 u_ff1  (.D(n1[i]), .CK(clk), .Q(c1[i]));
             or_dfftg_x1 u_ff2  (.D(n2[i]), .CK(clk), .Q(c2[i]));
-            or_maj3_x1  u_vote (.A(c0[i]), .B(c1[i]), .C(c2[i]), .X(q[i]), .XN(qn[i]));
+            // the output voters of bits 0 and 1 have twice the output drive
+            if (i < 2) begin : g_strong
+                or_maj3_x2 u_vote (.A(c0[i]), .B(c1[i]), .C(c2[i]), .X(q[i]), .XN(qn[i]));
+            end else begin : g_plain
+                or_maj3_x1 u_vote (.A(c0[i]), .B(c1[i]), .C(c2[i]), .X(q[i]), .XN(qn[i]));
+            end
+            or_xor2_x1  u_diff01 (.A(c0[i]), .B(c1[i]), .X(d01[i]));
+            or_xor2_x1  u_diff12 (.A(c1[i]), .B(c2[i]), .X(d12[i]));
         end
     endgenerate
 
-    wire differ = |((c0 ^ c1) | (c1 ^ c2));
+    wire differ = |(d01 | d12);
 
     always @(posedge clk or negedge rst_nf)
         if (!rst_nf)

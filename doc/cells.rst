@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells and or_mux2n_x1 are drawn, and their datasheets are in ``doc/datasheets``. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
+Every cell abuts the kit's sg13g2_stdcell row, takes data on transistor gates only and drives its outputs from a restoring inverter. The circuits follow the lecture "Transmission gate and Pass-Transistor Logic". This page gives each cell's circuit and the rules that its design and characterisation must keep. The four central cells, or_mux2n_x1, or_xor2_x1 and or_maj3_x2 are drawn, and their datasheets are in ``doc/datasheets``. The rules of the other cells and benches are written here before they are built, so that the work on them starts from the cases found in review.
 
 or_mux2_x1
 ----------
@@ -669,6 +669,85 @@ Delay and standby
 The same weak 1 sets the delay. At the kit's reference point (96.6 ps, 39 fF) the typical Liberty gives 622 ps rising and 704 ps falling, the slow one 997 ps and 1274 ps, against 262 ps and 274 ps, 396 ps and 421 ps for sg13g2_mux2_1 (``make lib``, 2026-12-22). X rises through the 0.30 um PMOS that the skew allows, and it falls through MN_X while Y sits near VDD - Vtn. Liberty's settling window for this cell grows by 40 ps for each fF of load, against 12 ps for the others, because the first characterisation left X at 1.11 V at 65 fF.
 
 In standby the cell draws less than both muxes: its worst state takes 188.1 pW at tt and 927.6 pW at ss, against 244.1 pW and 1438.4 pW for or_mux2_x1 and 252.4 pW and 1478.3 pW for sg13g2_mux2_1 (``python -m orvote.leakage``, 2026-12-22). The datasheet sets every state beside the other two. The restorer carries 3.7 pW at tt while X is high. While X is low it supplies what Y loses, 40 to 66 pW at tt: mostly the gate current of MN_X, which a single 0.96 um NMOS with its gate at VDD puts at 28 pA at tt and 5.3 pA at ss (one-off ngspice operating points, 2026-12-22), and at ss the restorer's current is mostly the leakage of an off pass gate whose source is low (188 pW in the worst such state). The output inverter takes 16 to 31 pW at tt and 106 to 181 pW at ss. Without the restorer Y stays near VDD - Vtn, MP_X conducts, and the cell draws 1404.5 pW at tt (the fault ``mux2n_no_restorer``, run of 2026-12-22), four times the specification's 350 pW.
+
+or_xor2_x1
+----------
+
+X = A ^ B from the CPL module of the lecture's section "CPL". ``orvote/cells/cpl.py`` builds the two-input module from a permutation, X = gate ? high : low, so that the same network gives AND (``Permutation("B", "A", "B")``), OR and XOR. or_xor2_x1 takes XOR, X = A ? !B : B. Pin A and its inverter AN gate the four pass NMOS, and the B inverter and its second inverter give BN and BT, so true data never comes from a pin. Rail YN carries X and rail Y its complement. Cross-coupled PMOS restorers lift the high rail from VDD - Vtn to VDD, and the output inverter gives X = !Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - A, B and BT inverters
+     - 0.30
+     - 0.45
+   * - pass NMOS (Y: A passes BT, AN passes BN; YN: A passes BN, AN passes BT)
+     - 0.40
+     -
+   * - restorers MP_RY, MP_RYN
+     -
+     - 0.22
+   * - output inverter
+     - 0.50
+     - 0.80
+
+Every device has L = 0.13 um. The four pass NMOS form one diffusion chain, BN -AN- Y -A- BT -AN- YN -A- BN, whose left BN is the B inverter's drain. The two rails then share both data nets, which holds for XOR and XNOR only, so the layout generator draws those and refuses AND and OR, whose four data nets are all different. The chain sits raised at the top of the NMOS band. Y, BT and YN rise to the three lowest tracks and leave to the left, BN joins under the row, and the A and AN buses run above. The restorers have a PMOS island of their own next to the output inverter. The pass width of 0.40 um is the widest for which a pad under the row clears the gate endcaps by the poly space and the rail by the metal space.
+
+Against sg13g2_xor2_1 (``make lib``, ``python -m orvote.leakage``, 2026-12-23) the cell is 9.60 um wide against 3.84 um and has 14 transistors against 10. At the kit's reference point it takes 391 ps rising and 408 ps falling from B at tt, against 333 ps and 241 ps. Its worst state leaks 169.5 pW at tt and 916.7 pW at ss, against 182.6 pW and 1235.1 pW. The restorers draw 14 to 23 % of the standby power and the output inverter 12 to 44 %, per state in the datasheet.
+
+or_maj3_x2
+----------
+
+The voter of or_maj3_x1 with twice its output drive and stronger inverters. The study above found that doubling only the output inverters saves nothing, because the slow stage is the rising rail behind the input and second inverters, so or_maj3_x2 widens those as well, within the specification's standby limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - A, B and C inverters
+     - 0.45
+     - 0.88
+   * - AT and BT inverters
+     - 0.60
+     - 0.68
+   * - 16 branch NMOS, as in or_maj3_x1
+     - 0.42
+     -
+   * - restorers MP_RY, MP_RYN
+     -
+     - 0.44
+   * - output inverters X and XN, two fingers each
+     - 2 x 0.50
+     - 2 x 0.80
+
+The layout keeps or_maj3_x1's scheme (raised branch rows, a poly and a Metal1 track under them, five tracks above, drains joined through poly columns). XN sits at the left edge in two fingers whose gates join under the row, and the restorers sit between the two branch rows. The cell is 18.72 um wide (70.76 um2, 36 transistors), against 17.28 um for or_maj3_x1 and 32.66 um2 for the four kit cells of kit_maj3.
+
+.. list-table:: or_maj3_x2 beside the kit mapping (tt / ss)
+   :header-rows: 1
+
+   * - figure
+     - or_maj3_x1
+     - or_maj3_x2
+     - kit_maj3
+   * - slowest arc at 96.6 ps and 39 fF (ps)
+     - 732 / 1206
+     - 553 / 911 (B to XN falling)
+     - 368 / 562 by OpenSTA
+   * - worst-state leakage (pW)
+     - 288.8 / 1335.1
+     - 487.4 / 2441.8
+     - 486.0 / 2248.9
+   * - B and C capacitance in the typical Liberty (fF)
+     - 11.1 / 12.9
+     - 11.4 / 14.7
+     - 3.6 (B, by ngspice)
+
+The delays come from ``python -m orvote.studies.voter_delay --cell or_maj3_x2 --no-liberty`` on the extracted cell and agree with the typical and slow Liberty of ``make lib`` (553 ps and 911 ps for B to XN), the leakage from ``python -m orvote.leakage`` (2026-12-23). The aim of 1.2 times the kit mapping's worst path is not met: the cell stays 1.50 times it at tt and 1.62 times at ss. A drawn and extracted version with B, C and every branch in two fingers and wider inverters reached 417 ps and 665 ps (1.13 and 1.18 times), but it drew 871 pW at tt and 4364 pW at ss, over the specification's 550 pW and 3300 pW. On copies of or_maj3_x1, doubling the branches added 119 pW at tt, doubling the output inverters 83 pW and doubling the inverters 130 pW, so the standby limit caps the widening. Its worst state also leaks slightly more than kit_maj3's, which ``signoff/pending`` lists. The voter bench ``benches/voter/or_maj3_x2.sp`` counts 32 right cases at tt and at ss.
 
 Rules for parts not built yet
 -----------------------------

@@ -86,8 +86,8 @@ Where that test is only planned, the table names its row in the pending list (``
    * - 15
      - Found by the delay study of the voter: or_maj3_x2 as planned, with only its output inverters at twice the width, stays 1.95 times the kit mapping's worst path at tt (718 ps against 368 ps by OpenSTA), because the slow stage is the rising rail behind the 0.30/0.45 um input and second inverters, and the wider output inverters load the rails.
      - medium
-     - or_maj3_x2 is sized from the study: the input and second inverters are the lever, with the branch NMOS, output inverters and restorers widened with them. Copies of the extracted or_maj3_x1 with inverters at three times and the rest at twice the width gave 437 ps at tt and 692 ps at ss (1.19 and 1.23 times), at four times 408 ps and 643 ps (1.11 and 1.15 times).
-     - ``python -m orvote.studies.voter_delay`` (run of 2026-12-23, page "Cells", section "Delay beside the kit mapping") and its tests in ``tests/test_voter_delay.py``. or_maj3_x2 is not drawn yet, so its own figure is open.
+     - or_maj3_x2 is sized from the study: the input and second inverters are the lever, with the branch NMOS, output inverters and restorers widened with them. Copies of the extracted or_maj3_x1 with inverters at three times and the rest at twice the width gave 437 ps at tt and 692 ps at ss (1.19 and 1.23 times), at four times 408 ps and 643 ps (1.11 and 1.15 times). Those sizes leak far more than the specification allows (a drawn version at 1.13 and 1.18 times drew 871 pW at tt against 550 pW), so or_maj3_x2 widens the inverters and restorers and doubles the output inverters only as far as the standby limit lets it, and stays 1.50 times the kit at tt and 1.62 times at ss.
+     - ``python -m orvote.studies.voter_delay`` (runs of 2026-12-23, page "Cells", sections "Delay beside the kit mapping" and or_maj3_x2) and its tests in ``tests/test_voter_delay.py``; on the extracted or_maj3_x2 the slowest arc is 553 ps at tt and 911 ps at ss, and spec rows leak_or_maj3_x2_tt and _ss (487.4 pW and 2441.8 pW) judge the standby limit. The aim of 1.2 times stays unmet and is said so in the page "Cells".
 
 Second review
 -------------

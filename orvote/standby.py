@@ -58,8 +58,13 @@ BENCHES = {bench.cell: bench for bench in [
     Bench("or_dfftg_x1", ["CK", "D"], Flop("CK", "D", "Q"), groups={"output": ["MN_Q", "MP_Q"]}),
     Bench("or_tfilt_x1", ["A"], groups={"output": OUTPUT_X}),
     Bench("or_mux2n_x1", ["A0", "A1", "S"], groups={"restorer": ["MP_R"], "output": OUTPUT_X}),
+    Bench("or_xor2_x1", ["A", "B"], groups={"restorer": ["MP_RY", "MP_RYN"], "output": OUTPUT_X}),
+    Bench("or_maj3_x2", ["A", "B", "C"],
+          groups={"restorer": ["MP_RY", "MP_RYN"],
+                  "output": ["MN_X_1", "MN_X_2", "MP_X_1", "MP_X_2", "MN_XN_1", "MN_XN_2", "MP_XN_1", "MP_XN_2"]}),
     # kit counterparts, measured by the same decks
     Bench("sg13g2_mux2_1", ["A0", "A1", "S"], schematic="kit"),
+    Bench("sg13g2_xor2_1", ["A", "B"], schematic="kit"),
     Bench("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B"], Flop("CLK", "D", "Q"), held={"RESET_B": 1},
           schematic="kit"),
     Bench("kit_maj3", ["A", "B", "C"], schematic="build/leakage/kit_maj3.cdl"),
@@ -334,6 +339,34 @@ def nodesets(log: str, expected: int) -> list[str]:
     return lines
 
 
+def netlist_nets(text: str, cell: str, where: str) -> set[str]:
+    """Every net of the cell's subcircuit in a netlist, in lower case."""
+    ports, lines = subckt_lines(text, cell, where)
+    devices, others = split_devices(lines)
+    found = {net.lower() for net in ports}
+    for device in devices:
+        found.update(net.lower() for net in (device.drain, device.gate, device.source, device.bulk))
+    for line in others:
+        found.update(word.lower() for word in line.split()[1:3])
+    return found
+
+
+NODE_LINE = re.compile(r"v\(x[sp]\d+\.(\w+)\)|@node x[sp]\d+\.(\w+) ")
+
+
+def without_nodes(deck: str, nets: list[str]) -> str:
+    """The settling deck without the lines that read the given inner nets."""
+    if not nets:
+        return deck
+    kept = []
+    for line in deck.splitlines():
+        match = NODE_LINE.search(line)
+        if match and (match.group(1) or match.group(2)) in nets:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + ("\n" if deck.endswith("\n") else "")
+
+
 @dataclass
 class Result:
     bench: Bench
@@ -361,15 +394,21 @@ def measure(bench: Bench, header: Path, netlist: Path, folder: Path, spiceinit: 
     (folder / "header.spice").write_text(header.read_text())
     (folder / "cells.spice").write_text(text)
     (folder / "probed.spice").write_text(probed(text, bench, devices))
+    # the extraction names the inner nodes of parallel fingers by position, not after the
+    # schematic, so those take no nodeset and settle in the operating point alone
+    unnamed = [net for net in nets if net not in netlist_nets(text, bench.cell, str(netlist))]
     for suffix in ("tran.sp", "sp"):
         source = decks / f"{bench.cell}.{suffix}"
         if not source.is_file():
             raise StandbyError(f"no deck at {source}")
-        (folder / source.name).write_text(source.read_text())
+        text_deck = source.read_text()
+        if suffix == "tran.sp":
+            text_deck = without_nodes(text_deck, unnamed)
+        (folder / source.name).write_text(text_deck)
 
     # the settled transient seeds the operating point, and holds a flip-flop's stored value
     settling = batch(folder, f"{bench.cell}.tran.sp")
-    expected = 2 * len(states(bench)) * len(nets)
+    expected = 2 * len(states(bench)) * (len(nets) - len(unnamed))
     (folder / "nodeset.spice").write_text("\n".join(nodesets(settling, expected)) + "\n")
     log = batch(folder, f"{bench.cell}.sp")
     return read_result(bench, settling, log)

@@ -201,3 +201,26 @@ def test_a_subcircuit_without_its_end_fails():
     text = (CASES / "standby_keeper.spice").read_text().replace(".ends", "")
     with pytest.raises(StandbyError, match="has no .ends"):
         standby.subckt_lines(text, "standby_keeper", "netlist")
+
+
+def test_nets_the_extraction_did_not_name_take_no_nodeset():
+    deck = ("tran 1n 2u\n"
+            "let last = v(xs0.y1_1)[length(time) - 1]\necho \"@node xs0.y1_1 $&last\"\n"
+            "let last = v(xs0.y)[length(time) - 1]\necho \"@node xs0.y $&last\"\n"
+            "let last = v(xp3.y1_1)[length(time) - 1]\necho \"@node xp3.y1_1 $&last\"\nquit\n")
+    kept = standby.without_nodes(deck, ["y1_1"])
+    assert "y1_1" not in kept
+    assert kept.count("xs0.y)") == 1 and kept.count("@node xs0.y ") == 1
+    assert kept.startswith("tran") and kept.endswith("quit\n")
+    # a net whose name only begins like a dropped one stays
+    assert standby.without_nodes(deck, ["y1"]) == deck
+    assert standby.without_nodes(deck, []) == deck
+
+
+def test_netlist_nets_are_those_of_the_cells_subcircuit():
+    text = (".subckt other A Q VDD VSS\nX0 q A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+            ".subckt cell A X VDD VSS\nX0 net_8_84 A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+            "X1 X net_8_84 VSS VSS sg13_lv_nmos w=1u l=0.13u\nCw0 A inner 1e-16\n.ends\n")
+    assert standby.netlist_nets(text, "cell", "case") == {"a", "x", "vdd", "vss", "net_8_84", "inner"}
+    with pytest.raises(StandbyError):
+        standby.netlist_nets(".subckt cell A X VDD VSS\nX0 X A VSS VSS sg13_lv_nmos\n", "cell", "case")

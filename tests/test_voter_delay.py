@@ -260,3 +260,38 @@ def test_spice_numbers_are_read_with_their_suffix():
     assert voter_delay.number("1.6e-06") == pytest.approx(1.6e-6)
     with pytest.raises(StudyError):
         voter_delay.number("0.4x")
+
+
+def test_a_change_can_be_narrowed_to_the_devices_on_one_gate():
+    netlist = extracted_form()
+    copy = widths(voter_delay.variant_netlist(netlist, voter_delay.Variant("t", "", (("input.pmos.B", "1.80"),))))
+    assert copy["XP_B"] == pytest.approx(1.8)
+    assert copy["XP_A"] == pytest.approx(0.45) and copy["XP_C"] == pytest.approx(0.45)
+    assert copy["XN_B"] == pytest.approx(0.30)
+    copy = widths(voter_delay.variant_netlist(netlist, voter_delay.Variant("t", "", (("output.nmos.yn", 2.0),))))
+    assert copy["XN_X"] == pytest.approx(1.0) and copy["XN_XN"] == pytest.approx(0.5)
+
+
+def test_a_gate_that_no_device_of_the_group_has_raises():
+    with pytest.raises(StudyError, match="input.pmos.an"):
+        voter_delay.variant_netlist(extracted_form(), voter_delay.Variant("t", "", (("input.pmos.an", "1.0"),)))
+
+
+def test_the_or_maj3_x2_sizes_apply_to_the_or_maj3_x1_netlist():
+    variant = next(item for item in voter_delay.VARIANTS if item.name == "or_maj3_x2")
+    copy = widths(voter_delay.variant_netlist(extracted_form(), variant))
+    assert (copy["XN_B"], copy["XP_B"], copy["XN_BT"], copy["XP_AT"]) == pytest.approx((0.45, 0.88, 0.6, 0.68))
+    assert (copy["XN_X"], copy["XN_XN"], copy["XP_X"]) == pytest.approx((1.0, 1.0, 1.6))
+    assert copy["XN_Y1R"] == pytest.approx(0.42) and copy["XP_RY"] == pytest.approx(0.44)
+
+
+def test_what_if_copies_of_another_cell_are_refused_before_any_run():
+    with pytest.raises(StudyError, match="or_maj3_x1 only"):
+        voter_delay.main(["--cell", "or_maj3_x2", "--variants", "output_x2"])
+    with pytest.raises(SystemExit):
+        voter_delay.main(["--cell", "nokit_cell"])
+
+
+def test_each_timed_cell_has_its_own_netlist():
+    assert voter_delay.netlist_path("or_maj3_x2") == Path("build/extracted/or_maj3_x2.spice")
+    assert voter_delay.netlist_path(voter_delay.CELL) == Path("build/extracted/or_maj3_x1.spice")

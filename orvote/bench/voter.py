@@ -60,6 +60,8 @@ class Voter:
 VOTERS = {
     "or_maj3_x1": Voter("or_maj3_x1", "voter_maj3_x1", ("A", "B", "C", "X", "XN", "VDD", "VSS"),
                         (Output("X", majority), Output("XN", not_majority))),
+    "or_maj3_x2": Voter("or_maj3_x2", "voter_maj3_x2", ("A", "B", "C", "X", "XN", "VDD", "VSS"),
+                        (Output("X", majority), Output("XN", not_majority))),
 }
 
 

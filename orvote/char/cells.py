@@ -97,6 +97,9 @@ CELLS = {
                                  settle_ps_per_ff=40.0),
     "or_maj3_x1": Combinational("or_maj3_x1", ["A", "B", "C"],
                                 {"X": MAJORITY, "XN": f"!({MAJORITY})"}),
+    "or_maj3_x2": Combinational("or_maj3_x2", ["A", "B", "C"],
+                                {"X": MAJORITY, "XN": f"!({MAJORITY})"}),
+    "or_xor2_x1": Combinational("or_xor2_x1", ["A", "B"], {"X": "(A*!B)+(!A*B)"}),
     "or_dfftg_x1": FlipFlop("or_dfftg_x1", data="D", clock="CK", output="Q"),
     # the filter's own delay line adds about 0.3 ns at tt before X moves
     "or_tfilt_x1": Combinational("or_tfilt_x1", ["A"], {"X": "A"}, settle_ns=1.5),

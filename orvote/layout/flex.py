@@ -561,35 +561,17 @@ class OrMaj3(StackColumns):
         m1columns.append(self.m1column(name="restorer_y_col", elements=(knot("y"), y_psd)))
         gap(4)
 
-        # output inverters: X from YN, XN from Y
-        x_nsd, x_psd = sds("X")
-        m1columns.append(self.m1pin(name="x_pin", elements=(x_nsd, x_psd)))
-        yn_knot = self.polyknot(name="yn_polyknot", net=nets["yn"])
-        x_inv = self.activecolumn(name="x_inv", connect=True, elements=(
-            self.nmos(name="x_nmos", net=nets["yn"], w_size="max"), yn_knot,
-            self.pmos(name="x_pmos", net=nets["yn"], w_size="max"),
-        ))
-        columns.append(x_inv)
-        yn_pad = self.polypad(name="yn_pad", net=nets["yn"], left=x_inv)
-        supply(3, left=yn_pad)
-        y_knot = self.polyknot(name="y_polyknot", net=nets["y"])
-        y_pad = self.polypad(name="y_pad", net=nets["y"], left=yn_pad)
-        columns.append(self.activecolumn(name="xn_inv", connect=True, elements=(
-            self.nmos(name="xn_nmos", net=nets["y"], w_size="max"), y_knot,
-            self.pmos(name="xn_pmos", net=nets["y"], w_size="max"),
-        ), left=y_pad))
-        xn_nsd, xn_psd = sds("XN")
-        m1columns.append(self.m1pin(name="xn_pin", elements=(xn_nsd, xn_psd)))
+        yn_pad, yn_knots, y_pad, y_knots = self.outputs(nets, columns, m1columns, sds, supply)
 
         polyrows = (
             self.multipolyrow(name="row_n", rows=nrows),
             self.multipolyrow(name="row_c", rows=(
                 self.polyrow(name="c_line", elements=lines["C"]),
-                self.polyrow(name="yn_row", elements=(yn_pad, yn_knot)),
+                self.polyrow(name="yn_row", elements=(yn_pad, *yn_knots)),
             )),
             self.multipolyrow(name="row_cn", rows=(
                 self.polyrow(name="cn_line", elements=lines["cn"]),
-                self.polyrow(name="y_row", elements=(y_pad, y_knot)),
+                self.polyrow(name="y_row", elements=(y_pad, *y_knots)),
             )),
             self.multipolyrow(name="row_p", rows=(
                 *prows, self.polyrow(name="b_line", elements=lines["B"]),
@@ -610,6 +592,61 @@ class OrMaj3(StackColumns):
             m1rows=m1rows,
             m1columns=tuple(column.multim1column for column in m1columns),
         )
+
+    def outputs(self, nets, columns, m1columns, sds, supply):
+        """Output inverters, X from YN and XN from Y; returns the YN and Y pads and knots."""
+        x_nsd, x_psd = sds("X")
+        m1columns.append(self.m1pin(name="x_pin", elements=(x_nsd, x_psd)))
+        yn_knot = self.polyknot(name="yn_polyknot", net=nets["yn"])
+        x_inv = self.activecolumn(name="x_inv", connect=True, elements=(
+            self.nmos(name="x_nmos", net=nets["yn"], w_size="max"), yn_knot,
+            self.pmos(name="x_pmos", net=nets["yn"], w_size="max"),
+        ))
+        columns.append(x_inv)
+        yn_pad = self.polypad(name="yn_pad", net=nets["yn"], left=x_inv)
+        supply(3, left=yn_pad)
+        y_knot = self.polyknot(name="y_polyknot", net=nets["y"])
+        y_pad = self.polypad(name="y_pad", net=nets["y"], left=yn_pad)
+        columns.append(self.activecolumn(name="xn_inv", connect=True, elements=(
+            self.nmos(name="xn_nmos", net=nets["y"], w_size="max"), y_knot,
+            self.pmos(name="xn_pmos", net=nets["y"], w_size="max"),
+        ), left=y_pad))
+        xn_nsd, xn_psd = sds("XN")
+        m1columns.append(self.m1pin(name="xn_pin", elements=(xn_nsd, xn_psd)))
+        return yn_pad, [yn_knot], y_pad, [y_knot]
+
+
+class OrMaj3X2(OrMaj3):
+    """OrMaj3 with each output inverter in two fingers around its output column: supplies, X
+    finger, X, X finger, supplies, XN finger, XN, XN finger, supplies. The YN and Y poly rows
+    cross their output columns between the diffusions."""
+
+    def outputs(self, nets, columns, m1columns, sds, supply):
+        knots = {"yn": [], "y": []}
+
+        def finger(name, gate, left=()):
+            knot = self.polyknot(name=f"{name}_polyknot", net=nets[gate])
+            knots[gate].append(knot)
+            column = self.activecolumn(name=name, connect=True, elements=(
+                self.nmos(name=f"{name}_nmos", net=nets[gate], w_size="max"), knot,
+                self.pmos(name=f"{name}_pmos", net=nets[gate], w_size="max"),
+            ), left=left)
+            columns.append(column)
+            return column
+
+        supply(3)
+        finger("x_inv1", "yn")
+        x_nsd, x_psd = sds("X")
+        m1columns.append(self.m1pin(name="x_pin", elements=(x_nsd, x_psd)))
+        yn_pad = self.polypad(name="yn_pad", net=nets["yn"], left=finger("x_inv2", "yn"))
+        supply(4, left=yn_pad)
+        y_pad = self.polypad(name="y_pad", net=nets["y"], left=yn_pad)
+        finger("xn_inv1", "y", left=y_pad)
+        xn_nsd, xn_psd = sds("XN")
+        m1columns.append(self.m1pin(name="xn_pin", elements=(xn_nsd, xn_psd)))
+        finger("xn_inv2", "y")
+        supply(5)
+        return yn_pad, knots["yn"], y_pad, knots["y"]
 
 
 class OrTfilt(StackColumns):
@@ -875,12 +912,170 @@ class OrMux2n(StackColumns):
         )
 
 
+class OrXor2(StackColumns):
+    """Columns from left to right: the BT and B inverters, the A inverter, the pass chain
+    BN -AN- Y -A- BT -AN- YN -A- BN, the PMOS restorers over an empty NMOS side and the output
+    inverter.
+
+    As in OrMaj3, every pass NMOS ends on its own pad on the lowest poly row, and a Metal1 jumper
+    takes it to A (second row) or AN (third row). Y, YN, BT and BN run on Metal1 rows, and Y
+    reaches the output inverter on the third row after AN has ended.
+    """
+
+    def build_generator(self):
+        circuit = self.circuit
+        nets = {name: circuit.new_net(name=name, external=True) for name in ("A", "B", "X")}
+        for name in ("an", "bn", "bt", "y", "yn"):
+            nets[name] = circuit.new_net(name=name, external=False)
+        columns, nrows, prows, m1columns = [], [], [], []
+        knots = {name: [] for name in ("bn", "bt", "y", "yn")}
+
+        def knot(net):
+            element = self.m1knot(name=f"{net}_knot{len(knots[net])}", net=nets[net])
+            knots[net].append(element)
+            return element
+
+        def sds(name, left=()):
+            nsd, psd, column = self.diffusion(name, nets[name], left=left)
+            columns.append(column)
+            return nsd, psd
+
+        def supply(index, left=()):
+            columns.append(self.supplies(index, left))
+
+        def gap(index):
+            columns.append(self.spacer(index))
+
+        def inverter(name, gate, left=()):
+            nmos = self.nmos(name=f"{name}_nmos", net=nets[gate], w_size="min")
+            pmos = self.pmos(name=f"{name}_pmos", net=nets[gate], w_size="min")
+            column = self.activecolumn(
+                name=name, connect=False, elements=(nmos, pmos), left=left,
+            )
+            columns.append(column)
+            npad = self.polypad(name=f"{name}_npad", net=nets[gate], left=column)
+            ppad = self.polypad(name=f"{name}_ppad", net=nets[gate], left=column)
+            nrows.append(self.polyrow(name=f"{name}_nrow", elements=(nmos, npad)))
+            prows.append(self.polyrow(name=f"{name}_prow", elements=(pmos, ppad)))
+            return npad, ppad
+
+        # BT and B inverters; BN comes back to the BT gate along the NMOS contact row
+        bt_nsd, bt_psd = sds("bt")
+        bt_npad, bt_ppad = inverter("bt_inv", "bn")
+        supply(0, left=(bt_npad, bt_ppad))
+        b_npad, b_ppad = inverter("b_inv", "B")
+        bn_nsd, bn_psd = sds("bn", left=(b_npad, b_ppad))
+        bn_gate_knot = self.m1knot(name="bn_gate_knot", net=nets["bn"])
+        bn_m1row = self.m1row(name="bn_m1row", elements=(bn_gate_knot, bn_nsd))
+        m1columns += [
+            self.m1column(name="bt_col", elements=(bt_nsd, knot("bt"), bt_psd)),
+            self.m1column(name="bn_gate", elements=(bn_gate_knot, bt_npad, bt_ppad)),
+            self.m1pin(name="b_pin", elements=(b_npad, b_ppad), bottom=bn_nsd),
+            self.m1column(name="bn_col", elements=(bn_nsd, knot("bn"), bn_psd)),
+        ]
+        gap(0)
+
+        # A inverter; A and AN start their poly lines here
+        supply(1)
+        a_npad, a_ppad = inverter("a_inv", "A")
+        a_pad = self.polypad(name="a_pad", net=nets["A"])
+        an_pad = self.polypad(name="an_pad", net=nets["an"])
+        an_nsd, an_psd = sds("an", left=(a_npad, a_ppad))
+        m1columns += [
+            self.m1pin(name="a_pin", elements=(a_npad, a_pad, a_ppad)),
+            self.m1column(name="an_col", elements=(an_nsd, an_pad, an_psd)),
+        ]
+        gap(1)
+
+        # pass chain BN -AN- Y -A- BT -AN- YN -A- BN
+        lines = {"A": [a_pad], "an": [an_pad]}
+        first = self.signal_nsd(name="chain_sd0", net=nets["bn"], with_contact=True)
+        columns.append(self.activecolumn(name="chain_sd0", connect=False, elements=first))
+        m1columns.append(self.m1column(name="chain_col0", elements=(first, knot("bn"))))
+        steps = (("an", "y"), ("A", "bt"), ("an", "yn"), ("A", "bn"))
+        for index, (gate, node) in enumerate(steps, start=1):
+            nmos = self.nmos(name=f"chain_nmos{index}", net=nets[gate], w_size="min")
+            column = self.activecolumn(name=f"chain_g{index}", connect=False, elements=nmos)
+            columns.append(column)
+            pad = self.polypad(name=f"chain_pad{index}", net=nets[gate], left=column)
+            nrows.append(self.polyrow(name=f"chain_row{index}", elements=(nmos, pad)))
+            top = self.polypad(name=f"chain_top{index}", net=nets[gate])
+            lines[gate].append(top)
+            m1columns.append(self.m1column(name=f"chain_jumper{index}", elements=(pad, top)))
+            nsd = self.signal_nsd(name=f"chain_sd{index}", net=nets[node], with_contact=True)
+            columns.append(self.activecolumn(
+                name=f"chain_sd{index}", connect=False, elements=nsd, left=pad,
+            ))
+            m1columns.append(self.m1column(name=f"chain_col{index}", elements=(nsd, knot(node))))
+        gap(2)
+
+        # PMOS restorers: YN drain, MP_RYN, VDD, MP_RY, Y drain
+        yn_psd = self.signal_psd(name="yn_psd", net=nets["yn"], with_contact=True)
+        columns.append(self.activecolumn(name="restorer_yn", connect=False, elements=yn_psd))
+        m1columns.append(self.m1column(name="restorer_yn_col", elements=(knot("yn"), yn_psd)))
+        ryn = self.pmos(name="ryn_pmos", net=nets["y"], w_size="min")
+        columns.append(self.activecolumn(name="ryn", connect=False, elements=ryn))
+        ryn_pad = self.polypad(name="ryn_pad", net=nets["y"], left=columns[-1])
+        prows.append(self.polyrow(name="ryn_prow", elements=(ryn, ryn_pad)))
+        m1columns.append(self.m1column(name="ryn_gate", elements=(knot("y"), ryn_pad)))
+        columns.append(self.activecolumn(
+            name="restorer_vdd", connect=False, elements=self.vdd_sd(name="vdd_sd2"), left=ryn_pad,
+        ))
+        ry = self.pmos(name="ry_pmos", net=nets["yn"], w_size="min")
+        columns.append(self.activecolumn(name="ry", connect=False, elements=ry))
+        ry_pad = self.polypad(name="ry_pad", net=nets["yn"], left=columns[-1])
+        prows.append(self.polyrow(name="ry_prow", elements=(ry, ry_pad)))
+        m1columns.append(self.m1column(name="ry_gate", elements=(knot("yn"), ry_pad)))
+        y_psd = self.signal_psd(name="y_psd", net=nets["y"], with_contact=True)
+        columns.append(self.activecolumn(
+            name="restorer_y", connect=False, elements=y_psd, left=ry_pad,
+        ))
+        m1columns.append(self.m1column(name="restorer_y_col", elements=(knot("y"), y_psd)))
+        gap(3)
+
+        # output inverter, X = !Y
+        supply(3)
+        y_pad = self.polypad(name="y_pad", net=nets["y"], left=columns[-1])
+        y_knot = self.polyknot(name="y_polyknot", net=nets["y"])
+        columns.append(self.activecolumn(name="x_inv", connect=True, elements=(
+            self.nmos(name="x_nmos", net=nets["y"], w_size="max"), y_knot,
+            self.pmos(name="x_pmos", net=nets["y"], w_size="max"),
+        ), left=y_pad))
+        x_nsd, x_psd = sds("X")
+        m1columns.append(self.m1pin(name="x_pin", elements=(x_nsd, x_psd)))
+
+        polyrows = (
+            self.multipolyrow(name="row_n", rows=nrows),
+            self.multipolyrow(name="row_a", rows=(self.polyrow(name="a_line", elements=lines["A"]),)),
+            self.multipolyrow(name="row_an", rows=(
+                self.polyrow(name="an_line", elements=lines["an"]),
+                self.polyrow(name="y_row", elements=(y_pad, y_knot)),
+            )),
+            self.multipolyrow(name="row_p", rows=prows),
+        )
+        m1rows = (
+            bn_m1row.multim1row,
+            self.m1row(name="y_m1row", elements=(*knots["y"], y_pad)).multim1row,
+            self.m1row(name="yn_m1row", elements=knots["yn"]).multim1row,
+            self.m1row(name="bt_m1row", elements=knots["bt"]).multim1row,
+            self.m1row(name="bn_line", elements=knots["bn"]).multim1row,
+        )
+        return self.constraints(
+            activecolumns=columns,
+            polyrows=polyrows,
+            m1rows=m1rows,
+            m1columns=tuple(column.multim1column for column in m1columns),
+        )
+
+
 CELLS = {
     "or_mux2_x1": lambda factory: factory.getcreate_cell(name="or_mux2_x1", cell_class=OrMux2),
     "or_maj3_x1": lambda factory: factory.getcreate_cell(name="or_maj3_x1", cell_class=OrMaj3),
+    "or_maj3_x2": lambda factory: factory.getcreate_cell(name="or_maj3_x2", cell_class=OrMaj3X2),
     "or_dfftg_x1": lambda factory: factory.getcreate_cell(name="or_dfftg_x1", cell_class=OrDfftg),
     "or_tfilt_x1": lambda factory: factory.getcreate_cell(name="or_tfilt_x1", cell_class=OrTfilt),
     "or_mux2n_x1": lambda factory: factory.getcreate_cell(name="or_mux2n_x1", cell_class=OrMux2n),
+    "or_xor2_x1": lambda factory: factory.getcreate_cell(name="or_xor2_x1", cell_class=OrXor2),
     "inv_x1": lambda factory: factory.inv(drive=1),
     "nand2_x1": lambda factory: factory.nand(drive=1, inputs=2),
     "mux2_x1": lambda factory: factory.mux(),

@@ -398,13 +398,11 @@ VARIANTS = [
     Variant("inverters_x4_output_x2_restorer_x2", "inverters at four times the width, output inverters and "
             "restorers at twice, branch NMOS as drawn", (("input", 4.0), ("second", 4.0), ("output", 2.0),
                                                          ("restorer", 2.0))),
-    # the drawn sizes of or_maj3_x2, where B and the outputs have two fingers and every branch two
-    Variant("or_maj3_x2", "or_maj3_x2's sizes: input NMOS 0.82 um, B 1.04 um; input PMOS 1.2 um, A 0.86 um, "
-            "B 1.8 um; second inverters 0.82 and 0.6 um; branch NMOS at twice the width; restorers 0.66 um; "
-            "output inverters 1.2 and 1.6 um",
-            (("input.nmos", "0.82"), ("input.nmos.B", "1.04"), ("input.pmos", "1.20"), ("input.pmos.A", "0.86"),
-             ("input.pmos.B", "1.80"), ("second.nmos", "0.82"), ("second.pmos", "0.60"), ("branch", 2.0),
-             ("restorer", "0.66"), ("output.nmos", "1.20"), ("output.pmos", "1.60"))),
+    # or_maj3_x2 as drawn, sized for its standby leakage limit; the output inverters have two fingers
+    Variant("or_maj3_x2", "or_maj3_x2's sizes on this netlist: input inverters 0.45/0.88 um, second inverters "
+            "0.60/0.68 um, restorers 0.44 um, output inverters 1.0/1.6 um, branch NMOS as drawn",
+            (("input.nmos", "0.45"), ("input.pmos", "0.88"), ("second.nmos", "0.60"), ("second.pmos", "0.68"),
+             ("restorer", "0.44"), ("output.nmos", "1.00"), ("output.pmos", "1.60"))),
 ]
 
 

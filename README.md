@@ -23,8 +23,8 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 | or_dfftg_x1 | Q = D at CK rise | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_dfftg_x1.md) |
 | or_tfilt_x1 | X = A, glitches up to 150 ps blocked | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and filter rows pass in `make test`; [datasheet](doc/datasheets/or_tfilt_x1.md) |
 | or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; its pass node misses the 50 mV margin at ss, 1.08 V, -40 C (listed in `signoff/pending`); [datasheet](doc/datasheets/or_mux2n_x1.md) |
-| or_xor2_x1 | X = A ^ B | not drawn |
-| or_maj3_x2 | as or_maj3_x1, twice the output drive | not drawn |
+| or_xor2_x1 | X = A ^ B | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_xor2_x1.md) |
+| or_maj3_x2 | as or_maj3_x1, twice the output drive | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and voter rows pass in `make test`; 1.50 times the kit mapping's delay at tt, against an aim of 1.2 (page "Cells"); [datasheet](doc/datasheets/or_maj3_x2.md) |
 | or_dfftgr_x1 | as or_dfftg_x1, Q = 0 while RN = 0 | not drawn |
 | or_tmrdff_x1 | Q = D at CK rise, triplicated with a voter | not drawn |
 | or_errdet_x1 | X = maj(A,B,C), ERR = !(A == B == C) | not drawn |
@@ -53,6 +53,16 @@ The TG pair swaps S and SN between its two gates, and this swap, the crossing of
 
 The layout is or_mux2_x1's without the TG PMOS, with the restorer in a PMOS island of its own at the right end, which costs the site over or_mux2_x1. Without a low-Vt NMOS the passed 1 sits near the output inverter's trip: at ss, 1.08 V, 125 C the inner node is 70.6 mV above it 200 ps after the worst edge, at -40 C 15.2 mV below it, against the 50 mV that the sizing rule asks (`python -m orvote.bench.passlevel`, 2026-12-22). That cold miss stays open. The cell is slower than the kit's mux, 622/704 ps against 262/274 ps at the reference point below, and leaks less, 188.1 pW against 252.4 pW in its worst state at tt. The documentation page "Cells", section or_mux2n_x1, gives the sizing calculation of the restorer and these runs.
 
+### or_xor2_x1
+
+| figure | or_xor2_x1 | sg13g2_xor2_1 |
+|---|---|---|
+| width | 9.60 um (20 sites) | 3.84 um (8 sites) |
+| area | 36.29 um2 | 14.52 um2 |
+| transistors | 14 | 10 |
+
+The CPL module passes true and complement data on two rails, and its four pass NMOS take alternate gates A and AN along one diffusion chain, so both gate buses, both rails and both data nets have to cross it in poly and Metal1. The kit cell is a NOR and AOI pair with no such crossings. The generator, `orvote/cells/cpl.py`, takes the permutation as its parameter (AND, OR or XOR); it draws the XOR and XNOR family, in which the rails share their data nets.
+
 ### or_maj3_x1
 
 | figure | or_maj3_x1 |
@@ -62,6 +72,16 @@ The layout is or_mux2_x1's without the TG PMOS, with the restorer in a PMOS isla
 | transistors | 32 |
 
 Each rail of the voter has four branches of two series NMOS, and every one of the sixteen branch gates, the five data nets and the two rails have to cross in poly and Metal1 alone. The branch rows sit in the NMOS row with the four gate buses above them, and each inverter's NMOS and PMOS drains are joined by a poly column under those buses, which is what makes the cell wide. Its kit comparison is kit_maj3, the kit cells that Yosys and ABC map the same function to: two sg13g2_nand2_1, one sg13g2_o21ai_1 and one sg13g2_and2_1, 32.66 um2 and 20 transistors in all.
+
+### or_maj3_x2
+
+| figure | or_maj3_x2 |
+|---|---|
+| width | 18.72 um (39 sites) |
+| area | 70.76 um2 |
+| transistors | 36 |
+
+or_maj3_x1's floorplan with output inverters in two fingers and wider input, second and restorer devices. The study of where or_maj3_x1's delay goes (`python -m orvote.studies.voter_delay`) found the rising rail behind the input and second inverters to be the slow stage, so wider output inverters alone gain nothing. Sizes that reached 1.2 times the kit mapping's delay leaked more than the specification allows, so the cell is sized within its standby limit and stays 1.50 times the kit mapping at tt. The documentation page "Cells", section or_maj3_x2, gives the runs.
 
 ### or_dfftg_x1
 
@@ -93,6 +113,8 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 |---|---|---|---|---|---|---|---|
 | or_mux2_x1 | 253/260 (S, A1 to X) | 2.0 to 4.5 fF | 187 / 244 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
 | or_mux2n_x1 | 622/704 (S to X) | 1.9 to 3.6 fF | 158 / 188 pW | sg13g2_mux2_1 | 262/274 (S to X) | 2.8 to 5.1 fF | 246 / 274 pW |
+| or_xor2_x1 | 391/408 (B to X) | 1.5 to 4.7 fF | 144 / 170 pW | sg13g2_xor2_1 | 333/241 (A to X) | 5.1 to 5.7 fF | 185 / 195 pW |
+| or_maj3_x2 | 500/553 (B to X, B to XN) | 2.4 to 14.7 fF | 454 / 487 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_dfftg_x1 | 409/450 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
 | or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
@@ -120,7 +142,7 @@ The specification's own benches run inside `signoff run` on the extracted netlis
 | bench | deck | what it prints |
 |---|---|---|
 | leak_CELL | `benches/leakage/CELL.sp` and `CELL.tran.sp`, run by `python -m orvote.standby CELL` | worst_pw and the power of every input and stored state, the power through the restorer and through the output inverters, and the average of a settled transient |
-| voter_maj3_x1 | `benches/voter/or_maj3_x1.sp`, from `python -m orvote.bench.voter` | right, the cases of 32 in which X and XN are right |
+| voter_maj3_x1, voter_maj3_x2 | `benches/voter/CELL.sp`, from `python -m orvote.bench.voter` | right, the cases of 32 in which X and XN are right |
 | tfilt | `benches/tfilt/or_tfilt_x1.sp` | reject_ps and pass_ps, each a bisection to 1 ps inside the deck |
 
 The leakage bench is a command rather than a plain deck, because it also runs a copy of the extracted netlist in which the restorer and output-inverter devices draw VDD through zero-volt sources. A transient first enters each state from the opposite input levels (a flip-flop's stored value is clocked in) and settles for 2 us, and its last point seeds the operating point by `.nodeset`. The operating point gives the figures, and the transient's 10 ns average is the second simulation that the tests compare with it.
@@ -136,7 +158,10 @@ Results of `signoff run` on 2026-12-22 against the specification's limits:
 | leak_or_dfftg_x1_tt / _ss | 243.6 / 1470.5 pW | 820 / 4000 pW |
 | leak_or_tfilt_x1_tt / _ss | 181.3 / 812.8 pW | 500 / 3000 pW |
 | leak_or_mux2n_x1_tt / _ss | 188.1 / 927.6 pW | 350 / 1900 pW |
+| leak_or_xor2_x1_tt / _ss | 169.5 / 916.7 pW | 250 / 1600 pW |
+| leak_or_maj3_x2_tt / _ss | 487.4 / 2441.8 pW | 550 / 3300 pW |
 | maj3_codes | 32 at tt and at ss | at least 32 |
+| maj3_x2_codes | 32 at tt and at ss | at least 32 |
 | tfilt_reject | 226 ps, the least of eight conditions (tt, 1.32 V, -40 C) | at least 150 ps |
 | tfilt_pass | 544 ps, the greatest of eight conditions (ss, 1.08 V, -40 C) | at most 600 ps |
 
@@ -144,13 +169,15 @@ Signoff judges the filter only at tt and ss, but its delay line is shortest on f
 
 The specification has no row for or_mux2n_x1's pass level, so `make test` runs it as the project's own check: `python -m orvote.bench.passlevel` (`make mux2n-pass-level`) runs `benches/mux2n_pass_level/mux2n_pass_level.sp` on the extracted cell beside sg13g2_mux2_1 at ss, 1.08 V, 125 C and -40 C, prints the inner node 200 ps after each of the eight edges that move X, the output inverter's trip and both cells' delays, and fails a condition whose least margin is under 50 mV unless `signoff/pending` lists it. On 2026-12-22 the least margin was 70.6 mV at 125 C and -15.2 mV at -40 C, which is listed as `case:mux2n_cold_pass_level`.
 
-`python -m orvote.leakage` (part of `make`) measures every drawn cell and its kit counterpart with the same leakage bench at tt and ss, writes `build/leakage/CORNER/CELL.json` and prints every TG and CPL cell whose worst state leaks more than its counterpart's. None did on 2026-12-22. The worst states, in pW at tt / ss:
+`python -m orvote.leakage` (part of `make`) measures every drawn cell and its kit counterpart with the same leakage bench at tt and ss, writes `build/leakage/CORNER/CELL.json` and prints every TG and CPL cell whose worst state leaks more than its counterpart's. On 2026-12-23 only or_maj3_x2 did, by 1.4 pW at tt and 193 pW at ss, which `signoff/pending` lists. The worst states, in pW at tt / ss:
 
 | cell | worst | kit counterpart | its worst |
 |---|---|---|---|
 | or_mux2_x1 | 244.1 / 1438.4 | sg13g2_mux2_1 | 252.4 / 1478.3 |
 | or_mux2n_x1 | 188.1 / 927.6 | sg13g2_mux2_1 | 252.4 / 1478.3 |
+| or_xor2_x1 | 169.5 / 916.7 | sg13g2_xor2_1 | 182.6 / 1235.1 |
 | or_maj3_x1 | 288.8 / 1335.1 | kit_maj3 | 486.0 / 2248.9 |
+| or_maj3_x2 | 487.4 / 2441.8 | kit_maj3 | 486.0 / 2248.9 |
 | or_dfftg_x1 | 243.6 / 1470.5 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
 
 In or_maj3_x1 the restorers draw 10 to 16 % of the standby power at tt and the output inverters 23 to 28 %; at ss the output inverters' share rises to 31 to 43 %. Each datasheet in `doc/datasheets/` (`make datasheets` writes them to `build/datasheets/`, and `make update-datasheets` copies them over) gives every state, the shares, area and delay beside the kit counterpart, and a picture of the layout.
@@ -159,25 +186,25 @@ Five planted faults are tried by every `signoff run`, each a patch in `tests/fau
 
 ## Block
 
-`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is a mux (load ? d : voted bit) into an or_dfftg_x1, or_mux2_x1 in copies 0 and 1 and or_mux2n_x1 in copy 2, so that the copies do not all share one mux design, and the three copies of a bit meet in an or_maj3_x1, whose X is the output q and whose XN is qn. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err, mapped by Yosys onto kit cells, is set when the copies differ at an edge and cleared by rst_n. So the block holds 8 or_mux2_x1, 4 or_mux2n_x1, 12 or_dfftg_x1, 4 or_maj3_x1 and 2 or_tfilt_x1.
+`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is a mux (load ? d : voted bit) into an or_dfftg_x1, or_mux2_x1 in copies 0 and 1 and or_mux2n_x1 in copy 2, so that the copies do not all share one mux design, and the three copies of a bit meet in a voter, whose X is the output q and whose XN is qn: or_maj3_x2 for bits 0 and 1 and or_maj3_x1 for bits 2 and 3. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err is set when the copies differ at an edge and cleared by rst_n. Two or_xor2_x1 per bit compare copies 0 and 1 and copies 1 and 2, and Yosys maps the rest of the flag onto kit cells. So the block holds 8 or_mux2_x1, 4 or_mux2n_x1, 12 or_dfftg_x1, 2 or_maj3_x1, 2 or_maj3_x2, 8 or_xor2_x1 and 2 or_tfilt_x1.
 
-`block/config.mk` adds the committed LEF and Liberty and the built GDS of the five drawn cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS. `make block` starts from an empty `build/block`, because the flow keeps its KLayout technology file, with its list of LEF files, from the run before: after or_mux2n_x1 was added, a rerun merged it as an empty dummy macro, placed its flipped instances a row too low, and signoff's routed check found NWell errors and VDD shorted to VSS.
+`block/config.mk` adds the committed LEF and Liberty and the built GDS of the seven drawn cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS. `make block` starts from an empty `build/block`, because the flow keeps its KLayout technology file, with its list of LEF files, from the run before: after or_mux2n_x1 was added, a rerun merged it as an empty dummy macro, placed its flipped instances a row too low, and signoff's routed check found NWell errors and VDD shorted to VSS.
 
 **A flow removes or_tfilt_x1 unless its instances are dont_touch.** Its Liberty function is X = A, so OpenROAD's resizer takes it for a buffer. In the first run of this block both filters were gone from the final netlist, and rst_n reached the flag's reset through a plain buffer. A run of the same configuration without the hook below logged "Removed 2 buffers" (RSZ-0026) at global placement, and `orvote.block` failed it with "or_tfilt_x1: 2 written, 0 routed". `block/keep_filters.tcl` runs after synthesis (POST_SYNTH_TCL): it joins the supply pins of every or_tfilt_x1 to VDD and VSS and then sets dont_touch on them. The supply pins must be joined first, because a dont_touch instance takes no later connection: in the second run signoff's LVS found the two filters' supplies unconnected in the netlist. Any flow that uses or_tfilt_x1 needs the same two steps.
 
-Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SEED 1), with or_mux2n_x1 in the block except where a row says otherwise:
+Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SEED 1), with or_mux2n_x1, or_xor2_x1 and or_maj3_x2 in the block except where a row says otherwise:
 
 | figure | value |
 |---|---|
-| flow time | 62 s on 8 cores for the whole of `make block`; 52 s on 2 cores (pinned with taskset) for the flow alone, Verilog to final GDS, before or_mux2n_x1 joined the block |
-| instances | 61 (30 orvote, 31 kit: glue, port and clock buffers), and 694 fill and decap cells |
+| flow time | 81 s on 8 cores for the whole of `make block` (the run before or_maj3_x2 joined); 52 s on 2 cores (pinned with taskset) for the flow alone, Verilog to final GDS, before the three newer cells joined the block |
+| instances | 61 (38 orvote, 23 kit: glue, port and clock buffers), and 686 fill and decap cells |
 | core | 99.84 um by 94.50 um, 9,435 um2, in a 140 um by 140 um die |
-| cell area and utilisation | 1,346 um2, 14 % |
-| worst setup slack at tt, 5 ns clock | 2.76 ns in the flow's report; worst hold slack 0.31 ns from OpenSTA on the final odb and SPEF |
-| worst setup and hold slack at ss | 1.94 ns and 0.50 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files |
+| cell area and utilisation | 1,571 um2, 17 % |
+| worst setup slack at tt, 5 ns clock | 2.74 ns in the flow's report; worst hold slack 0.33 ns from OpenSTA on the final odb and SPEF |
+| worst setup and hold slack at ss | 1.92 ns and 0.53 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files |
 | routing | no DRC error left by the router, no antenna violation found by the global router |
 
-signoff's routed check passes drc and lvs and its uses/ items for the five drawn cells; the items of the five cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err and its clear. The same bench must fail on two broken copies of the RTL.
+signoff's routed check passes drc and lvs and its uses/ items for the seven drawn cells; the items of the three cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err and its clear. The same bench must fail on two broken copies of the RTL.
 
 ## Layout back ends
 
@@ -191,6 +218,8 @@ Every cell has a generator under `orvote/cells/` that states its circuit once as
 | or_dfftg_x1 | klayout.db (orvote.layout.kdb) | drc: 207 violations in the kit's KLayout deck: Gat.c 24, Gat.f 6, pSD.i 12, pSD.j 6, Cnt.d 10, Cnt.f 18, Cnt.g1 10, Cnt.j 20, CntB.a 20, CntB.a1 10, CntB.b2 30, CntB.d 4, CntB.f 4, CntB.h1 10, CntB.j 2, M1.b 10, M1.c1 10, LU.a 1. The clock lines fill the only poly rows through the middle of the flip-flop, so M and S of the description also cross other nets on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS |
 | or_tfilt_x1 | klayout.db (orvote.layout.kdb) | drc: 173 violations in the kit's KLayout deck: Gat.c 20, pSD.i 10, Cnt.b 4, Cnt.d 6, Cnt.f 16, Cnt.g1 8, Cnt.j 12, CntB.a 20, CntB.a1 10, CntB.b2 32, CntB.f 6, CntB.h1 10, M1.b 8, M1.c1 10, LU.a 1. The nets A, AD, ZN, G3 and X of the description also cross on Metal1, and its smallest device is 0.78 um wide, wider than every device of the circuit (0.15 to 0.64 um). An earlier circuit with 0.25 um delay devices raised TypeError: ActiveColumnsCell.nmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length |
 | or_mux2n_x1 | klayout.db (orvote.layout.kdb) | drc: 85 violations in the kit's KLayout deck: Gat.c 11, Gat.f 2, pSD.i 5, pSD.j 2, Cnt.b 4, Cnt.d 5, Cnt.f 4, Cnt.g1 5, Cnt.j 13, CntB.a 6, CntB.a1 3, CntB.b2 9, CntB.f 2, CntB.h1 3, M1.b 6, M1.c1 3, M1.e 1, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the three 0.96 um NMOS, and asking for MP_R's 0.26 um gate length raised TypeError: ActiveColumnsCell.pmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length, so MP_R was drawn at 0.13 um |
+| or_xor2_x1 | klayout.db (orvote.layout.kdb) | drc: 157 violations in the kit's KLayout deck: Gat.c 14, Gat.d 1, Gat.f 7, pSD.i 6, pSD.j 7, Cnt.d 3, Cnt.f 15, Cnt.g1 9, Cnt.j 14, CntB.a 14, CntB.a1 7, CntB.b2 21, CntB.d 2, CntB.f 2, CntB.h1 6, CntB.j 1, M1.b 18, M1.c1 7, M1.e 2, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS, and its cell is 12.96 um wide against 9.60 um drawn by orvote.layout.kdb |
+| or_maj3_x2 | klayout.db (orvote.layout.kdb) | drc: 330 violations in the kit's KLayout deck: Gat.c 36, Gat.d 4, Gat.f 21, pSD.i 11, pSD.j 21, Cnt.d 14, Cnt.f 21, Cnt.g1 17, Cnt.j 49, CntB.a 22, CntB.a1 13, CntB.b2 39, CntB.f 6, CntB.h1 12, M1.b 27, M1.c1 13, M1.e 3, LU.a 1. The stack drew the circuit with each output inverter in two fingers, at its own sizes as for or_maj3_x1 (0.78 um, and 0.60 and 0.88 um for each output finger), since its smallest device is wider than every device of the circuit but the 0.80 um and 0.88 um PMOS |
 <!-- backends end -->
 
 At this height the stack draws its rails inside the cell rather than centred on its edges, so its transistor active runs into the ties under the rails. Its own inv_x1, nand2_x1 and dff_x1, drawn on the same canvas and judged by the same run, broke 24, 36 and 182 rules of the kit's deck, as `cells/backends.toml` records. The stack's configuration for that run is `signoff/flexprobe.toml`, which CI does not run.
