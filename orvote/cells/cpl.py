@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from orvote import kit, template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap_down, snap_up
+from orvote.layout.kdb import Canvas, RaisedRow, Rules, edge_to_contact, row_limits, snap_down, snap_up
 
 PORTS = ["A", "B", "X", "VDD", "VSS"]
 DIRECTIONS = {"A": "INPUT", "B": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -201,57 +201,14 @@ def layout(name: str, permutation: Permutation, sizes: dict[str, float], templat
     height = canvas.height
 
     # drawing helpers
-    def n_active(x0: float, x1: float, size: float):
-        bottom = min(n_low, n_high - size)
-        canvas.active(x0 - region, x1 + region, bottom, bottom + size)
-
-    def p_active(x0: float, x1: float, size: float, columns: list[float]):
-        canvas.active(x0 - region, x1 + region, p_top - size, p_top)
-        for x in columns:
-            canvas.active(x - region, x + region, p_top - size, p_contact_top)
-
-    def n_contact(x: float):
-        canvas.box("Cont", x - half_contact, y_n - half_contact, x + half_contact, y_n + half_contact)
-        canvas.metal(x - contact_metal, y_n - half_contact, x + contact_metal, y_n + half_contact)
-
-    def p_contact(x: float):
-        canvas.box("Cont", x - half_contact, y_p - half_contact, x + half_contact, y_p + half_contact)
-        canvas.metal(x - contact_metal, y_p - half_contact, x + contact_metal, y_p + half_contact)
-
-    def hwire(y: float, x0: float, x1: float):
-        canvas.wire((x0, y), (x1, y))
-
-    def vwire(x: float, y0: float, y1: float):
-        canvas.wire((x, y0), (x, y1))
-
-    def pad(x: float, y: float):
-        canvas.poly_contact(x, y, "horizontal")
+    row = RaisedRow(canvas, n_low, n_high, p_top, p_contact_top, y_n, y_p)
+    n_active, p_active, n_contact, p_contact = row.n_active, row.p_active, row.n_contact, row.p_contact
+    hwire, vwire, pad, vss, vdd = row.hwire, row.vwire, row.pad, row.vss, row.vdd
+    inverter_gate, jumped_drain = row.inverter_gate, row.jumped_drain
 
     def supplies(x: float):
-        n_contact(x)
-        p_contact(x)
-        canvas.metal(x - half_metal, 0, x + half_metal, y_n)
-        canvas.metal(x - half_metal, y_p, x + half_metal, height)
-
-    def inverter_gate(x: float, n_size: float, bottom: float | None = None):
-        n_bottom = min(n_low, n_high - n_size) - endcap
-        canvas.gate(x, n_bottom if bottom is None else bottom, p_top + endcap)
-
-    def jumped_drain(drain: float, column: float, levels: tuple = ()):
-        """An inverter's NMOS and PMOS drains joined through a poly column beside them, so that
-        the tracks pass over; pads on the column at other levels take the net to a track."""
-        n_contact(drain)
-        p_contact(drain)
-        hwire(y_n, column, drain)
-        hwire(y_p, column, drain)
-        canvas.gate(column, y_n, y_p)
-        ys = sorted((y_n, *levels, y_p))
-        for y in ys:
-            pad(column, y)
-        # pads closer than the poly space are filled, to leave no notch
-        for below, above in zip(ys, ys[1:]):
-            if above - below < rules.poly_pad + rules.poly_space:
-                canvas.poly(column - rules.poly_pad / 2, below, column + rules.poly_pad / 2, above)
+        vss(x)
+        vdd(x)
 
     # output inverter at the left edge, X = !Y
     n_active(x_x, s_x, sizes["output_n"])

@@ -4,7 +4,7 @@ import math
 
 from orvote import kit, template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap_up
+from orvote.layout.kdb import Canvas, RaisedRow, Rules, edge_to_contact, pad_offsets, row_limits, snap_up
 
 NAME = "or_maj3_x1"
 PORTS = ["A", "B", "C", "X", "XN", "VDD", "VSS"]
@@ -53,55 +53,6 @@ def circuit() -> Circuit:
         Device("MN_XN", "nmos", "XN", "Y", "VSS", 0.50),
         Device("MP_XN", "pmos", "XN", "Y", "VDD", 0.80),
     ])
-
-
-def _offsets(columns: list[dict], rules: Rules, shift: float) -> list[float]:
-    """Sideways shift of each column's bus pad, so that neighbouring pads and lines keep their spaces.
-
-    A column gives x, the ends of its line (low, high), its pad heights (pads), its net, and either
-    movable or a fixed offset. Only neighbours are compared, because the column after next is a
-    contacted pitch and a gate pair away.
-    """
-    half_line = rules.gate_length / 2
-    half_pad = rules.poly_pad / 2
-    space = rules.poly_space - 1e-6
-
-    def clear(a: dict, offset_a: float, b: dict, offset_b: float) -> bool:
-        for ya in a["pads"]:
-            xa = a["x"] + offset_a
-            for yb in b["pads"]:
-                xb = b["x"] + offset_b
-                gap_x = (xb - half_pad) - (xa + half_pad)
-                gap_y = abs(ya - yb) - 2 * half_pad
-                if a["net"] == b["net"] and abs(ya - yb) < 1e-6:
-                    continue
-                if gap_x < space and gap_y < space and math.hypot(max(gap_x, 0), max(gap_y, 0)) < space:
-                    return False
-            # a's pad beside b's line, and b's pad beside a's line
-            if b["low"] - space < ya + half_pad and ya - half_pad < b["high"] + space:
-                if (b["x"] - half_line) - (xa + half_pad) < space:
-                    return False
-        for yb in b["pads"]:
-            xb = b["x"] + offset_b
-            if a["low"] - space < yb + half_pad and yb - half_pad < a["high"] + space:
-                if (xb - half_pad) - (a["x"] + half_line) < space:
-                    return False
-        return True
-
-    choices = [[-shift, 0.0, shift] if column["movable"] else [column.get("offset", 0.0)] for column in columns]
-    # best[i][k]: a feasible history ending with choice k at column i, preferring centred pads
-    best = [{k: (abs(offset), [offset]) for k, offset in enumerate(choices[0])}]
-    for index in range(1, len(columns)):
-        row = {}
-        for k, offset in enumerate(choices[index]):
-            candidates = [(cost + abs(offset), path + [offset]) for j, (cost, path) in best[-1].items()
-                          if clear(columns[index - 1], path[-1], columns[index], offset)]
-            if candidates:
-                row[k] = min(candidates, key=lambda item: item[0])
-        if not row:
-            raise ValueError(f"{NAME}: no pad placement beside column at x = {columns[index]['x']:g}")
-        best.append(row)
-    return min(best[-1].values(), key=lambda item: item[0])[1]
 
 
 def layout(template: dict | None = None) -> Canvas:
@@ -200,57 +151,12 @@ def layout(template: dict | None = None) -> Canvas:
     cell_width = math.ceil((d_cn + x_xn) / site - 1e-9) * site
     canvas = Canvas(NAME, round(cell_width, 3), template)
     canvas.frame()
-    height = canvas.height
 
     # drawing helpers
-    def n_active(x0: float, x1: float, size: float):
-        bottom = min(n_low, n_high - size)
-        canvas.active(x0 - region, x1 + region, bottom, bottom + size)
-
-    def p_active(x0: float, x1: float, size: float, contacts: list[float]):
-        canvas.active(x0 - region, x1 + region, p_top - size, p_top)
-        for x in contacts:
-            canvas.active(x - region, x + region, p_top - size, p_contact_top)
-
-    def n_contact(x: float):
-        canvas.box("Cont", x - half_contact, y_n - half_contact, x + half_contact, y_n + half_contact)
-        canvas.metal(x - contact_metal, y_n - half_contact, x + contact_metal, y_n + half_contact)
-
-    def p_contact(x: float):
-        canvas.box("Cont", x - half_contact, y_p - half_contact, x + half_contact, y_p + half_contact)
-        canvas.metal(x - contact_metal, y_p - half_contact, x + contact_metal, y_p + half_contact)
-
-    def hwire(y: float, x0: float, x1: float):
-        canvas.wire((x0, y), (x1, y))
-
-    def vwire(x: float, y0: float, y1: float):
-        canvas.wire((x, y0), (x, y1))
-
-    def pad(x: float, y: float, metal: str = "horizontal"):
-        canvas.poly_contact(x, y, metal)
-
-    def vss(x: float):
-        n_contact(x)
-        canvas.metal(x - half_metal, 0, x + half_metal, y_n)
-
-    def vdd(x: float):
-        p_contact(x)
-        canvas.metal(x - half_metal, y_p, x + half_metal, height)
-
-    def inverter_gate(x: float, n_size: float, bottom: float | None = None):
-        n_bottom = min(n_low, n_high - n_size) - endcap
-        canvas.gate(x, n_bottom if bottom is None else min(bottom, n_bottom), p_top + endcap)
-
-    def jumped_drain(drain: float, jumper: float, bottom: float | None = None, levels: tuple = ()):
-        """An inverter's NMOS and PMOS drains joined through a poly column beside them, so that
-        the buses pass over; extra pad levels on the column take the net elsewhere."""
-        n_contact(drain)
-        p_contact(drain)
-        hwire(y_n, jumper, drain)
-        hwire(y_p, jumper, drain)
-        canvas.gate(jumper, y_n if bottom is None else bottom, y_p)
-        for y in (y_n, *levels, y_p):
-            pad(jumper, y)
+    row = RaisedRow(canvas, n_low, n_high, p_top, p_contact_top, y_n, y_p)
+    n_active, p_active, n_contact, p_contact = row.n_active, row.p_active, row.n_contact, row.p_contact
+    hwire, vwire, pad, vss, vdd = row.hwire, row.vwire, row.pad, row.vss, row.vdd
+    inverter_gate, jumped_drain = row.inverter_gate, row.jumped_drain
 
     # output inverter XN at the left edge
     n_active(x_xn, s0, width("MN_XN"))
@@ -319,7 +225,7 @@ def layout(template: dict | None = None) -> Canvas:
         else:
             columns.append({"x": j_a, "low": y_n, "high": y_p, "pads": [y_n, y_p],
                             "net": "AN", "movable": False})
-        offsets = _offsets(columns, rules, shift)
+        offsets = pad_offsets(columns, rules, shift, NAME)
         placed = []
         for column, offset in zip(columns[1:-1], offsets[1:-1]):
             x, net = column["x"], column["net"]

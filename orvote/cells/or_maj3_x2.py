@@ -3,9 +3,8 @@
 import math
 
 from orvote import kit, template as row_template
-from orvote.cells.or_maj3_x1 import _offsets
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, row_limits, snap_up
+from orvote.layout.kdb import Canvas, RaisedRow, Rules, edge_to_contact, pad_offsets, row_limits, snap_up
 
 NAME = "or_maj3_x2"
 PORTS = ["A", "B", "C", "X", "XN", "VDD", "VSS"]
@@ -172,42 +171,12 @@ def layout(template: dict | None = None) -> Canvas:
     cell_width = math.ceil((d_cn + edge) / site - 1e-9) * site
     canvas = Canvas(NAME, round(cell_width, 3), template)
     canvas.frame()
-    height = canvas.height
 
     # drawing helpers
-    def n_active(x0: float, x1: float, size: float):
-        bottom = min(n_low, n_high - size)
-        canvas.active(x0 - region, x1 + region, bottom, bottom + size)
-
-    def p_active(x0: float, x1: float, size: float, contacts: list[float]):
-        canvas.active(x0 - region, x1 + region, p_top - size, p_top)
-        for x in contacts:
-            canvas.active(x - region, x + region, p_top - size, p_contact_top)
-
-    def n_contact(x: float):
-        canvas.box("Cont", x - half_contact, y_n - half_contact, x + half_contact, y_n + half_contact)
-        canvas.metal(x - contact_metal, y_n - half_contact, x + contact_metal, y_n + half_contact)
-
-    def p_contact(x: float):
-        canvas.box("Cont", x - half_contact, y_p - half_contact, x + half_contact, y_p + half_contact)
-        canvas.metal(x - contact_metal, y_p - half_contact, x + contact_metal, y_p + half_contact)
-
-    def hwire(y: float, x0: float, x1: float):
-        canvas.wire((x0, y), (x1, y))
-
-    def vwire(x: float, y0: float, y1: float):
-        canvas.wire((x, y0), (x, y1))
-
-    def pad(x: float, y: float, metal: str = "horizontal"):
-        canvas.poly_contact(x, y, metal)
-
-    def vss(x: float):
-        n_contact(x)
-        canvas.metal(x - half_metal, 0, x + half_metal, y_n)
-
-    def vdd(x: float):
-        p_contact(x)
-        canvas.metal(x - half_metal, y_p, x + half_metal, height)
+    row = RaisedRow(canvas, n_low, n_high, p_top, p_contact_top, y_n, y_p)
+    n_active, p_active, n_contact, p_contact = row.n_active, row.p_active, row.n_contact, row.p_contact
+    hwire, vwire, pad, vss, vdd = row.hwire, row.vwire, row.pad, row.vss, row.vdd
+    inverter_gate, jumped_drain = row.inverter_gate, row.jumped_drain
 
     def jumped_drain_p(drain: float, jumper: float):
         """A restorer drain taken to the first track through a poly column beside it."""
@@ -215,20 +184,6 @@ def layout(template: dict | None = None) -> Canvas:
         hwire(y_p, jumper, drain)
         canvas.gate(jumper, upper[0], y_p)
         for y in (upper[0], y_p):
-            pad(jumper, y)
-
-    def inverter_gate(x: float, n_size: float, bottom: float | None = None):
-        n_bottom = min(n_low, n_high - n_size) - endcap
-        canvas.gate(x, n_bottom if bottom is None else min(bottom, n_bottom), p_top + endcap)
-
-    def jumped_drain(drain: float, jumper: float, bottom: float | None = None, levels: tuple = ()):
-        """An inverter's NMOS and PMOS drains joined through a poly column beside them."""
-        n_contact(drain)
-        p_contact(drain)
-        hwire(y_n, jumper, drain)
-        hwire(y_p, jumper, drain)
-        canvas.gate(jumper, y_n if bottom is None else bottom, y_p)
-        for y in (y_n, *levels, y_p):
             pad(jumper, y)
 
     # output inverter XN at the left edge, two fingers around its drain, gates joined under the row;
@@ -288,7 +243,7 @@ def layout(template: dict | None = None) -> Canvas:
         else:
             columns.append({"x": j_a, "low": y_n, "high": y_p, "pads": [y_n, y_p],
                             "net": "AN", "movable": False})
-        offsets = _offsets(columns, rules, shift)
+        offsets = pad_offsets(columns, rules, shift, NAME)
         placed = []
         for column, offset in zip(columns[1:-1], offsets[1:-1]):
             x, net = column["x"], column["net"]

@@ -267,3 +267,130 @@ class Canvas:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
+
+
+class RaisedRow:
+    """Drawing helpers for a row whose NMOS hang from n_high, so that tracks pass under them,
+    with the contacts of both rows at one height each (y_n and y_p)."""
+
+    def __init__(self, canvas: Canvas, n_low: float, n_high: float, p_top: float,
+                 p_contact_top: float, y_n: float, y_p: float):
+        self.canvas = canvas
+        self.rules = canvas.rules
+        self.n_low, self.n_high, self.p_top = n_low, n_high, p_top
+        self.p_contact_top, self.y_n, self.y_p = p_contact_top, y_n, y_p
+        rules = self.rules
+        self.half_contact = rules.contact / 2
+        self.half_metal = rules.metal_width / 2
+        self.region = self.half_contact + rules.active_enclosure
+        self.contact_metal = self.half_contact + rules.metal_endcap
+
+    def n_active(self, x0: float, x1: float, size: float):
+        bottom = min(self.n_low, self.n_high - size)
+        self.canvas.active(x0 - self.region, x1 + self.region, bottom, bottom + size)
+
+    def p_active(self, x0: float, x1: float, size: float, contacts: list[float]):
+        """PMOS active, with a contact region at each given column up to p_contact_top."""
+        self.canvas.active(x0 - self.region, x1 + self.region, self.p_top - size, self.p_top)
+        for x in contacts:
+            self.canvas.active(x - self.region, x + self.region, self.p_top - size, self.p_contact_top)
+
+    def contact(self, x: float, y: float):
+        half = self.half_contact
+        self.canvas.box("Cont", x - half, y - half, x + half, y + half)
+        self.canvas.metal(x - self.contact_metal, y - half, x + self.contact_metal, y + half)
+
+    def n_contact(self, x: float):
+        self.contact(x, self.y_n)
+
+    def p_contact(self, x: float):
+        self.contact(x, self.y_p)
+
+    def hwire(self, y: float, x0: float, x1: float):
+        self.canvas.wire((x0, y), (x1, y))
+
+    def vwire(self, x: float, y0: float, y1: float):
+        self.canvas.wire((x, y0), (x, y1))
+
+    def pad(self, x: float, y: float, metal: str = "horizontal"):
+        self.canvas.poly_contact(x, y, metal)
+
+    def vss(self, x: float):
+        self.n_contact(x)
+        self.canvas.metal(x - self.half_metal, 0, x + self.half_metal, self.y_n)
+
+    def vdd(self, x: float):
+        self.p_contact(x)
+        self.canvas.metal(x - self.half_metal, self.y_p, x + self.half_metal, self.canvas.height)
+
+    def inverter_gate(self, x: float, n_size: float, bottom: float | None = None):
+        """A gate through both rows; bottom takes it further down, to a track under the NMOS."""
+        n_bottom = min(self.n_low, self.n_high - n_size) - self.rules.poly_endcap
+        self.canvas.gate(x, n_bottom if bottom is None else min(bottom, n_bottom),
+                         self.p_top + self.rules.poly_endcap)
+
+    def jumped_drain(self, drain: float, column: float, bottom: float | None = None, levels: tuple = ()):
+        """An inverter's NMOS and PMOS drains joined through a poly column beside them, so that
+        tracks pass over; pads on the column at other levels take the net to a track."""
+        self.n_contact(drain)
+        self.p_contact(drain)
+        self.hwire(self.y_n, column, drain)
+        self.hwire(self.y_p, column, drain)
+        self.canvas.gate(column, self.y_n if bottom is None else bottom, self.y_p)
+        ys = sorted((self.y_n, *levels, self.y_p))
+        for y in ys:
+            self.pad(column, y)
+        # pads closer than the poly space are filled, to leave no notch
+        half_pad = self.rules.poly_pad / 2
+        for below, above in zip(ys, ys[1:]):
+            if above - below < self.rules.poly_pad + self.rules.poly_space:
+                self.canvas.poly(column - half_pad, below, column + half_pad, above)
+
+
+def pad_offsets(columns: list[dict], rules: Rules, shift: float, name: str) -> list[float]:
+    """Sideways shift of each column's bus pad, so that neighbouring pads and lines keep their spaces.
+
+    A column gives x, the ends of its line (low, high), its pad heights (pads), its net, and either
+    movable or a fixed offset. Only neighbours are compared, because the column after next is a
+    contacted pitch and a gate pair away.
+    """
+    half_line = rules.gate_length / 2
+    half_pad = rules.poly_pad / 2
+    space = rules.poly_space - 1e-6
+
+    def clear(a: dict, offset_a: float, b: dict, offset_b: float) -> bool:
+        for ya in a["pads"]:
+            xa = a["x"] + offset_a
+            for yb in b["pads"]:
+                xb = b["x"] + offset_b
+                gap_x = (xb - half_pad) - (xa + half_pad)
+                gap_y = abs(ya - yb) - 2 * half_pad
+                if a["net"] == b["net"] and abs(ya - yb) < 1e-6:
+                    continue
+                if gap_x < space and gap_y < space and math.hypot(max(gap_x, 0), max(gap_y, 0)) < space:
+                    return False
+            # a's pad beside b's line, and b's pad beside a's line
+            if b["low"] - space < ya + half_pad and ya - half_pad < b["high"] + space:
+                if (b["x"] - half_line) - (xa + half_pad) < space:
+                    return False
+        for yb in b["pads"]:
+            xb = b["x"] + offset_b
+            if a["low"] - space < yb + half_pad and yb - half_pad < a["high"] + space:
+                if (xb - half_pad) - (a["x"] + half_line) < space:
+                    return False
+        return True
+
+    choices = [[-shift, 0.0, shift] if column["movable"] else [column.get("offset", 0.0)] for column in columns]
+    # best[i][k]: a feasible history ending with choice k at column i, preferring centred pads
+    best = [{k: (abs(offset), [offset]) for k, offset in enumerate(choices[0])}]
+    for index in range(1, len(columns)):
+        row = {}
+        for k, offset in enumerate(choices[index]):
+            candidates = [(cost + abs(offset), path + [offset]) for j, (cost, path) in best[-1].items()
+                          if clear(columns[index - 1], path[-1], columns[index], offset)]
+            if candidates:
+                row[k] = min(candidates, key=lambda item: item[0])
+        if not row:
+            raise ValueError(f"{name}: no pad placement beside column at x = {columns[index]['x']:g}")
+        best.append(row)
+    return min(best[-1].values(), key=lambda item: item[0])[1]
