@@ -10,7 +10,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`), two comm
                   # bench decks, standby leakage beside the kit, datasheets
     make test     # the filter at ff, or_mux2n_x1's pass level, pytest, then signoff run signoff/orvote.toml
 
-`make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it. On a fresh clone with an empty HOME and two cores (pinned with taskset), `.ci/run` took 15 min 46 s on 2026-12-22, of the 60 minutes that CI allows.
+`make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it. On a fresh clone with an empty HOME and two cores (pinned with taskset), `.ci/run` took 19 min 47 s on 2026-12-23, with seven cells drawn, of the 60 minutes that CI allows.
 
 The project needs the machine's sign-off command `signoff`, together with ngspice, Magic, Netgen and KLayout, which it drives, Yosys for the kit comparison, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys for the block, and Icarus Verilog for the block's bench. `signoff run signoff/orvote.toml` judges the library against the locked specification in `signoff/orvote.limits.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library while cells are still missing. `make test` prints the project's own open rows of that list after signoff's, and then the list of cells that leak more than their kit counterparts.
 
