@@ -123,15 +123,20 @@ def stop_time() -> float:
 SIDES = {"mux2n": CELL, "kit": KIT}
 
 
-def source(pin: str) -> str:
+def pwl_source(pin: str, moves: list[tuple[float, str, int]], edge: float = EDGE) -> str:
+    """An ideal source on pin from its START level through the moves (ns, pin, level)."""
     level = START[pin]
     points = [(0.0, level)]
-    for time, moved, new, _, _, _ in events():
+    for time, moved, new in moves:
         if moved == pin:
-            points += [(time, level), (time + EDGE, new)]
+            points += [(time, level), (time + edge, new)]
             level = new
     words = " ".join(f"{time:g}n {'{vdd}' if value else 0}" for time, value in points)
     return f"v{pin.lower()} {pin.lower()} 0 pwl({words})"
+
+
+def source(pin: str) -> str:
+    return pwl_source(pin, [(time, moved, new) for time, moved, new, _, _, _ in events()])
 
 
 def cell_lines(side: str) -> list[str]:

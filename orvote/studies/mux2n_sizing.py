@@ -402,14 +402,7 @@ def lifting() -> list[passlevel.Edge]:
 
 
 def source(pin: str) -> str:
-    level = passlevel.START[pin]
-    points = [(0.0, level)]
-    for time, moved, new in sequence()[0]:
-        if moved == pin:
-            points += [(time, level), (time + EDGE, new)]
-            level = new
-    words = " ".join(f"{time:g}n {'{vdd}' if value else 0}" for time, value in points)
-    return f"v{pin.lower()} {pin.lower()} 0 pwl({words})"
+    return passlevel.pwl_source(pin, sequence()[0], EDGE)
 
 
 def read_out(key: str, pin: str, node: str, rising: bool, start: float, vdd: float) -> list[str]:
