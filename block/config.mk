@@ -11,7 +11,8 @@ export VERILOG_FILES = $(ORVOTE)/block/orvote_tmr4.v
 export SDC_FILE      = $(ORVOTE)/block/orvote_tmr4.sdc
 
 # the row cells that the block instantiates, each at least twice
-ORVOTE_CELLS = or_mux2_x1 or_maj3_x1 or_dfftg_x1 or_tfilt_x1 or_mux2n_x1 or_xor2_x1 or_maj3_x2
+ORVOTE_CELLS = or_mux2_x1 or_maj3_x1 or_dfftg_x1 or_tfilt_x1 or_mux2n_x1 or_xor2_x1 or_maj3_x2 \
+               or_dfftgr_x1
 
 export ADDITIONAL_LEFS = $(foreach cell,$(ORVOTE_CELLS),$(ORVOTE)/lef/$(cell).lef)
 export ADDITIONAL_GDS  = $(foreach cell,$(ORVOTE_CELLS),$(ORVOTE)/build/gds/$(cell).gds)

@@ -1,9 +1,10 @@
 // orvote_tmr4: a 4-bit register held in three copies and voted bit by bit. Each copy takes
 // the voted bit back on every edge while load is low, so an upset copy is mended at the next
 // edge, and err records that the copies differed until rst_n clears it. load and rst_n pass
-// through glitch filters. or_xor2_x1 compares the copies, and the rest of the err logic is
-// left to Yosys and the kit's cells. Copy 2 loads through the NMOS-only mux, so that the three
-// copies do not all share one mux design.
+// through glitch filters. or_xor2_x1 compares the copies, and the OR of the compares is left
+// to Yosys and the kit's cells. Copy 2 loads through the NMOS-only mux, so that the three
+// copies do not all share one mux design. rst_n clears err at once, and its release reaches
+// err two clock edges later, through a synchroniser of two or_dfftgr_x1.
 module orvote_tmr4 (
     input  wire       clk,
     input  wire       rst_n,
@@ -11,7 +12,7 @@ module orvote_tmr4 (
     input  wire [3:0] d,
     output wire [3:0] q,
     output wire [3:0] qn,
-    output reg        err
+    output wire       err
 );
     wire load_f;
     wire rst_nf;
@@ -43,11 +44,11 @@ module orvote_tmr4 (
         end
     endgenerate
 
-    wire differ = |(d01 | d12);
+    // the release of rst_n, taken in step with clk, so that err's reset ends on a clock edge
+    wire rst_s1, rst_s2;
+    or_dfftgr_x1 u_rst_s1 (.CK(clk), .D(1'b1),   .RN(rst_nf), .Q(rst_s1));
+    or_dfftgr_x1 u_rst_s2 (.CK(clk), .D(rst_s1), .RN(rst_nf), .Q(rst_s2));
 
-    always @(posedge clk or negedge rst_nf)
-        if (!rst_nf)
-            err <= 1'b0;
-        else if (differ)
-            err <= 1'b1;
+    wire differ = |(d01 | d12);
+    or_dfftgr_x1 u_err (.CK(clk), .D(err | differ), .RN(rst_s2), .Q(err));
 endmodule

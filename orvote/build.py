@@ -8,7 +8,8 @@ from pathlib import Path
 from orvote.views import lef
 
 # central cells first, as every make target builds them
-DRAWN = ["or_mux2_x1", "or_maj3_x1", "or_dfftg_x1", "or_tfilt_x1", "or_mux2n_x1", "or_xor2_x1", "or_maj3_x2"]
+DRAWN = ["or_mux2_x1", "or_maj3_x1", "or_dfftg_x1", "or_tfilt_x1", "or_mux2n_x1", "or_xor2_x1", "or_maj3_x2",
+         "or_dfftgr_x1"]
 
 
 def generator(name: str):

@@ -32,8 +32,23 @@ module or_dfftg_x1 (CK, D, Q);
 endmodule
 """
 
+DFFR = """\
+// or_dfftgr_x1: test copy
+`timescale 1ns/10ps
+module or_dfftgr_x1 (CK, D, RN, Q);
+\tinput CK, D, RN;
+\toutput reg Q;
 
-def verilog_dir(tmp_path: Path, files=(("or_mux2_x1", MUX), ("or_dfftg_x1", DFF))) -> Path:
+\talways @(posedge CK or negedge RN)
+\t\tif (!RN)
+\t\t\tQ <= 1'b0;
+\t\telse
+\t\t\tQ <= D;
+endmodule
+"""
+
+
+def verilog_dir(tmp_path: Path, files=(("or_mux2_x1", MUX), ("or_dfftg_x1", DFF), ("or_dfftgr_x1", DFFR))) -> Path:
     folder = tmp_path / "verilog"
     folder.mkdir()
     for name, text in files:
@@ -81,6 +96,32 @@ def test_flip_flop(tmp_path, swap):
     ]
 
 
+def test_flip_flop_with_clear(tmp_path):
+    folder = verilog_dir(tmp_path)
+    specify.main([str(CASE), str(folder)])
+
+    lines = [line.strip() for line in (folder / "or_dfftgr_x1.v").read_text().splitlines()]
+    body = lines[lines.index("specify") + 1:lines.index("endspecify")]
+    # the clear's delay at slew 0.0966 ns, load 0.039 pF; recovery and removal at the smallest slews
+    assert body == [
+        "(posedge CK => (Q +: D)) = (0.4744, 0.5222);",
+        "(negedge RN => (Q +: 1'b0)) = (0.4060, 0.4060);",
+        "$recrem(posedge RN, posedge CK, 0.0686, 0.0285);",
+        "`ifndef YOSYS",
+        "$width(negedge RN, 0.1878);",
+        "`endif",
+    ]
+
+
+def test_clear_of_an_active_high_pin(tmp_path):
+    case = tmp_path / "case.lib"
+    case.write_text(CASE.read_text().replace('clear : "!RN";', 'clear : "RN";'))
+    folder = verilog_dir(tmp_path)
+    specify.main([str(case), str(folder)])
+    text = (folder / "or_dfftgr_x1.v").read_text()
+    assert "(posedge RN => (Q +: 1'b0))" in text and "$recrem(negedge RN, posedge CK" in text
+
+
 def test_rerun(tmp_path):
     folder = verilog_dir(tmp_path)
 
@@ -97,10 +138,10 @@ def test_rerun(tmp_path):
 
 
 @pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("yosys")), reason="needs iverilog and yosys")
-@pytest.mark.parametrize("cell", ["or_mux2_x1", "or_dfftg_x1"])
+@pytest.mark.parametrize("cell", ["or_mux2_x1", "or_dfftg_x1", "or_dfftgr_x1"])
 def test_tools_accept(tmp_path, cell):
     folder = verilog_dir(tmp_path, [(name, (REPOSITORY_VERILOG / f"{name}.v").read_text())
-                                    for name in ("or_mux2_x1", "or_dfftg_x1")])
+                                    for name in ("or_mux2_x1", "or_dfftg_x1", "or_dfftgr_x1")])
     specify.main([str(CASE), str(folder)])
     path = str(folder / f"{cell}.v")
     for command in (["iverilog", "-o", "/dev/null", path], ["yosys", "-q", "-p", f"read_verilog -specify {path}"]):
@@ -134,6 +175,38 @@ def unknown_arc(tmp_path, folder):
     return str(tmp_path / "case.lib")
 
 
+def clear_without_ff_clear(tmp_path, folder):
+    (tmp_path / "case.lib").write_text(CASE.read_text().replace('      clear : "!RN";\n', ""))
+    return str(tmp_path / "case.lib")
+
+
+def clear_on_another_pin(tmp_path, folder):
+    (tmp_path / "case.lib").write_text(CASE.read_text().replace('clear : "!RN";', 'clear : "!D";'))
+    return str(tmp_path / "case.lib")
+
+
+def clear_with_a_rise(tmp_path, folder):
+    liberty = CASE.read_text()
+    at = liberty.index("timing_type : clear;")
+    rise = '\n        cell_rise (delay_3x4) {\n          values ("0.1, 0.1, 0.1, 0.1");\n        }'
+    (tmp_path / "case.lib").write_text(liberty[:at] + "timing_type : clear;" + rise
+                                      + liberty[at + len("timing_type : clear;"):])
+    return str(tmp_path / "case.lib")
+
+
+def two_recovery_arcs(tmp_path, folder):
+    (tmp_path / "case.lib").write_text(CASE.read_text().replace("removal_rising", "recovery_rising"))
+    return str(tmp_path / "case.lib")
+
+
+def recovery_without_removal(tmp_path, folder):
+    liberty = CASE.read_text()
+    start = liberty.rindex("timing () {", 0, liberty.index("removal_rising"))
+    end = liberty.index("timing () {", liberty.index("removal_rising"))
+    (tmp_path / "case.lib").write_text(liberty[:start] + liberty[end:])
+    return str(tmp_path / "case.lib")
+
+
 def hand_written_specify(tmp_path, folder):
     own = MUX.replace("endmodule", "\tspecify\n\t\t(S => X) = 1;\n\tendspecify\nendmodule")
     (folder / "or_mux2_x1.v").write_text(own)
@@ -147,6 +220,11 @@ def hand_written_specify(tmp_path, folder):
     (verilog_without_cell, "module or_maj3_x1 has no cell"),
     (unknown_arc, r"CK -> D \(hold_falling\): orvote.views.specify does not know this arc"),
     (hand_written_specify, "specify block that orvote.views.specify did not write"),
+    (clear_without_ff_clear, r"RN -> Q \(clear\): the ff group's clear is '', not RN or !RN"),
+    (clear_on_another_pin, r"RN -> Q \(clear\): the ff group's clear is '!D', not RN or !RN"),
+    (clear_with_a_rise, r"RN -> Q \(clear\): has a cell_rise, but a clear only lets Q fall"),
+    (two_recovery_arcs, r"CK -> RN \(recovery_rising\): two recovery_rising arcs"),
+    (recovery_without_removal, r"CK -> RN: recovery_rising and removal_rising come in pairs; found only recovery$"),
 ])
 def test_refuses(tmp_path, spoil, message):
     folder = verilog_dir(tmp_path)

@@ -5,12 +5,19 @@ import sys
 import time
 from pathlib import Path
 
-from orvote.char import flop, liberty, tables
+from orvote.char import clear, flop, liberty, tables
 from orvote.char.cells import CELLS, FlipFlop
 from orvote.char.measure import MeasureError
 from orvote.char.spice import Pool, SimError, corners, read_netlist
 
 GENERATOR = "python -m orvote.char"
+
+
+def module_of(cell):
+    """The characteriser of a cell: combinational tables, a flip-flop, or one with a clear."""
+    if isinstance(cell, FlipFlop):
+        return clear if cell.reset else flop
+    return tables
 
 
 def main(argv=None) -> int:
@@ -46,7 +53,7 @@ def main(argv=None) -> int:
             for name in cells:
                 cell = CELLS[name]
                 netlist = read_netlist(Path(args.extracted) / f"{name}.spice")
-                module = flop if isinstance(cell, FlipFlop) else tables
+                module = module_of(cell)
                 for key, job in module.jobs(cell, netlist, corner, grid, pool):
                     plan.append(((corner_name, name, key), job))
         results = dict(pool.map(lambda item: (item[0], item[1]()), plan))
@@ -55,7 +62,7 @@ def main(argv=None) -> int:
             built = []
             for name in cells:
                 cell = CELLS[name]
-                module = flop if isinstance(cell, FlipFlop) else tables
+                module = module_of(cell)
                 mine = {key: value for (c, n, key), value in results.items()
                         if c == corner_name and n == name}
                 area = liberty.lef_area(Path(args.lef) / f"{name}.lef")

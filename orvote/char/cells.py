@@ -82,10 +82,12 @@ class FlipFlop:
     clock: str
     output: str
     settle_ns: float = 1.5
+    # an active-low asynchronous clear, held high in every run but its own
+    reset: str | None = None
     inputs: list[str] = field(init=False)
 
     def __post_init__(self):
-        self.inputs = [self.clock, self.data]
+        self.inputs = [self.clock, self.data] + ([self.reset] if self.reset else [])
 
 
 MAJORITY = "(A*B)+(B*C)+(A*C)"
@@ -101,6 +103,7 @@ CELLS = {
                                 {"X": MAJORITY, "XN": f"!({MAJORITY})"}),
     "or_xor2_x1": Combinational("or_xor2_x1", ["A", "B"], {"X": "(A*!B)+(!A*B)"}),
     "or_dfftg_x1": FlipFlop("or_dfftg_x1", data="D", clock="CK", output="Q"),
+    "or_dfftgr_x1": FlipFlop("or_dfftgr_x1", data="D", clock="CK", output="Q", reset="RN"),
     # the filter's own delay line adds about 0.3 ns at tt before X moves
     "or_tfilt_x1": Combinational("or_tfilt_x1", ["A"], {"X": "A"}, settle_ns=1.5),
 }

@@ -32,12 +32,24 @@ def circuit(flop: FlipFlop, netlist: Netlist, corner: Corner, title: str, load: 
     clock, data, out = flop.clock.lower(), flop.data.lower(), flop.output.lower()
     lines += [f"v{clock} {clock} 0 pwl(0 0 1 0)", f"v{data} {data} 0 pwl(0 0 1 0)",
               f"c{out} {out} 0 {load:.6g}p"]
+    if flop.reset:
+        reset = flop.reset.lower()
+        lines.append(f"v{reset} {reset} 0 pwl(0 {corner.vdd:g} 1 {corner.vdd:g})")
     return lines
 
 
 def probes(flop: FlipFlop) -> str:
     clock, data, out = flop.clock.lower(), flop.data.lower(), flop.output.lower()
-    return f"v({clock}) v({data}) v({out}) i(vvdd) i(v{clock}) i(v{data})"
+    found = f"v({clock}) v({data}) v({out}) i(vvdd) i(v{clock}) i(v{data})"
+    if flop.reset:
+        reset = flop.reset.lower()
+        found += f" v({reset}) i(v{reset})"
+    return found
+
+
+def inactive(flop: FlipFlop) -> str:
+    """The part of a 'when' that says the clear is not asserted."""
+    return f"{flop.reset}&" if flop.reset else ""
 
 
 def clock_to_q(flop, netlist, corner, grid: Grid, pool: Pool):
@@ -150,18 +162,27 @@ def leakage(flop, netlist, corner, pool: Pool) -> dict[str, float]:
     """
     vdd = corner.vdd
     clock, data, out = flop.clock.lower(), flop.data.lower(), flop.output.lower()
-    states = [(ck, d, q) for ck in (0, 1) for d in (0, 1) for q in (0, 1)]
+    reset = flop.reset.lower() if flop.reset else None
+    # clock, data, clear and stored levels; a clear holds Q at 0
+    states = [(ck, d, 1, q) for ck in (0, 1) for d in (0, 1) for q in (0, 1)]
+    if reset:
+        states += [(ck, d, 0, 0) for ck in (0, 1) for d in (0, 1)]
     nets = [net.lower() for net in netlist.nets if net.replace("_", "").isalnum()] + [out]
     lines = decks.top(f"{flop.name} stored states", corner, netlist)
     saved = []
-    for k, (ck, d, q) in enumerate(states):
+    for k, (ck, d, rn, q) in enumerate(states):
         prefix = f"s{k}_"
         lines.append(decks.instance(netlist, prefix))
         lines += decks.supplies(corner, prefix)
         ck_points = preamble_clock(vdd, stay_high=bool(ck))
         lines.append(decks.source(f"{prefix}{clock}", ck_points))
-        d_points = [(0, q * vdd), (D_SET, q * vdd), (D_SET + FAST, d * vdd)]
+        first = q if rn else 1
+        d_points = [(0, first * vdd), (D_SET, first * vdd), (D_SET + FAST, d * vdd)]
         lines.append(decks.source(f"{prefix}{data}", d_points))
+        if reset:
+            # a cleared state first stores 1, so that the clear is seen to act
+            rn_points = [(0, vdd)] if rn else [(0, vdd), (PRE_FALL, vdd), (PRE_FALL + FAST, 0)]
+            lines.append(decks.source(f"{prefix}{reset}", rn_points))
         saved += [f"v(x{prefix}dut.{net})" if net != out else f"v({prefix}{out})" for net in nets]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "tran 10p 3n",
               f"wrdata {flop.name}.states.txt {' '.join(saved)}", "quit", ".endc", ".end", ""]
@@ -169,32 +190,39 @@ def leakage(flop, netlist, corner, pool: Pool) -> dict[str, float]:
     wave = read_wrdata(folder / f"{flop.name}.states.txt")
 
     lines = decks.top(f"{flop.name} leakage", corner, netlist)
-    for k, (ck, d, q) in enumerate(states):
+    for k, (ck, d, rn, q) in enumerate(states):
         prefix = f"s{k}_"
         lines.append(decks.instance(netlist, prefix))
         lines += decks.supplies(corner, prefix)
         lines += [f"v{prefix}{clock} {prefix}{clock} 0 {ck * vdd:g}",
                   f"v{prefix}{data} {prefix}{data} 0 {d * vdd:g}"]
+        if reset:
+            lines.append(f"v{prefix}{reset} {prefix}{reset} 0 {rn * vdd:g}")
         for net in nets:
             node = f"x{prefix}dut.{net}" if net != out else f"{prefix}{out}"
             lines.append(f".nodeset v({node})={wave[f'v({node})'][-1]:.6g}")
     lines += [".control", "op"]
-    for k, (ck, d, q) in enumerate(states):
+    for k, (ck, d, rn, q) in enumerate(states):
         prefix = f"s{k}_"
+        drawn = f" - {rn * vdd:g} * i(v{prefix}{reset})" if reset else ""
         lines += [f"let p{k} = - {vdd:g} * i(v{prefix}vdd) - {ck * vdd:g} * i(v{prefix}{clock})"
-                  f" - {d * vdd:g} * i(v{prefix}{data})",
+                  f" - {d * vdd:g} * i(v{prefix}{data}){drawn}",
                   f"echo @leak {k} $&p{k}", f"let q{k} = v({prefix}{out})", f"echo @stored {k} $&q{k}"]
     lines += ["quit", ".endc", ".end", ""]
     _, log = pool.run(f"{flop.name}.leakage", "\n".join(lines), f"{flop.name}/{corner.name}", 1)
 
-    names = [f"{'' if ck else '!'}{flop.clock}&{'' if d else '!'}{flop.data}&{'' if q else '!'}{flop.output}"
-             for ck, d, q in states]
+    def level(pin, value):
+        return pin if value else f"!{pin}"
+
+    names = ["&".join([level(flop.clock, ck), level(flop.data, d)] +
+                      ([level(flop.reset, rn)] if reset else []) + [level(flop.output, q)])
+             for ck, d, rn, q in states]
     stored = echoed(log, "stored")
     if len(stored) != len(states):
         raise SimError(f"{flop.name}: the operating point printed {len(stored)} of {len(states)} states")
     for words in stored:
         k, value = int(words[0]), float(words[1])
-        if abs(value - states[k][2] * vdd) > 0.1 * vdd:
+        if abs(value - states[k][3] * vdd) > 0.1 * vdd:
             raise SimError(f"{flop.name}: state {names[k]} lost its stored value (Q at {value:.3g} V)")
     return read_leakage(log, names)
 
@@ -287,31 +315,40 @@ def constraint_deck(flop, netlist, corner, kind: str, edge: str, d_slew: float, 
     return search_deck(title, trial, low, high, limit=limit, reference=reference, variables=variables)
 
 
-CHAINS = [(kind, edge, ((0, 0), (1, 0), (1, 1), (0, 1)))
-          for kind in ("setup", "hold") for edge in ("rise", "fall")] + \
+# the four corners of a 2 by 2 table, each next to the one before, and the two ends of one slew index
+SQUARE = ((0, 0), (1, 0), (1, 1), (0, 1))
+CHAINS = [(kind, edge, SQUARE) for kind in ("setup", "hold") for edge in ("rise", "fall")] + \
     [(kind, "rise", ((0, 0), (0, 1))) for kind in ("high", "low")]
+# searches for the least width of a pulse rather than the least time between two pins
+PULSES = ("high", "low", "pulse")
 
 
-def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limit=STEP_LIMIT):
+def chain(flop, netlist, corner, grid: Grid, pool: Pool, kind, edge, order, limit=STEP_LIMIT,
+          deck=None):
     """Searches at the end points of the slew index, setup and hold on a 2 by 2 table and pulses on
-    both CK slews; each search after the first is bracketed around its neighbour's result."""
+    both CK slews; each search after the first is bracketed around its neighbour's result.
+
+    deck builds one search as constraint_deck does, with the constrained pin's slew before the
+    clock's; it defaults to constraint_deck.
+    """
+    deck = deck or constraint_deck
     ends = [grid.slews[0], grid.slews[-1]]
     load = grid.loads[0]
     values = {}
     previous = None
     for d_index, ck_index in order:
         if previous is None:
-            low, high = (0.02e-9, 0.5e-9) if kind in ("high", "low") else (-0.2e-9, 0.3e-9)
+            low, high = (0.02e-9, 0.5e-9) if kind in PULSES else (-0.2e-9, 0.3e-9)
         else:
             (pd, pc), value = previous
             moved = abs(ends[d_index] - ends[pd]) + abs(ends[ck_index] - ends[pc])
             margin = 50e-12 + 0.5 * moved * 1e-9 * decks.RAMP
             low, high = value - margin, value + margin
         name = f"{flop.name}.{kind}.{edge}.d{d_index}.ck{ck_index}"
-        deck = constraint_deck(flop, netlist, corner, kind, edge, ends[d_index], ends[ck_index],
-                               load, low, high, name, limit)
+        text = deck(flop, netlist, corner, kind, edge, ends[d_index], ends[ck_index],
+                    load, low, high, name, limit)
         tally = f"{flop.name}/{corner.name} constraints"
-        _, log = pool.run(name, deck, tally, 0)
+        _, log = pool.run(name, text, tally, 0)
         value, steps = read_search(log)
         pool.tally(tally, 0, steps + 1)
         values[(d_index, ck_index)] = value
@@ -353,8 +390,9 @@ def assemble(flop: FlipFlop, ckq, passives, searches, leakage_pw, grid: Grid, ar
 
     clock_keys = [(flop.clock, 0, 0), (flop.clock, 0, 1)]
     data_keys = [(flop.data, ck, q) for ck in (0, 1) for q in (0, 1)]
-    clock_whens = [f"!{flop.data}&!{flop.output}", f"{flop.data}&{flop.output}"]
-    data_whens = [f"{'' if ck else '!'}{flop.clock}&{stored(q)}" for ck in (0, 1) for q in (0, 1)]
+    held = inactive(flop)
+    clock_whens = [f"!{flop.data}&{held}!{flop.output}", f"{flop.data}&{held}{flop.output}"]
+    data_whens = [f"{'' if ck else '!'}{flop.clock}&{held}{stored(q)}" for ck in (0, 1) for q in (0, 1)]
     pulses = {f"{edge}_constraint": lib.Table(
         lib.PULSE_TEMPLATE, np.array([searches[(kind, "rise")][(0, c)] * 1e9 for c in (0, 1)]), [ends])
         for edge, kind in (("rise", "high"), ("fall", "low"))}

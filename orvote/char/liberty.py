@@ -17,6 +17,8 @@ POWER_TEMPLATE = "power_7x7"
 PASSIVE_TEMPLATE = "passive_7"
 CONSTRAINT_TEMPLATE = "constraint_2x2"
 PULSE_TEMPLATE = "pulse_2"
+# Liberty's own template of a single value
+SCALAR = "scalar"
 
 # library attributes taken from the kit's typical Liberty, so units and thresholds agree
 KIT_ATTRIBUTES = [
@@ -113,6 +115,7 @@ class Cell:
     leakage: dict[str, float]
     pins: list[Pin]
     flop: tuple[str, str] | None = None   # clocked_on, next_state
+    clear: str | None = None               # the ff group's clear, such as !RN
 
 
 def number(value: float) -> str:
@@ -182,8 +185,10 @@ def cell_group(cell: Cell) -> Group:
                                                          Attribute("when", quoted(when))]))
     if cell.flop:
         clocked_on, next_state = cell.flop
-        group.groups.append(Group("ff", ["IQ", "IQN"], [Attribute("clocked_on", quoted(clocked_on)),
-                                                          Attribute("next_state", quoted(next_state))]))
+        attributes = [Attribute("clocked_on", quoted(clocked_on)), Attribute("next_state", quoted(next_state))]
+        if cell.clear:
+            attributes.append(Attribute("clear", quoted(cell.clear)))
+        group.groups.append(Group("ff", ["IQ", "IQN"], attributes))
     group.groups += [pin_group(pin) for pin in cell.pins]
     return group
 

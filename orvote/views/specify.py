@@ -20,6 +20,7 @@ REFERENCE_LOAD = 0.039
 SENSES = {"positive_unate", "negative_unate", "non_unate"}
 OUTPUT_ARCS = {"combinational", "rising_edge"}
 CONSTRAINTS = {"setup_rising": "setup", "hold_rising": "hold"}
+RELEASES = {"recovery_rising": "recovery", "removal_rising": "removal"}
 
 MODULE = re.compile(r"^[ \t]*module\s+(\w+)\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", re.M | re.S)
 ENDMODULE = re.compile(r"^[ \t]*endmodule\b", re.M)
@@ -105,6 +106,8 @@ def block(library: Group, cell: Group) -> str:
     # group the arcs by kind
     paths: dict[tuple[str, str], list[Group]] = {}
     checks: dict[tuple[str, str], dict[str, Group]] = {}
+    releases: dict[tuple[str, str], dict[str, Group]] = {}
+    clears: dict[tuple[str, str], Group] = {}
     widths: dict[str, Group] = {}
     for pin_name, pin in pins.items():
         for arc in pin.get_groups("timing"):
@@ -120,6 +123,15 @@ def block(library: Group, cell: Group) -> str:
                 if CONSTRAINTS[kind] in pair:
                     raise SpecifyError(f"{where}: two {kind} arcs")
                 pair[CONSTRAINTS[kind]] = arc
+            elif kind in RELEASES and "when" not in arc:
+                pair = releases.setdefault((related, pin_name), {})
+                if RELEASES[kind] in pair:
+                    raise SpecifyError(f"{where}: two {kind} arcs")
+                pair[RELEASES[kind]] = arc
+            elif kind == "clear" and "when" not in arc:
+                if (related, pin_name) in clears:
+                    raise SpecifyError(f"{where}: two clear arcs")
+                clears[(related, pin_name)] = arc
             elif kind == "min_pulse_width" and "when" not in arc and related == pin_name:
                 if pin_name in widths:
                     raise SpecifyError(f"{where}: two min_pulse_width arcs")
@@ -148,6 +160,15 @@ def block(library: Group, cell: Group) -> str:
             lines.append(f"(posedge {related} => ({pin_name} {polarity(flops, related, pins[pin_name], where)})) "
                          f"= ({ns(rise)}, {ns(fall)});")
 
+    # the clear: Q falls as the pin enters the level at which the ff group's clear holds
+    for (related, pin_name), arc in clears.items():
+        where = f"{name}: {related} -> {pin_name} (clear)"
+        if arc.get_groups("cell_rise"):
+            raise SpecifyError(f"{where}: has a cell_rise, but a clear only lets Q fall")
+        fall = reference(library, arc, "cell_fall", where)
+        edge = asserting(flops, related, where)
+        lines.append(f"({edge} {related} => ({pin_name} +: 1'b0)) = ({ns(fall)}, {ns(fall)});")
+
     # setup and hold against the rising clock
     for (related, pin_name), pair in checks.items():
         where = f"{name}: {related} -> {pin_name}"
@@ -156,6 +177,18 @@ def block(library: Group, cell: Group) -> str:
         limits = {check: max(first(arc, ("rise_constraint", "fall_constraint"), f"{where} ({check})").values())
                   for check, arc in pair.items()}
         lines.append(f"$setuphold(posedge {related}, {pin_name}, {ns(limits['setup'])}, {ns(limits['hold'])});")
+
+    # recovery and removal of the clear against the rising clock
+    for (related, pin_name), pair in releases.items():
+        where = f"{name}: {related} -> {pin_name}"
+        if set(pair) != {"recovery", "removal"}:
+            raise SpecifyError(f"{where}: recovery_rising and removal_rising come in pairs; "
+                               f"found only {', '.join(pair)}")
+        limits = {check: first(arc, ("rise_constraint",), f"{where} ({check})")["rise_constraint"]
+                  for check, arc in pair.items()}
+        release = "posedge" if asserting(flops, pin_name, where) == "negedge" else "negedge"
+        lines.append(f"$recrem({release} {pin_name}, posedge {related}, {ns(limits['recovery'])}, "
+                     f"{ns(limits['removal'])});")
 
     # least pulse widths; Yosys refuses $width in a specify block, so they sit behind `ifndef YOSYS
     width_lines = []
@@ -172,6 +205,18 @@ def block(library: Group, cell: Group) -> str:
     if width_lines:
         body += "`ifndef YOSYS\n" + "".join(f"\t\t{line}\n" for line in width_lines) + "`endif\n"
     return "\n\tspecify\n" + body + "\tendspecify\n"
+
+
+def asserting(flops: list[Group], pin: str, where: str) -> str:
+    """The edge at which a pin enters the ff group's clear: negedge for !PIN, posedge for PIN."""
+    if len(flops) != 1:
+        raise SpecifyError(f"{where}: a clear needs exactly one ff group, found {len(flops)}")
+    clear = text(flops[0].get("clear", "")).replace(" ", "")
+    if clear == f"!{pin}":
+        return "negedge"
+    if clear == pin:
+        return "posedge"
+    raise SpecifyError(f"{where}: the ff group's clear is '{clear}', not {pin} or !{pin}")
 
 
 def polarity(flops: list[Group], clock: str, pin: Group, where: str) -> str:

@@ -190,4 +190,79 @@ library (specify_case) {
       }
     }
   }
+  cell (or_dfftgr_x1) {
+    area : 56.2464;
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+      clear : "!RN";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.002;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (RN) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 2.5074");
+          index_2 ("0.0186, 2.5074");
+          values ("0.0686, -0.4189", "0.5550, 0.0271");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 2.5074");
+          index_2 ("0.0186, 2.5074");
+          values ("0.0285, 0.5108", "-0.3853, 0.1042");
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_2) {
+          index_1 ("0.0186, 2.5074");
+          values ("0.1878, 0.7725");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_3x4) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648");
+          values ("0.11, 0.12, 0.13, 0.14", "0.21, 0.22, 0.4744, 0.24", "0.31, 0.32, 0.33, 0.34");
+        }
+        cell_fall (delay_3x4) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648");
+          values ("0.12, 0.13, 0.14, 0.15", "0.22, 0.23, 0.5222, 0.25", "0.32, 0.33, 0.34, 0.35");
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_3x4) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648");
+          values ("0.12, 0.13, 0.14, 0.15", "0.22, 0.23, 0.4060, 0.25", "0.32, 0.33, 0.34, 0.35");
+        }
+      }
+    }
+  }
 }

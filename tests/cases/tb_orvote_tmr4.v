@@ -65,6 +65,9 @@ module tb_orvote_tmr4;
             #5;
             expect(4'b1010, 1'b0, "err cleared by rst_n");
             rst_n = 1'b1;
+            // the reset synchroniser releases err at the second edge
+            @(posedge clk); @(posedge clk); @(negedge clk);
+            expect(4'b1010, 1'b0, "err still clear after rst_n");
         end
         load = 1'b1;
         @(posedge clk); @(negedge clk);
