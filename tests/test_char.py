@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from orvote.char import decks, liberty, measure, tables
+from orvote.char import clear, decks, liberty, measure, tables
 from orvote.char.cells import CELLS, Combinational, condition, evaluate
 from orvote.char.decks import Grid
 from orvote.char.search import read_search, search_deck
@@ -291,3 +291,123 @@ def test_settling_window_grows_with_the_cells_own_figure_per_ff():
     assert decks.window(typical, 1.0, 0.065, 40.0) == pytest.approx(3.6e-9)
     assert CELLS["or_mux2n_x1"].settle_ps_per_ff == 40.0
     assert CELLS["or_mux2_x1"].settle_ps_per_ff == 12.0
+
+
+def clear_results(delays, pulses):
+    """Results of orvote.char.clear as finish reads them, with one delay per side state and one
+    pulse per clock level, every other figure 1."""
+    grid = Grid([0.0186, 2.5074], [0.001, 0.3])
+    ones = np.ones((2, 2))
+    clears = [{"delay": ones * delay, "slew": ones * delay / 2, "energy_fall": ones, "energy_rise": ones,
+               "charge_fall": ones, "charge_rise": ones} for delay in delays]
+    passive = {key: np.ones(2) for key in ("rise", "fall", "charge_rise", "charge_fall")}
+    searches = {("recovery", "rise"): {key: 0.1e-9 for key in [(0, 0), (0, 1), (1, 0), (1, 1)]},
+                ("removal", "rise"): {key: 0.05e-9 for key in [(0, 0), (0, 1), (1, 0), (1, 1)]}}
+    for ck, width in enumerate(pulses):
+        searches[("pulse", f"ck{ck}")] = {(0, 0): width, (1, 0): 2 * width}
+    return grid, clears, {key: passive for key in clear.passive_keys()}, searches
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clear_takes_the_slowest_side_and_the_wider_pulse(order):
+    flip = CELLS["or_dfftgr_x1"]
+    grid, clears, passives, searches = clear_results([0.3, 0.5, 0.2, 0.4][::order], [0.1e-9, 0.15e-9][::order])
+    base = liberty.Cell(flip.name, 1.0, {"x": 1.0}, [liberty.Pin("Q", "output", function="IQ")])
+    cell = clear.assemble(flip, base, clears, passives, searches, grid)
+    q = next(pin for pin in cell.pins if pin.name == "Q")
+    arc = next(timing for timing in q.timing if timing.timing_type == "clear")
+    assert np.all(arc.tables["cell_fall"].values == 0.5)
+    assert np.all(arc.tables["fall_transition"].values == 0.25)
+    rn = next(pin for pin in cell.pins if pin.name == "RN")
+    widths = next(timing for timing in rn.timing if timing.timing_type == "min_pulse_width")
+    assert widths.tables["fall_constraint"].values == pytest.approx([0.15, 0.3])
+    assert cell.clear == "!RN"
+    assert [pin.name for pin in cell.pins] == ["RN", "Q"]
+
+
+def dfftgr_netlist():
+    from pathlib import Path
+
+    path = Path("build/extracted/or_dfftgr_x1.spice")
+    assert path.is_file(), "run make lib first: the drawn flip-flop's extracted netlist is missing"
+    return read_netlist(path)
+
+
+def release_case(pool, netlist, name, moments, tc=2.5e-9, slew=0.0186):
+    """For RN rising at each moment around a CK edge at tc with D = 1: the largest value of Q after
+    the edge, Q at the end, and clock-to-Q where Q rose, in a deck of its own."""
+    from orvote.char import flop
+    from orvote.char.spice import echoed
+
+    ramp = slew * 1e-9 / 0.6
+    lines = flop.circuit(CELLS["or_dfftgr_x1"], netlist, TT, f"{name} case", 0.001)
+    ck = [(0, 0), (tc - ramp / 2, 0), (tc + ramp / 2, 1.2), (6e-9, 1.2)]
+    lines += [".control", f"alter @vck[pwl] = {decks.pwl(ck)}", f"alter @vd[pwl] = {decks.pwl([(0, 1.2), (6e-9, 1.2)])}"]
+    for k, moment in enumerate(moments):
+        rn = [(0, 0), (moment - ramp / 2, 0), (moment + ramp / 2, 1.2), (6e-9, 1.2)]
+        lines += [f"alter @vrn[pwl] = {decks.pwl(rn)}", "tran 1p 5n 0 5p",
+                  f"meas tran top max v(q) from={tc - ramp / 2:.6g} to=4.9n", "meas tran end find v(q) at=4.9n",
+                  "let tq = 0", "if top gt 0.6",
+                  f"  meas tran tq when v(q)=0.6 rise=1 td={tc - ramp / 2:.6g}", "end",
+                  f"echo @case {k} $&top $&end $&tq", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    _, log = pool.run(name, "\n".join(lines), "case", len(moments))
+    return {int(w[0]): (float(w[1]), float(w[2]), float(w[3]) - tc) for w in echoed(log, "case")}
+
+
+@needs_ngspice
+def test_recovery_and_removal_of_the_drawn_flop_hold_at_their_bounds(pool):
+    """At the recovery found, RN released before the edge lets the 1 in with clock-to-Q within 10 %
+    of an early release; 2 ps later it does not. At the removal found, RN released after the edge
+    keeps Q at 0; 2 ps sooner the 1 gets in. A second deck with ngspice's meas judges each."""
+    netlist = dfftgr_netlist()
+    slew, load, tc = 0.0186, 0.001, 2.5e-9
+    found = {}
+    for kind in ("recovery", "removal"):
+        deck = clear.constraint_deck(CELLS["or_dfftgr_x1"], netlist, TT, kind, "rise", slew, slew, load,
+                                     -0.2e-9, 0.3e-9, kind, 40)
+        _, log = pool.run(kind, deck, "case", 0)
+        found[kind], _ = read_search(log)
+    recovery, removal = found["recovery"], found["removal"]
+    early, at_recovery, late, at_removal, soon = release_case(
+        pool, netlist, "release",
+        [tc - 1.5e-9, tc - recovery, tc - recovery + 2e-12, tc + removal, tc + removal - 2e-12]).values()
+    reference = early[2]
+    assert early[1] > 1.08 and 0.1e-9 < reference < 1e-9
+    assert at_recovery[1] > 1.08 and at_recovery[2] <= 1.1 * reference * 1.002
+    assert late[1] < 1.08 or late[2] > 1.1 * reference
+    assert at_removal[0] < 0.12 and at_removal[1] < 0.12
+    assert soon[0] > 0.12
+
+
+@needs_ngspice
+@pytest.mark.parametrize("clock_level", [0, 1])
+def test_least_clear_pulse_of_the_drawn_flop(pool, clock_level):
+    """An RN pulse of the width found clears the stored 1 for good; 2 ps narrower, Q is 1 at the end
+    or falls more than 10 % later than after a wide pulse. A second deck judges both."""
+    from orvote.char import flop
+    from orvote.char.spice import echoed
+
+    netlist = dfftgr_netlist()
+    slew, load = 0.0186, 0.001
+    deck = clear.constraint_deck(CELLS["or_dfftgr_x1"], netlist, TT, "pulse", f"ck{clock_level}", slew, slew,
+                                 load, 0.02e-9, 0.5e-9, "pulse", 40)
+    _, log = pool.run("pulse", deck, "case", 0)
+    width, _ = read_search(log)
+
+    ramp, start = slew * 1e-9 / 0.6, 2e-9
+    lines = flop.circuit(CELLS["or_dfftgr_x1"], netlist, TT, "pulse case", load)
+    lines += [".control", f"alter @vck[pwl] = {decks.pwl(flop.preamble_clock(1.2, bool(clock_level)))}",
+              f"alter @vd[pwl] = {decks.pwl([(0, 1.2), (6e-9, 1.2)])}"]
+    for k, x in enumerate((1e-9, width, width - 2e-12)):
+        rn = [(0, 1.2), (start, 1.2), (start + ramp, 0), (start + x, 0), (start + x + ramp, 1.2), (6e-9, 1.2)]
+        lines += [f"alter @vrn[pwl] = {decks.pwl(rn)}", "tran 1p 5n 0 5p",
+                  "meas tran end find v(q) at=4.9n", "meas tran low min v(q) from=2n to=4.9n", "let tq = 0",
+                  "if low lt 0.6", f"  meas tran tq when v(q)=0.6 fall=1 td={start:.6g}", "end",
+                  f"echo @case {k} $&end $&tq", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    _, log = pool.run("second", "\n".join(lines), "case", 3)
+    wide, at_width, narrow = ((float(w[1]), float(w[2]) - start - ramp / 2) for w in echoed(log, "case"))
+    assert wide[0] < 0.12 and 0.05e-9 < wide[1] < 1e-9
+    assert at_width[0] < 0.12 and at_width[1] <= 1.1 * wide[1] * 1.002
+    assert narrow[0] > 0.12 or narrow[1] > 1.1 * wide[1]

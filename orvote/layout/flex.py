@@ -202,186 +202,265 @@ class OrDfftg(StackColumns):
     Metal1 jumpers from their own pads.
     """
 
+    pins = ("CK", "D", "Q")
+    nodes = ("ckn", "ckp", "dn", "m", "mb", "mf", "s", "sb", "sf")
+    # Metal1 rows in the order the stack places them; the lines of one entry share a height
+    metal_rows = ("ckp", "m", "mb", "s", "sb")
+
     def build_generator(self):
-        circuit = self.circuit
-        ck = circuit.new_net(name="CK", external=True)
-        d = circuit.new_net(name="D", external=True)
-        q = circuit.new_net(name="Q", external=True)
-        ckn = circuit.new_net(name="ckn", external=False)
-        ckp = circuit.new_net(name="ckp", external=False)
-        dn = circuit.new_net(name="dn", external=False)
-        m = circuit.new_net(name="m", external=False)
-        mb = circuit.new_net(name="mb", external=False)
-        mf = circuit.new_net(name="mf", external=False)
-        s = circuit.new_net(name="s", external=False)
-        sb = circuit.new_net(name="sb", external=False)
-        sf = circuit.new_net(name="sf", external=False)
-
-        sds = self.diffusion
-        supply = self.supplies
-
-        def split(name, net, left=()):
-            """An inverter or TG column whose gates end on their own pads to the right."""
-            nmos = self.nmos(name=f"{name}_nmos", net=net[0], w_size="min")
-            pmos = self.pmos(name=f"{name}_pmos", net=net[1], w_size="min")
-            column = self.activecolumn(
-                name=name, connect=False, elements=(nmos, pmos), left=left,
-            )
-            npad = self.polypad(name=f"{name}_npad", net=net[0], left=column)
-            ppad = self.polypad(name=f"{name}_ppad", net=net[1], left=column)
-            return nmos, pmos, column, npad, ppad
+        self.nets = {name: self.circuit.new_net(name=name, external=True) for name in self.pins}
+        for name in self.nodes:
+            self.nets[name] = self.circuit.new_net(name=name, external=False)
+        self.columns, self.m1columns = [], []
+        self.rows = {height: [] for height in ("n", "ckp", "ckn", "p")}
+        self.lines = {name: [] for group in self.metal_rows for name in group.split()}
+        nets, sds, split, knot = self.nets, self.sds, self.split, self.knot
 
         # clock inverters
-        ckn_nsd, ckn_psd, ckn_sds = sds("ckn", ckn)
-        ck_nmos, ck_pmos, ck_inv, ck_npad, ck_ppad = split("ck_inv", (ck, ck))
-        supply0 = supply(0, left=(ck_npad, ck_ppad))
-        ckn_knot = self.polyknot(name="ckn_knot", net=ckn)
+        ckn_nsd, ckn_psd = sds("ckn")
+        ckn_pad0 = self.polypad(name="ckn_pad0", net=nets["ckn"])
+        self.m1columns.append(self.m1column(name="ckn_col", elements=(ckn_nsd, ckn_pad0, ckn_psd)))
+        ck_npad, ck_ppad = split("ck_inv", "CK", nrow="ckp")
+        self.m1columns.append(self.m1pin(name="ck_pin", elements=(ck_npad, ck_ppad)))
+        self.supply(0, left=(ck_npad, ck_ppad))
+        ckn_knot = self.polyknot(name="ckn_knot", net=nets["ckn"])
         ckp_inv = self.activecolumn(name="ckp_inv", connect=True, elements=(
-            self.nmos(name="ckp_nmos", net=ckn, w_size="min"), ckn_knot,
-            self.pmos(name="ckp_pmos", net=ckn, w_size="min"),
+            self.nmos(name="ckp_nmos", net=nets["ckn"], w_size="min"), ckn_knot,
+            self.pmos(name="ckp_pmos", net=nets["ckn"], w_size="min"),
         ))
-        ckp_nsd, ckp_psd, ckp_sds = sds("ckp", ckp)
-        ckp_pad0 = self.polypad(name="ckp_pad0", net=ckp, left=ckp_inv)
-        gap0 = self.activecolumn(name="gap0", connect=False, elements=())
+        self.columns.append(ckp_inv)
+        ckp_nsd, ckp_psd = sds("ckp")
+        self.m1columns.append(self.m1column(name="ckp_col", elements=(ckp_nsd, knot("ckp"), ckp_psd)))
+        ckp_pad0 = self.polypad(name="ckp_pad0", net=nets["ckp"], left=ckp_inv)
+        self.lines["ckp"].append(ckp_pad0)
+        self.columns.append(self.spacer(0))
 
         # D inverter and master
-        supply1 = supply(1)
-        d_nmos, d_pmos, d_inv, d_npad, d_ppad = split("d_inv", (d, d))
-        dn_nsd, dn_psd, dn_sds = sds("dn", dn, left=(d_npad, d_ppad))
-        mt_nmos, mt_pmos, mt, mt_npad, mt_ppad = split("mt", (ckn, ckp))
-        ckn_pad1 = self.polypad(name="ckn_pad1", net=ckn)
-        ckp_pad1 = self.polypad(name="ckp_pad1", net=ckp)
-        m_nsd, m_psd, m_sds = sds("m", m, left=(mt_npad, mt_ppad))
-        mft_nmos = self.nmos(name="mft_nmos", net=ckp, w_size="min")
-        mft_pmos = self.pmos(name="mft_pmos", net=ckn, w_size="min")
-        mft = self.activecolumn(name="mft", connect=False, elements=(mft_nmos, mft_pmos))
-        mf_nsd, mf_psd, mf_sds = sds("mf", mf)
-        mf_nmos, mf_pmos, mf_inv, mf_npad, mf_ppad = split("mf_inv", (mb, mb))
-        supply2 = supply(2, left=(mf_npad, mf_ppad))
-        mi_nmos, mi_pmos, mi_inv, mi_npad, mi_ppad = split("mi_inv", (m, m))
-        mb_nsd, mb_psd, mb_sds = sds("mb", mb, left=(mi_npad, mi_ppad))
-
-        # slave
-        st_nmos = self.nmos(name="st_nmos", net=ckp, w_size="min")
-        st_pmos = self.pmos(name="st_pmos", net=ckn, w_size="min")
-        st = self.activecolumn(name="st", connect=False, elements=(st_nmos, st_pmos))
-        s_nsd, s_psd, s_sds = sds("s", s)
-        sft_nmos, sft_pmos, sft, sft_npad, sft_ppad = split("sft", (ckn, ckp))
-        ckn_pad2 = self.polypad(name="ckn_pad2", net=ckn)
-        ckp_pad2 = self.polypad(name="ckp_pad2", net=ckp)
-        sf_nsd, sf_psd, sf_sds = sds("sf", sf, left=(sft_npad, sft_ppad))
-        sf_nmos, sf_pmos, sf_inv, sf_npad, sf_ppad = split("sf_inv", (sb, sb))
-        supply3 = supply(3, left=(sf_npad, sf_ppad))
-        s_knot = self.polyknot(name="s_knot", net=s)
-        s_pad = self.polypad(name="s_pad", net=s, left=sf_inv)
-        si_inv = self.activecolumn(name="si_inv", connect=True, elements=(
-            self.nmos(name="si_nmos", net=s, w_size="min"), s_knot,
-            self.pmos(name="si_pmos", net=s, w_size="min"),
-        ))
-        sb_nsd, sb_psd, sb_sds = sds("sb", sb)
-        gap1 = self.activecolumn(name="gap1", connect=False, elements=())
-
-        # output inverter
-        supply4 = supply(4)
-        sb_knot = self.polyknot(name="sb_knot", net=sb)
-        q_inv = self.activecolumn(name="q_inv", connect=True, elements=(
-            self.nmos(name="q_nmos", net=sb, w_size="max"), sb_knot,
-            self.pmos(name="q_pmos", net=sb, w_size="max"),
-        ))
-        sb_pad = self.polypad(name="sb_pad", net=sb, left=q_inv)
-        q_nsd, q_psd, q_sds = sds("q", q, left=sb_pad)
-
-        # poly rows, bottom to top
-        polyrows = (
-            self.multipolyrow(name="row_n", rows=(
-                self.polyrow(name="d_nrow", elements=(d_nmos, d_npad)),
-                self.polyrow(name="mt_nrow", elements=(mt_nmos, mt_npad)),
-                self.polyrow(name="mf_nrow", elements=(mf_nmos, mf_npad)),
-                self.polyrow(name="mi_nrow", elements=(mi_nmos, mi_npad)),
-                self.polyrow(name="sft_nrow", elements=(sft_nmos, sft_npad)),
-                self.polyrow(name="sf_nrow", elements=(sf_nmos, sf_npad)),
-            )),
-            self.multipolyrow(name="row_ckp", rows=(
-                self.polyrow(name="ck_nrow", elements=(ck_nmos, ck_npad)),
-                self.polyrow(name="ckp_row", elements=(
-                    ckp_pad0, ckp_pad1, mft_nmos, st_nmos, ckp_pad2,
-                )),
-                self.polyrow(name="s_row", elements=(s_pad, s_knot)),
-            )),
-            self.multipolyrow(name="row_ckn", rows=(
-                self.polyrow(name="ckn_row", elements=(
-                    ckn_knot, ckn_pad1, mft_pmos, st_pmos, ckn_pad2,
-                )),
-                self.polyrow(name="sb_row", elements=(sb_knot, sb_pad)),
-            )),
-            self.multipolyrow(name="row_p", rows=(
-                self.polyrow(name="ck_prow", elements=(ck_pmos, ck_ppad)),
-                self.polyrow(name="d_prow", elements=(d_pmos, d_ppad)),
-                self.polyrow(name="mt_prow", elements=(mt_pmos, mt_ppad)),
-                self.polyrow(name="mf_prow", elements=(mf_pmos, mf_ppad)),
-                self.polyrow(name="mi_prow", elements=(mi_pmos, mi_ppad)),
-                self.polyrow(name="sft_prow", elements=(sft_pmos, sft_ppad)),
-                self.polyrow(name="sf_prow", elements=(sf_pmos, sf_ppad)),
-            )),
-        )
-
-        # Metal1
-        ckn_pad0 = self.polypad(name="ckn_pad0", net=ckn)
-        ckp_knot = self.m1knot(name="ckp_knot", net=ckp)
-        m_knot0 = self.m1knot(name="m_knot0", net=m)
-        m_knot1 = self.m1knot(name="m_knot1", net=m)
-        mb_knot0 = self.m1knot(name="mb_knot0", net=mb)
-        mb_knot1 = self.m1knot(name="mb_knot1", net=mb)
-        s_knot0 = self.m1knot(name="s_knot0", net=s)
-        sb_knot0 = self.m1knot(name="sb_knot0", net=sb)
-        sb_knot1 = self.m1knot(name="sb_knot1", net=sb)
-        m1rows = (
-            self.m1row(name="ckp_m1row", elements=(ckp_knot, ckp_pad0)).multim1row,
-            self.multim1row(name="m_m1row", rows=(
-                self.m1row(name="m_row", elements=(m_knot0, m_knot1)),
-            )),
-            self.multim1row(name="mb_m1row", rows=(
-                self.m1row(name="mb_row", elements=(mb_knot1, mb_knot0)),
-            )),
-            self.multim1row(name="s_m1row", rows=(
-                self.m1row(name="s_row", elements=(s_knot0, s_pad)),
-            )),
-            self.multim1row(name="sb_m1row", rows=(
-                self.m1row(name="sb_row", elements=(sb_knot1, sb_knot0, sb_pad)),
-            )),
-        )
-        m1columns = (
-            self.m1column(name="ckn_col", elements=(ckn_nsd, ckn_pad0, ckn_psd)),
-            self.m1pin(name="ck_pin", elements=(ck_npad, ck_ppad)),
-            self.m1column(name="ckp_col", elements=(ckp_nsd, ckp_knot, ckp_psd)),
-            self.m1pin(name="d_pin", elements=(d_npad, d_ppad)),
-            self.m1column(name="dn_col", elements=(dn_nsd, dn_psd)),
+        self.supply(1)
+        d_npad, d_ppad = split("d_inv", "D")
+        self.m1columns.append(self.m1pin(name="d_pin", elements=(d_npad, d_ppad)))
+        dn_nsd, dn_psd = sds("dn", left=(d_npad, d_ppad))
+        self.m1columns.append(self.m1column(name="dn_col", elements=(dn_nsd, dn_psd)))
+        mt_npad, mt_ppad = split("mt", ("ckn", "ckp"))
+        ckn_pad1 = self.polypad(name="ckn_pad1", net=nets["ckn"])
+        ckp_pad1 = self.polypad(name="ckp_pad1", net=nets["ckp"])
+        self.m1columns += [
             self.m1column(name="ckn_jumper0", elements=(mt_npad, ckn_pad1)),
             self.m1column(name="ckp_jumper0", elements=(ckp_pad1, mt_ppad)),
-            self.m1column(name="m_col", elements=(m_nsd, m_knot0, m_psd)),
-            self.m1column(name="mf_col", elements=(mf_nsd, mf_psd)),
-            self.m1column(name="mb_col0", elements=(mf_npad, mb_knot1, mf_ppad)),
-            self.m1column(name="m_col1", elements=(mi_npad, m_knot1, mi_ppad)),
-            self.m1column(name="mb_col1", elements=(mb_nsd, mb_knot0, mb_psd)),
-            self.m1column(name="s_col", elements=(s_nsd, s_knot0, s_psd)),
+        ]
+        m_nsd, m_psd = sds("m", left=(mt_npad, mt_ppad))
+        self.m1columns.append(self.m1column(name="m_col", elements=(m_nsd, knot("m"), m_psd)))
+        mft_nmos = self.nmos(name="mft_nmos", net=nets["ckp"], w_size="min")
+        mft_pmos = self.pmos(name="mft_pmos", net=nets["ckn"], w_size="min")
+        self.columns.append(self.activecolumn(name="mft", connect=False, elements=(mft_nmos, mft_pmos)))
+        mf_nsd, mf_psd = sds("mf")
+        self.m1columns.append(self.m1column(name="mf_col", elements=(mf_nsd, mf_psd)))
+        mf_npad, mf_ppad = split("mf_inv", "mb")
+        self.m1columns.append(self.m1column(name="mb_col0", elements=(mf_npad, knot("mb"), mf_ppad)))
+        self.supply(2, left=(mf_npad, mf_ppad))
+        self.master_forward()
+
+        # slave
+        st_nmos = self.nmos(name="st_nmos", net=nets["ckp"], w_size="min")
+        st_pmos = self.pmos(name="st_pmos", net=nets["ckn"], w_size="min")
+        self.columns.append(self.activecolumn(name="st", connect=False, elements=(st_nmos, st_pmos)))
+        s_nsd, s_psd = sds("s")
+        self.m1columns.append(self.m1column(name="s_col", elements=(s_nsd, knot("s"), s_psd)))
+        sft_npad, sft_ppad = split("sft", ("ckn", "ckp"))
+        ckn_pad2 = self.polypad(name="ckn_pad2", net=nets["ckn"])
+        ckp_pad2 = self.polypad(name="ckp_pad2", net=nets["ckp"])
+        self.m1columns += [
             self.m1column(name="ckn_jumper1", elements=(sft_npad, ckn_pad2)),
             self.m1column(name="ckp_jumper1", elements=(ckp_pad2, sft_ppad)),
-            self.m1column(name="sf_col", elements=(sf_nsd, sf_psd)),
-            self.m1column(name="sb_col0", elements=(sf_npad, sb_knot1, sf_ppad)),
-            self.m1column(name="sb_col1", elements=(sb_nsd, sb_knot0, sb_psd)),
-            self.m1pin(name="q_pin", elements=(q_nsd, q_psd)),
-        )
+        ]
+        self.rows["ckp"].append(self.polyrow(name="ckp_row", elements=(
+            ckp_pad0, ckp_pad1, mft_nmos, st_nmos, ckp_pad2,
+        )))
+        self.rows["ckn"].append(self.polyrow(name="ckn_row", elements=(
+            ckn_knot, ckn_pad1, mft_pmos, st_pmos, ckn_pad2,
+        )))
+        sf_nsd, sf_psd = sds("sf", left=(sft_npad, sft_ppad))
+        self.m1columns.append(self.m1column(name="sf_col", elements=(sf_nsd, sf_psd)))
+        sf_npad, sf_ppad = split("sf_inv", "sb")
+        sf_inv = self.columns[-1]
+        self.m1columns.append(self.m1column(name="sb_col0", elements=(sf_npad, knot("sb"), sf_ppad)))
+        self.supply(3, left=(sf_npad, sf_ppad))
+        s_pad = self.polypad(name="s_pad", net=nets["s"], left=sf_inv)
+        self.lines["s"].append(s_pad)
+        self.slave_forward(s_pad)
+        self.columns.append(self.spacer(1))
+
+        # output inverter
+        self.supply(4)
+        sb_knot = self.polyknot(name="sb_knot", net=nets["sb"])
+        q_inv = self.activecolumn(name="q_inv", connect=True, elements=(
+            self.nmos(name="q_nmos", net=nets["sb"], w_size="max"), sb_knot,
+            self.pmos(name="q_pmos", net=nets["sb"], w_size="max"),
+        ))
+        self.columns.append(q_inv)
+        sb_pad = self.polypad(name="sb_pad", net=nets["sb"], left=q_inv)
+        self.rows["ckn"].append(self.polyrow(name="sb_row", elements=(sb_knot, sb_pad)))
+        self.lines["sb"].append(sb_pad)
+        q_nsd, q_psd = sds("q", "Q", left=sb_pad)
+        self.m1columns.append(self.m1pin(name="q_pin", elements=(q_nsd, q_psd)))
 
         return self.constraints(
-            activecolumns=(
-                ckn_sds, ck_inv, supply0, ckp_inv, ckp_sds, gap0, supply1, d_inv, dn_sds, mt,
-                m_sds, mft, mf_sds, mf_inv, supply2, mi_inv, mb_sds, st, s_sds, sft, sf_sds,
-                sf_inv, supply3, si_inv, sb_sds, gap1, supply4, q_inv, q_sds,
+            activecolumns=self.columns,
+            polyrows=tuple(
+                self.multipolyrow(name=f"row_{height}", rows=rows) for height, rows in self.rows.items()
             ),
-            polyrows=polyrows,
-            m1rows=m1rows,
-            m1columns=tuple(column.multim1column for column in m1columns),
+            m1rows=tuple(
+                self.multim1row(name=f"m1row{index}", rows=tuple(
+                    self.m1row(name=f"{net}_m1row", elements=self.lines[net]) for net in group.split()
+                ))
+                for index, group in enumerate(self.metal_rows)
+            ),
+            m1columns=tuple(column.multim1column for column in self.m1columns),
         )
+
+    def master_forward(self):
+        """The forward inverter from M to MB, after the supplies it shares with the MF inverter."""
+        mi_npad, mi_ppad = self.split("mi_inv", "m")
+        mb_nsd, mb_psd = self.sds("mb", left=(mi_npad, mi_ppad))
+        self.m1columns += [
+            self.m1column(name="m_col1", elements=(mi_npad, self.knot("m"), mi_ppad)),
+            self.m1column(name="mb_col1", elements=(mb_nsd, self.knot("mb"), mb_psd)),
+        ]
+
+    def slave_forward(self, s_pad):
+        """The forward inverter from S to SB, after the supplies it shares with the SF inverter."""
+        s_knot = self.polyknot(name="s_knot", net=self.nets["s"])
+        self.columns.append(self.activecolumn(name="si_inv", connect=True, elements=(
+            self.nmos(name="si_nmos", net=self.nets["s"], w_size="min"), s_knot,
+            self.pmos(name="si_pmos", net=self.nets["s"], w_size="min"),
+        )))
+        self.rows["ckp"].append(self.polyrow(name="s_row", elements=(s_pad, s_knot)))
+        sb_nsd, sb_psd = self.sds("sb")
+        self.m1columns.append(self.m1column(name="sb_col1", elements=(sb_nsd, self.knot("sb"), sb_psd)))
+
+    def sds(self, name, net=None, left=()):
+        nsd, psd, column = self.diffusion(name, self.nets[net or name], left=left)
+        self.columns.append(column)
+        return nsd, psd
+
+    def supply(self, index, left=()):
+        self.columns.append(self.supplies(index, left))
+
+    def split(self, name, gates, nrow="n", left=()):
+        """An inverter or TG column whose gates end on their own pads to the right; returns the pads."""
+        nnet, pnet = (gates, gates) if isinstance(gates, str) else gates
+        nmos = self.nmos(name=f"{name}_nmos", net=self.nets[nnet], w_size="min")
+        pmos = self.pmos(name=f"{name}_pmos", net=self.nets[pnet], w_size="min")
+        column = self.activecolumn(name=name, connect=False, elements=(nmos, pmos), left=left)
+        self.columns.append(column)
+        npad = self.polypad(name=f"{name}_npad", net=self.nets[nnet], left=column)
+        ppad = self.polypad(name=f"{name}_ppad", net=self.nets[pnet], left=column)
+        self.rows[nrow].append(self.polyrow(name=f"{name}_nrow", elements=(nmos, npad)))
+        self.rows["p"].append(self.polyrow(name=f"{name}_prow", elements=(pmos, ppad)))
+        return npad, ppad
+
+    def knot(self, net, line=None):
+        """A Metal1 knot on the net's own Metal1 row, or on the named one."""
+        line = line or net
+        element = self.m1knot(name=f"{line}_m1knot{len(self.lines[line])}", net=self.nets[net])
+        self.lines[line].append(element)
+        return element
+
+
+class OrDfftgr(OrDfftg):
+    """OrDfftg with an active-low reset RN. The master's forward inverter becomes a NOR2 on R
+    and the slave's a NAND2 on RB.
+
+    The master's columns after the MF inverter's supplies are the M gates, MB over MX, the R
+    gates, VSS under MB, a gap, the reset inverters (R, RN inverter, supplies, RB inverter, RB),
+    a gap and MB again before TG ST. The slave's NAND2 takes the S gates, SX under SB, the RB
+    gates and SB under VDD in place of the S inverter and SB. The NAND2 gates are joined on the
+    CKP row after its clock line ends.
+
+    R and RB share one Metal1 row just above the NMOS gate pads. MB reaches its second
+    diffusion on a row of its own above the PMOS gate pads, where of the reset inverters only
+    R, RB and the RN pin cross it.
+    """
+
+    pins = ("CK", "D", "RN", "Q")
+    nodes = (*OrDfftg.nodes, "mx", "sx", "r", "rb")
+    metal_rows = ("r rb", "ckp", "m", "mb", "mb_top", "s", "sb")
+
+    def master_forward(self):
+        nets, knot = self.nets, self.knot
+
+        # NOR2, MB = !(M + R)
+        mi_npad, mi_ppad = self.split("mi", "m")
+        mb_nsd0 = self.signal_nsd(name="mb_nsd0", net=nets["mb"], with_contact=True)
+        mx_psd = self.signal_psd(name="mx_psd", net=nets["mx"], with_contact=False)
+        self.columns.append(self.activecolumn(
+            name="mb_mx", connect=False, elements=(mb_nsd0, mx_psd), left=(mi_npad, mi_ppad),
+        ))
+        mr_npad, mr_ppad = self.split("mr", "r")
+        mb_psd0 = self.signal_psd(name="mb_psd0", net=nets["mb"], with_contact=True)
+        self.columns.append(self.activecolumn(
+            name="vss_mb", connect=False, elements=(self.vss_sd(name="vss_sd6"), mb_psd0),
+            left=(mr_npad, mr_ppad),
+        ))
+        self.m1columns += [
+            self.m1column(name="m_col1", elements=(mi_npad, knot("m"), mi_ppad)),
+            self.m1column(name="mb_col1", elements=(mb_nsd0, knot("mb"))),
+            self.m1column(name="r_gate0", elements=(mr_npad, knot("r"), mr_ppad)),
+            self.m1column(name="mb_col2", elements=(knot("mb"), knot("mb", "mb_top"), mb_psd0)),
+        ]
+        self.columns.append(self.spacer(2))
+
+        # reset inverters, R = !RN and RB = !R
+        r_nsd, r_psd = self.sds("r")
+        rn_npad, rn_ppad = self.split("rn_inv", "RN")
+        self.supply(5, left=(rn_npad, rn_ppad))
+        rb_npad, rb_ppad = self.split("rb_inv", "r")
+        rb_nsd, rb_psd = self.sds("rb", left=(rb_npad, rb_ppad))
+        self.m1columns += [
+            self.m1column(name="r_col", elements=(r_nsd, knot("r"), r_psd)),
+            self.m1pin(name="rn_pin", elements=(rn_npad, rn_ppad)),
+            self.m1column(name="r_gate1", elements=(rb_npad, knot("r"), rb_ppad)),
+            self.m1column(name="rb_col", elements=(rb_nsd, knot("rb"), rb_psd)),
+        ]
+        self.columns.append(self.spacer(3))
+
+        mb_nsd1, mb_psd1 = self.sds("mb")
+        self.m1columns.append(self.m1column(
+            name="mb_col3", elements=(mb_nsd1, knot("mb", "mb_top"), mb_psd1),
+        ))
+
+    def slave_forward(self, s_pad):
+        nets, knot = self.nets, self.knot
+
+        # NAND2, SB = !(S * RB)
+        s_knot = self.polyknot(name="s_knot", net=nets["s"])
+        si = self.activecolumn(name="si", connect=True, elements=(
+            self.nmos(name="si_nmos", net=nets["s"], w_size="max"), s_knot,
+            self.pmos(name="si_pmos", net=nets["s"], w_size="min"),
+        ))
+        self.columns.append(si)
+        sx_nsd = self.signal_nsd(name="sx_nsd", net=nets["sx"], with_contact=False)
+        sb_psd0 = self.signal_psd(name="sb_psd0", net=nets["sb"], with_contact=True)
+        self.columns.append(self.activecolumn(name="sx_sb", connect=False, elements=(sx_nsd, sb_psd0)))
+        rb_pad = self.polypad(name="rb_pad", net=nets["rb"], left=si)
+        rb_knot = self.polyknot(name="rb_knot", net=nets["rb"])
+        self.columns.append(self.activecolumn(name="sr", connect=True, elements=(
+            self.nmos(name="sr_nmos", net=nets["rb"], w_size="max"), rb_knot,
+            self.pmos(name="sr_pmos", net=nets["rb"], w_size="min"),
+        ), left=rb_pad))
+        self.rows["ckp"] += [
+            self.polyrow(name="s_row", elements=(s_pad, s_knot)),
+            self.polyrow(name="rb_row", elements=(rb_pad, rb_knot)),
+        ]
+        sb_nsd1 = self.signal_nsd(name="sb_nsd1", net=nets["sb"], with_contact=True)
+        self.columns.append(self.activecolumn(
+            name="sb_vdd", connect=False, elements=(sb_nsd1, self.vdd_sd(name="vdd_sd7")),
+        ))
+        self.m1columns += [
+            self.m1column(name="sb_col1", elements=(knot("sb"), sb_psd0)),
+            self.m1column(name="rb_jumper", elements=(knot("rb"), rb_pad)),
+            self.m1column(name="sb_col2", elements=(sb_nsd1, knot("sb"))),
+        ]
 
 
 class OrMaj3(StackColumns):
@@ -1073,6 +1152,7 @@ CELLS = {
     "or_maj3_x1": lambda factory: factory.getcreate_cell(name="or_maj3_x1", cell_class=OrMaj3),
     "or_maj3_x2": lambda factory: factory.getcreate_cell(name="or_maj3_x2", cell_class=OrMaj3X2),
     "or_dfftg_x1": lambda factory: factory.getcreate_cell(name="or_dfftg_x1", cell_class=OrDfftg),
+    "or_dfftgr_x1": lambda factory: factory.getcreate_cell(name="or_dfftgr_x1", cell_class=OrDfftgr),
     "or_tfilt_x1": lambda factory: factory.getcreate_cell(name="or_tfilt_x1", cell_class=OrTfilt),
     "or_mux2n_x1": lambda factory: factory.getcreate_cell(name="or_mux2n_x1", cell_class=OrMux2n),
     "or_xor2_x1": lambda factory: factory.getcreate_cell(name="or_xor2_x1", cell_class=OrXor2),

@@ -220,6 +220,7 @@ Every cell has a generator under `orvote/cells/` that states its circuit once as
 | or_mux2n_x1 | klayout.db (orvote.layout.kdb) | drc: 85 violations in the kit's KLayout deck: Gat.c 11, Gat.f 2, pSD.i 5, pSD.j 2, Cnt.b 4, Cnt.d 5, Cnt.f 4, Cnt.g1 5, Cnt.j 13, CntB.a 6, CntB.a1 3, CntB.b2 9, CntB.f 2, CntB.h1 3, M1.b 6, M1.c1 3, M1.e 1, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the three 0.96 um NMOS, and asking for MP_R's 0.26 um gate length raised TypeError: ActiveColumnsCell.pmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length, so MP_R was drawn at 0.13 um |
 | or_xor2_x1 | klayout.db (orvote.layout.kdb) | drc: 157 violations in the kit's KLayout deck: Gat.c 14, Gat.d 1, Gat.f 7, pSD.i 6, pSD.j 7, Cnt.d 3, Cnt.f 15, Cnt.g1 9, Cnt.j 14, CntB.a 14, CntB.a1 7, CntB.b2 21, CntB.d 2, CntB.f 2, CntB.h1 6, CntB.j 1, M1.b 18, M1.c1 7, M1.e 2, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS, and its cell is 12.96 um wide against 9.60 um drawn by orvote.layout.kdb |
 | or_maj3_x2 | klayout.db (orvote.layout.kdb) | drc: 330 violations in the kit's KLayout deck: Gat.c 36, Gat.d 4, Gat.f 21, pSD.i 11, pSD.j 21, Cnt.d 14, Cnt.f 21, Cnt.g1 17, Cnt.j 49, CntB.a 22, CntB.a1 13, CntB.b2 39, CntB.f 6, CntB.h1 12, M1.b 27, M1.c1 13, M1.e 3, LU.a 1. The stack drew the circuit with each output inverter in two fingers, at its own sizes as for or_maj3_x1 (0.78 um, and 0.60 and 0.88 um for each output finger), since its smallest device is wider than every device of the circuit but the 0.80 um and 0.88 um PMOS |
+| or_dfftgr_x1 | klayout.db (orvote.layout.kdb) | drc: 266 violations in the kit's KLayout deck: Gat.c 32, Gat.d 2, Gat.f 9, pSD.i 16, pSD.j 9, Cnt.b 4, Cnt.d 8, Cnt.f 20, Cnt.g1 13, Cnt.j 32, CntB.a 16, CntB.a1 12, CntB.b2 41, CntB.d 2, CntB.f 10, CntB.h1 12, CntB.j 1, M1.b 14, M1.c1 12, LU.a 1. The clock lines fill the two inner poly rows from the clock inverters to TG SFT, across the master, the reset inverters and the slave's TGs, so 14 pairs of nets of the description also cross on Metal1, the 6 of or_dfftg_x1 and 8 more on R, RB, RN and MB. Its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS. It drew every device at 0.78 um except the NAND2's series NMOS, at their 0.60 um, and the output inverter, at 0.60 and 0.88 um, in a cell 18.24 um wide against 14.88 um drawn by orvote.layout.kdb |
 <!-- backends end -->
 
 At this height the stack draws its rails inside the cell rather than centred on its edges, so its transistor active runs into the ties under the rails. Its own inv_x1, nand2_x1 and dff_x1, drawn on the same canvas and judged by the same run, broke 24, 36 and 182 rules of the kit's deck, as `cells/backends.toml` records. The stack's configuration for that run is `signoff/flexprobe.toml`, which CI does not run.
