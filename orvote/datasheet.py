@@ -31,6 +31,9 @@ REFERENCE = (1, 2)
 NOTES = {
     "or_dfftg_x1": "sg13g2_dfrbp_1 also has an asynchronous reset (RESET_B) and the output Q_N, "
                    "which or_dfftg_x1 lacks.",
+    "or_dfftgr_x1": "sg13g2_dfrbp_1 also has the output Q_N, which or_dfftgr_x1 lacks. The leakage bench holds "
+                    "RESET_B of sg13g2_dfrbp_1 at 1, so the kit's leakage figures cover RESET_B = 1 only, while "
+                    "the states of or_dfftgr_x1 include the four in reset (RN = 0).",
     "or_tfilt_x1": "The kit has no cell of this function, so no kit figures are given.",
 }
 
@@ -41,6 +44,9 @@ RELATED = {"or_mux2n_x1": ["or_mux2_x1"]}
 GROUPS = {"restorer": "restorer", "output": "output inverters"}
 LEAKAGE_KEYS = ("cell", "corner", "process", "vdd", "temp", "run", "states", "worst_pw", "worst_state", "cells")
 STATE_KEYS = ("name", "total_pw", "tran_pw", "groups")
+
+# asynchronous arcs and the output edge that each drives
+RESET_ARCS = {"clear": "fall", "preset": "rise"}
 
 
 class DatasheetError(Exception):
@@ -62,6 +68,19 @@ class State:
     name: str
     total: float
     groups: dict[str, float]
+
+
+@dataclass
+class Reset:
+    """Asynchronous reset or set of a flip-flop: delays at the reference point, checks at each end slew (ns)."""
+    pin: str
+    kind: str                               # clear or preset
+    level: int                              # the level at which it acts
+    clock: str
+    delays: dict[str, tuple[str, float]]    # output: its edge and the delay
+    recovery: list[float]
+    removal: list[float]
+    pulse: list[float]
 
 
 @dataclass
@@ -117,11 +136,21 @@ def liberty(path: Path) -> Group:
 
 def reference_point(kit_library: Group) -> tuple[float, float]:
     """Input slew (ns) and load (pF) of the kit's reference point, from its delay index."""
+    grid = delay_index(kit_library)
+    return grid.slews[REFERENCE[0]], grid.loads[REFERENCE[1]]
+
+
+def end_slews(kit_library: Group) -> tuple[float, float]:
+    """The fastest and slowest slew (ns) of the kit's delay index, where the timing checks are given."""
+    grid = delay_index(kit_library)
+    return grid.slews[0], grid.slews[-1]
+
+
+def delay_index(kit_library: Group):
     try:
-        grid = kit_grid(kit_library)
+        return kit_grid(kit_library)
     except (LibertyError, KeyError, ValueError) as error:
         raise DatasheetError(f"the kit's delay index: {error}") from None
-    return grid.slews[REFERENCE[0]], grid.loads[REFERENCE[1]]
 
 
 def find_cell(library: Group, name: str, where: Path) -> Group:
@@ -133,19 +162,25 @@ def find_cell(library: Group, name: str, where: Path) -> Group:
 
 def point(library: Group, arc: Group, name: str, where: str, slew: float, load: float) -> float:
     """One table value at the given slew and load, which must be index points."""
+    return at(library, arc, name, where, (slew, load), f"slew {slew:g} ns, load {load:g} pF")
+
+
+def at(library: Group, arc: Group, name: str, where: str, index: tuple[float, ...], described: str) -> float:
+    """One value of a table of one or two dimensions at the given index points."""
     try:
         table_values = values(arc, name, where)
         table = arc.get_group(name)
-        slews, loads = axis(library, table, 1), axis(library, table, 2)
+        axes = [axis(library, table, number) for number in range(1, len(index) + 1)]
     except (SpecifyError, ValueError) as error:
         raise DatasheetError(str(error)) from None
-    rows = [k for k, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-6)]
-    columns = [k for k, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-6)]
-    if not rows or not columns:
-        raise DatasheetError(f"{where}: {name} has no point at slew {slew:g} ns, load {load:g} pF")
-    if table_values.shape != (len(slews), len(loads)):
-        raise DatasheetError(f"{where}: {name} is {table_values.shape}, its index {len(slews)} by {len(loads)}")
-    return float(table_values[rows[0], columns[0]])
+    found = [[k for k, value in enumerate(points) if math.isclose(value, wanted, rel_tol=1e-6)]
+             for points, wanted in zip(axes, index)]
+    if not all(found):
+        raise DatasheetError(f"{where}: {name} has no point at {described}")
+    shape = tuple(len(points) for points in axes)
+    if table_values.shape != (shape if len(shape) == 2 else (1,) + shape):
+        raise DatasheetError(f"{where}: {name} is {table_values.shape}, its index {' by '.join(map(str, shape))}")
+    return float(table_values[tuple(k[0] for k in found) if len(shape) == 2 else (0, found[0][0])])
 
 
 def delays(library: Group, cell: Group, slew: float, load: float) -> dict[str, dict[str, tuple[float, str]]]:
@@ -193,9 +228,73 @@ def functions(cell: Group) -> list[tuple[str, str]]:
             if len(flops) != 1 or function not in states or not re.fullmatch(r"\w+", clocked_on):
                 raise DatasheetError(f"{name}: output {output} = {function} is not a plain rising-edge flip-flop")
             taken = next_state if function == states[0] else f"!({next_state})"
+            inverted = function != states[0]
             function = f"{taken} at {clocked_on} rise"
+            kinds = [kind for kind in RESET_ARCS if kind in flop]
+            if len(kinds) > 1:
+                raise DatasheetError(f"{name}: the ff group has clear and preset, one expected")
+            for kind in kinds:
+                pin, level = asynchronous(flop, kind, name)
+                function += f", {output} = {int((kind == 'preset') != inverted)} while {pin} = {level}"
         found.append((output, function))
     return found
+
+
+def asynchronous(flop: Group, kind: str, where: str) -> tuple[str, int]:
+    """The pin of an ff group's clear or preset and the level at which it acts: !PIN at 0, PIN at 1."""
+    condition = text(flop.get(kind, ""))
+    match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", condition)
+    if not match:
+        raise DatasheetError(f"{where}: the ff group's {kind} '{condition}' is not PIN or !PIN")
+    return match.group(2), 0 if match.group(1) else 1
+
+
+def reset(library: Group, cell: Group, slew: float, load: float, ends: tuple[float, float]) -> Reset | None:
+    """The asynchronous arcs of a flip-flop, or None for a cell without them."""
+    name = text(cell.args[0])
+    arcs = [(text(pin.args[0]), arc) for pin in outputs(cell) for arc in pin.get_groups("timing")
+            if text(arc.get("timing_type", "")) in RESET_ARCS]
+    if not arcs:
+        return None
+    related = sorted({text(arc.get("related_pin", "")) for _, arc in arcs})
+    if len(related) != 1:
+        raise DatasheetError(f"{name}: asynchronous arcs from {', '.join(related)}, one pin expected")
+    flops = cell.get_groups("ff")
+    if len(flops) != 1:
+        raise DatasheetError(f"{name}: asynchronous arcs need exactly one ff group, found {len(flops)}")
+    flop = flops[0]
+    kinds = [kind for kind in RESET_ARCS if kind in flop]
+    if len(kinds) != 1:
+        raise DatasheetError(f"{name}: the ff group has {' and '.join(kinds) or 'neither clear nor preset'}, "
+                             "one expected")
+    pin, level = asynchronous(flop, kinds[0], name)
+    if related != [pin]:
+        raise DatasheetError(f"{name}: the ff group's {kinds[0]} is on {pin}, the asynchronous arcs on {related[0]}")
+    clock = text(flop.get("clocked_on", ""))
+
+    delays = {}
+    for output, arc in arcs:
+        edge = RESET_ARCS[text(arc["timing_type"])]
+        delays[output] = (edge, point(library, arc, f"cell_{edge}", f"{name}: {pin} -> {output}", slew, load))
+
+    # the release is the edge that leaves the acting level, and the pulse is one at the acting level
+    groups = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin]
+    if len(groups) != 1:
+        raise DatasheetError(f"{name}: {len(groups)} pins named {pin}, one expected")
+    release = "rise_constraint" if level == 0 else "fall_constraint"
+    pulse = "fall_constraint" if level == 0 else "rise_constraint"
+    found = {}
+    for kind, table in (("recovery_rising", release), ("removal_rising", release), ("min_pulse_width", pulse)):
+        checks = [arc for arc in groups[0].get_groups("timing") if text(arc.get("timing_type", "")) == kind]
+        if len(checks) != 1:
+            raise DatasheetError(f"{name}: {len(checks)} {kind} arcs on {pin}, one expected")
+        where = f"{name}: {pin} ({kind})"
+        if kind == "min_pulse_width":
+            found[kind] = [at(library, checks[0], table, where, (end,), f"slew {end:g} ns") for end in ends]
+        else:
+            found[kind] = [at(library, checks[0], table, where, (end, end), f"slews {end:g} ns") for end in ends]
+    return Reset(pin, kinds[0], level, clock, delays, found["recovery_rising"], found["removal_rising"],
+                 found["min_pulse_width"])
 
 
 def pins(cell: Group) -> list[tuple[str, str, float | None, float | None]]:
@@ -447,6 +546,7 @@ class Sources:
     spec: dict[str, Corner]
     ours: dict[str, Group]
     kits: dict[str, Group]
+    ends: tuple[float, float]
     slew: float
     load: float
 
@@ -462,7 +562,7 @@ class Sources:
         ours = {name: liberty(Path(inputs.lib) / f"orvote_{name}.lib") for name in KIT_LIBERTY}
         kits = {name: liberty(kit.stdcell(kind)) for name, kind in KIT_LIBERTY.items()}
         slew, load = reference_point(kits["tt"])
-        return cls(inputs, spec, ours, kits, slew, load)
+        return cls(inputs, spec, ours, kits, end_slews(kits["tt"]), slew, load)
 
     def our_liberty(self, corner: str) -> Path:
         return Path(self.inputs.lib) / f"orvote_{corner}.lib"
@@ -479,15 +579,28 @@ class Figures:
     delays: dict[str, dict] | None
     leakage: dict[str, Leakage]
     parts: dict[str, int]
+    reset: dict[str, Reset] | None = None
 
 
 def our_figures(cell: str, sources: Sources) -> Figures:
     inputs = sources.inputs
     width, height = lef_size(Path(inputs.lef) / f"{cell}.lef", cell)
-    delay = {name: delays(library, find_cell(library, cell, sources.our_liberty(name)), sources.slew, sources.load)
-             for name, library in sources.ours.items()}
+    found = {name: find_cell(library, cell, sources.our_liberty(name)) for name, library in sources.ours.items()}
+    delay = {name: delays(sources.ours[name], group, sources.slew, sources.load) for name, group in found.items()}
+    resets = {name: reset(sources.ours[name], group, sources.slew, sources.load, sources.ends)
+              for name, group in found.items()}
     return Figures(cell, width, height, width * height, transistors(Path(inputs.cdl) / f"{cell}.cdl", cell),
-                   delay, leakage_corners(inputs.leakage, sources.spec, cell), {})
+                   delay, leakage_corners(inputs.leakage, sources.spec, cell), {}, corner_resets(cell, resets))
+
+
+def corner_resets(cell: str, resets: dict[str, Reset | None]) -> dict[str, Reset] | None:
+    """The asynchronous figures of every corner, or None where no corner has any."""
+    missing = [corner for corner, found in resets.items() if found is None]
+    if len(missing) == len(resets):
+        return None
+    if missing:
+        raise DatasheetError(f"{cell}: no asynchronous arc at {', '.join(missing)}, but at the other corners")
+    return resets
 
 
 def kit_figures(name: str, sources: Sources) -> Figures:
@@ -504,10 +617,13 @@ def kit_figures(name: str, sources: Sources) -> Figures:
         return Figures(name, None, None, area, count, None, found, parts)
 
     width, height = lef_size(lef, name)
-    delay = {corner: delays(library, find_cell(library, name, kit.stdcell(KIT_LIBERTY[corner])),
-                            sources.slew, sources.load)
+    cells = {corner: find_cell(library, name, kit.stdcell(KIT_LIBERTY[corner]))
              for corner, library in sources.kits.items()}
-    return Figures(name, width, height, width * height, transistors(cdl, name), delay, found, {})
+    delay = {corner: delays(sources.kits[corner], group, sources.slew, sources.load) for corner, group in cells.items()}
+    resets = {corner: reset(sources.kits[corner], group, sources.slew, sources.load, sources.ends)
+              for corner, group in cells.items()}
+    return Figures(name, width, height, width * height, transistors(cdl, name), delay, found, {},
+                   corner_resets(name, resets))
 
 
 def size_section(cell: str, ours: Figures, theirs: Figures | None, sources: Sources) -> str:
@@ -553,6 +669,44 @@ def delay_section(cell: str, ours: Figures, theirs: Figures | None, sources: Sou
             f"{sources.load * 1000:g} fF, the second slew and third load of the kit's delay index. Each is "
             "the slowest combinational or clock-to-Q arc of the output, with its input pin in parentheses.\n\n"
             + table(header, rows) + f"\n{made}\n")
+
+
+def reset_section(ours: Figures, theirs: Figures | None, sources: Sources) -> str:
+    """Delay of the asynchronous reset or set, its recovery, removal and least pulse, beside the kit's."""
+    compared = [ours] + ([theirs] if theirs and theirs.reset else [])
+    mine = ours.reset["tt"]
+    for figures in compared[1:]:
+        for output, (edge, _) in mine.delays.items():
+            if figures.reset["tt"].delays.get(output, (None,))[0] != edge:
+                raise DatasheetError(f"{figures.name} has no asynchronous {edge} of {output} to compare")
+
+    level, release = ("low", "rise") if mine.level == 0 else ("high", "fall")
+    asserted = "fall" if mine.level == 0 else "rise"
+    ends = [f"{end * 1000:g} ps" for end in sources.ends]
+    rows = []
+    for output, (edge, _) in mine.delays.items():
+        for corner in KIT_LIBERTY:
+            rows.append([f"{mine.pin} {asserted} to {output} {edge}", corner]
+                        + [ps(figures.reset[corner].delays[output][1]) for figures in compared])
+    for check, figure in (("recovery", "recovery, slews"), ("removal", "removal, slews"),
+                          ("pulse", f"least {level} pulse on {mine.pin}, slew")):
+        for k, end in enumerate(ends):
+            for corner in KIT_LIBERTY:
+                rows.append([f"{figure} {end}", corner]
+                            + [ps(getattr(figures.reset[corner], check)[k]) for figures in compared])
+
+    action = "cleared" if mine.kind == "clear" else "set"
+    text = (f"While {mine.pin} is {level}, the flip-flop is {action} whatever {mine.clock} does. Times are in ps. "
+            f"The delay from {mine.pin} to the output is taken at the kit's reference point, as above. Recovery is "
+            f"the least time from {mine.pin}'s {release} to the next {mine.clock} rise, and removal the least time "
+            f"from a {mine.clock} rise to {mine.pin}'s {release}. These and the least {level} pulse on {mine.pin} "
+            f"are given at the ends of the kit's slew index, {ends[0]} and {ends[1]} on both pins.")
+    if len(compared) > 1:
+        kit_reset = theirs.reset["tt"]
+        text += (f" The figures of {theirs.name} are those of its pins {kit_reset.pin} and {kit_reset.clock}, "
+                 "from the kit's Liberty files named above.")
+    return ("## Reset\n\n" + text + "\n\n"
+            + table(["figure", "corner"] + [figures.name for figures in compared], rows))
 
 
 def group_names(found: dict[str, Leakage]) -> list[str]:
@@ -654,8 +808,10 @@ def datasheet(cell: str, sources: Sources) -> str:
     parts = [HEADER, f"# {cell}\n", f"{description(Path(sources.inputs.cdl) / f'{cell}.cdl', cell)}.\n",
              kit_note + "\n", f"![{cell} layout]({cell}.png)\n", picture + "\n",
              "## Function\n", functions_table, "## Pins\n", pins_table, liberty_note + "\n",
-             size_section(cell, ours, theirs, sources), delay_section(cell, ours, theirs, sources),
-             leakage_section(ours, theirs, compared)]
+             size_section(cell, ours, theirs, sources), delay_section(cell, ours, theirs, sources)]
+    if ours.reset:
+        parts.append(reset_section(ours, theirs, sources))
+    parts.append(leakage_section(ours, theirs, compared))
     return "\n".join(parts)
 
 

@@ -22,8 +22,9 @@ GENERATOR = "python -m orvote.standby --write"
 
 # the settling transient enters each state at EDGE and averages its power over the last AVERAGE
 EDGE, SETTLE, AVERAGE = 1e-9, 2e-6, 10e-9
-# the flip-flops' preamble: D is stored at the first clock edge, then D takes its own level
-CAPTURE, RELEASE, D_MOVES, FAST = 1e-9, 3e-9, 5e-9, 20e-12
+# the flip-flops' preamble: D is stored at the first clock edge, then D takes its own level; a reset
+# state stores a 1 first and pulls the reset low at RESETS, so the deck shows the reset clearing it
+CAPTURE, RELEASE, RESETS, D_MOVES, FAST = 1e-9, 3e-9, 4e-9, 5e-9, 20e-12
 
 
 class StandbyError(Exception):
@@ -35,6 +36,8 @@ class Flop:
     clock: str
     data: str
     output: str
+    # asynchronous active-low reset, which clears the output
+    reset: str | None = None
 
 
 @dataclass(frozen=True)
@@ -62,6 +65,9 @@ BENCHES = {bench.cell: bench for bench in [
     Bench("or_maj3_x2", ["A", "B", "C"],
           groups={"restorer": ["MP_RY", "MP_RYN"],
                   "output": ["MN_X_1", "MN_X_2", "MP_X_1", "MP_X_2", "MN_XN_1", "MN_XN_2", "MP_XN_1", "MP_XN_2"]}),
+    # the reset is a free input, so the worst state covers a block held in reset
+    Bench("or_dfftgr_x1", ["CK", "D", "RN"], Flop("CK", "D", "Q", reset="RN"),
+          groups={"output": ["MN_Q", "MP_Q"]}),
     # kit counterparts, measured by the same decks
     Bench("sg13g2_mux2_1", ["A0", "A1", "S"], schematic="kit"),
     Bench("sg13g2_xor2_1", ["A", "B"], schematic="kit"),
@@ -193,8 +199,22 @@ def states(bench: Bench) -> list[State]:
         return [State({**dict(zip(free, values)), **bench.held})
                 for values in itertools.product((0, 1), repeat=len(free))]
     flop = bench.flop
-    return [State({flop.clock: clock, flop.data: data, **bench.held}, stored)
-            for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
+    pins = [flop.clock, flop.data] + ([flop.reset] if flop.reset else [])
+    missing = [pin for pin in pins if pin not in bench.inputs]
+    if missing:
+        raise StandbyError(f"{bench.cell}: flip-flop pin {', '.join(missing)} is not an input of the bench")
+    others = [pin for pin in free if pin not in pins]
+    if others:
+        raise StandbyError(f"{bench.cell}: free input {', '.join(others)} is neither clock, data nor reset")
+
+    # the running states first, then those in reset, where the only stored value is 0
+    if flop.reset is None:
+        resets = [{}]
+    else:
+        resets = [{flop.reset: level} for level in (1, 0) if bench.held.get(flop.reset, level) == level]
+    return [State({flop.clock: clock, flop.data: data, **reset, **bench.held}, stored)
+            for reset in resets for clock in (0, 1) for data in (0, 1)
+            for stored in ((0,) if 0 in reset.values() else (0, 1))]
 
 
 # decks
@@ -247,7 +267,13 @@ def waveform(bench: Bench, pin: str, state: State) -> list[tuple[float, int]]:
         if not level:
             points += [(RELEASE, 1), (RELEASE + FAST, 0)]
         return points
-    return [(0, state.stored), (D_MOVES, state.stored), (D_MOVES + FAST, level)]
+    if pin == flop.reset:
+        return [(0, 1), (RESETS, 1), (RESETS + FAST, level)]
+    if pin == flop.data:
+        in_reset = flop.reset is not None and not state.levels[flop.reset]
+        clocked = 1 if in_reset else state.stored
+        return [(0, clocked), (D_MOVES, clocked), (D_MOVES + FAST, level)]
+    raise StandbyError(f"{bench.cell}: {pin} is neither clock, data nor reset of the flip-flop")
 
 
 def deck(bench: Bench, ports: list[str], nets: list[str], settling: bool) -> str:

@@ -88,6 +88,155 @@ def test_missing_cell(kit_typical):
         datasheet.find_cell(kit_typical, "nokit_mux2_1", "kit")
 
 
+# asynchronous reset
+
+RESET_LIB = CASES / "datasheet_reset.lib"
+ENDS = (0.01, 1.6)
+
+
+def made_up_flop(path: Path = RESET_LIB):
+    library = datasheet.liberty(path)
+    return library, datasheet.find_cell(library, "made_up_dffr", path)
+
+
+def test_reset_figures_of_a_flop_with_a_clear():
+    library, cell = made_up_flop()
+    found = datasheet.reset(library, cell, 0.05, 0.02, ENDS)
+    assert found == datasheet.Reset("RN", "clear", 0, "CK", {"Q": ("fall", 1.12)},
+                                    [0.011, 0.022], [0.031, -0.042], [0.051, 0.052])
+
+
+def test_the_slower_clear_arc_is_not_a_clock_to_q_delay():
+    library, cell = made_up_flop()
+    assert datasheet.delays(library, cell, 0.05, 0.02) == {"Q": {"rise": (0.32, "CK"), "fall": (0.32, "CK")}}
+
+
+def test_a_cell_without_asynchronous_arcs_has_no_reset():
+    library = datasheet.liberty(CASES / "datasheet.lib")
+    assert datasheet.reset(library, datasheet.find_cell(library, "made_up_buf", "case"), 0.05, 0.02, ENDS) is None
+
+
+def test_kit_reset_read_by_hand(kit_typical):
+    # sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_dfrbp_1: Q's clear arc at row 0.0966, column 0.039, and the
+    # RESET_B checks at the first and last points of their 4 by 4 and 4-point tables
+    cell = datasheet.find_cell(kit_typical, "sg13g2_dfrbp_1", "kit")
+    found = datasheet.reset(kit_typical, cell, 0.0966, 0.039, (0.0186, 2.5074))
+    assert (found.pin, found.kind, found.level, found.clock) == ("RESET_B", "clear", 0, "CLK")
+    assert found.delays["Q"] == ("fall", 0.371148) and found.delays["Q_N"][0] == "rise"
+    assert found.recovery == [0.119814, 0.374845]
+    assert found.removal == [-0.102698, -0.363039]
+    assert found.pulse == [0.111847, 4.13818]
+
+
+@pytest.mark.parametrize("old, new, function", [
+    ('clear : "!RN";', 'clear : "!RN";', "D at CK rise, Q = 0 while RN = 0"),
+    ('clear : "!RN";', 'preset : "RN";', "D at CK rise, Q = 1 while RN = 1"),
+    ('function : "IQ";', 'function : "IQN";', "!(D) at CK rise, Q = 1 while RN = 0"),
+])
+def test_function_with_a_clear_or_preset(tmp_path, old, new, function):
+    path = tmp_path / "flop.lib"
+    path.write_text(RESET_LIB.read_text().replace(old, new))
+    assert datasheet.functions(made_up_flop(path)[1]) == [("Q", function)]
+
+
+@pytest.mark.parametrize("new, message", [
+    ('clear : "!RN";\n      preset : "SN";', "has clear and preset"),
+    ('clear : "RN | SN";', "is not PIN or !PIN"),
+])
+def test_function_with_a_clear_it_cannot_state_fails(tmp_path, new, message):
+    path = tmp_path / "flop.lib"
+    path.write_text(RESET_LIB.read_text().replace('clear : "!RN";', new))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.functions(made_up_flop(path)[1])
+
+
+def timing_group(text: str, kind: str) -> tuple[int, int]:
+    """Where the first timing group of one kind begins and ends in the made-up library."""
+    start = text.index(f"timing_type : {kind};")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    return text.rindex("timing () {", 0, start), end
+
+
+def without(text: str, kind: str) -> str:
+    begin, end = timing_group(text, kind)
+    return text[:begin] + text[end:]
+
+
+def second_clear(text: str) -> str:
+    """The made-up library with a copy of the clear arc from a pin SN."""
+    begin, end = timing_group(text, "clear")
+    copy = text[begin:end].replace('related_pin : "RN";', 'related_pin : "SN";')
+    return text[:end] + "      " + copy + text[end:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: without(text, "removal_rising"), "0 removal_rising arcs on RN"),
+    (lambda text: without(text, "min_pulse_width"), "0 min_pulse_width arcs on RN"),
+    (lambda text: text.replace("fall_constraint (pulse_2)", "rise_constraint (pulse_2)"),
+     "0 fall_constraint tables"),
+    (lambda text: text.replace('clear : "!RN";', 'clear : "!RN&!SN";'), "is not PIN or !PIN"),
+    (lambda text: text.replace('clear : "!RN";', 'clear : "!SN";'), "clear is on SN, the asynchronous arcs on RN"),
+    (lambda text: text.replace('clear : "!RN";', 'clear : "!RN";\n      preset : "!RN";'), "has clear and preset"),
+    (lambda text: text.replace('clear : "!RN";', ""), "has neither clear nor preset"),
+    (second_clear, "asynchronous arcs from RN, SN, one pin expected"),
+    (lambda text: text.replace('"0.01, 1.6"', '"0.01, 1.5"', 1), "no point at slews 1.6 ns"),
+    (lambda text: text.replace('constrained_pin_transition;\n    index_1 ("0.01, 1.6")',
+                               'constrained_pin_transition;\n    index_1 ("0.02, 1.6")'), "no point at slew 0.01 ns"),
+    (lambda text: text.replace('"0.051, 0.052"', '"0.051, 0.052, 0.053"'), r"is \(1, 3\), its index 2"),
+])
+def test_reset_fails(tmp_path, change, message):
+    path = tmp_path / "flop.lib"
+    path.write_text(change(RESET_LIB.read_text()))
+    library, cell = made_up_flop(path)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.reset(library, cell, 0.05, 0.02, ENDS)
+
+
+def reset_figures(name: str, library, cell, ends=ENDS, slew=0.05, load=0.02) -> datasheet.Figures:
+    found = {corner: datasheet.reset(library, cell, slew, load, ends) for corner in datasheet.KIT_LIBERTY}
+    return datasheet.Figures(name, None, None, 0.0, 0, None, {}, {}, found)
+
+
+def test_reset_section_beside_the_kit(kit_typical):
+    library, cell = made_up_flop()
+    ours = reset_figures("made_up_dffr", library, cell)
+    kit_cell = datasheet.find_cell(kit_typical, "sg13g2_dfrbp_1", "kit")
+    # the kit's figures at its own points, both corners from the typical Liberty
+    theirs = reset_figures("sg13g2_dfrbp_1", kit_typical, kit_cell, (0.0186, 2.5074), 0.0966, 0.039)
+    sources = datasheet.Sources(None, SPEC, {}, {}, ENDS, 0.05, 0.02)
+    section = datasheet.reset_section(ours, theirs, sources)
+    assert "While RN is low, the flip-flop is cleared whatever CK does." in section
+    assert "those of its pins RESET_B and CLK" in section
+    assert "| figure | corner | made_up_dffr | sg13g2_dfrbp_1 |" in section
+    assert "| RN fall to Q fall | ss | 1120 | 371 |" in section
+    assert "| removal, slews 1600 ps | tt | -42 | -363 |" in section
+    assert "| least low pulse on RN, slew 10 ps | tt | 51 | 112 |" in section
+    assert section.count("| tt |") == section.count("| ss |") == 7
+
+    # without the kit's Liberty figures, ours alone
+    alone = datasheet.reset_section(ours, None, sources)
+    assert "| figure | corner | made_up_dffr |" in alone and "RESET_B" not in alone
+
+
+def test_reset_section_fails_on_a_counterpart_without_the_output(kit_typical):
+    library, cell = made_up_flop()
+    ours = reset_figures("made_up_dffr", library, cell)
+    theirs = reset_figures("made_up_dffr", library, cell)
+    for found in theirs.reset.values():
+        found.delays = {"Q_N": ("rise", 1.0)}
+    with pytest.raises(DatasheetError, match="no asynchronous fall of Q"):
+        datasheet.reset_section(ours, theirs, datasheet.Sources(None, SPEC, {}, {}, ENDS, 0.05, 0.02))
+
+
+def test_reset_at_one_corner_only_fails():
+    library, cell = made_up_flop()
+    found = datasheet.reset(library, cell, 0.05, 0.02, ENDS)
+    assert datasheet.corner_resets("made_up_dffr", {"tt": found, "ss": found}) == {"tt": found, "ss": found}
+    assert datasheet.corner_resets("made_up_dffr", {"tt": None, "ss": None}) is None
+    with pytest.raises(DatasheetError, match="no asynchronous arc at ss"):
+        datasheet.corner_resets("made_up_dffr", {"tt": found, "ss": None})
+
+
 # LEF and CDL
 
 def test_lef_size():
@@ -384,6 +533,9 @@ def test_datasheet(tmp_path):
     # delay at the reference point, none for the composite
     assert "input slew 96.6 ps and load 39 fF" in page
     assert "kit_maj3 is a netlist of several kit cells" in page
+
+    # no reset section for a cell without asynchronous arcs
+    assert "## Reset" not in page
 
     # leakage of the made-up files: worst in bold, shares, worst beside the counterpart's
     assert "| A=1 B=0 C=1 | **300.0** | 1400.0 | 10.0 % | 10.0 % | 25.0 % | 40.0 % |" in page

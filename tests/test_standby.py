@@ -34,6 +34,55 @@ def test_states_of_a_gate_and_a_flop():
     assert states[5].key(flop) == "clk_1_d_0_q_1"
 
 
+def test_a_flop_with_a_free_reset_adds_the_reset_states_which_store_0():
+    bench = standby.BENCHES["or_dfftgr_x1"]
+    states = standby.states(bench)
+    running, reset = states[:8], states[8:]
+    assert len(states) == 12 and len(reset) == 4
+    assert all(state.levels["RN"] == 1 for state in running)
+    assert {state.stored for state in running} == {0, 1}
+    assert all(state.levels["RN"] == 0 and state.stored == 0 for state in reset)
+    assert [state.name(bench) for state in reset] == [
+        "CK=0 D=0 RN=0 Q=0", "CK=0 D=1 RN=0 Q=0", "CK=1 D=0 RN=0 Q=0", "CK=1 D=1 RN=0 Q=0"]
+    assert states[5].name(bench) == "CK=1 D=0 RN=1 Q=1"
+    assert reset[1].key(bench) == "ck_0_d_1_rn_0_q_0"
+    assert len({state.key(bench) for state in states}) == 12
+
+
+def test_a_held_reset_keeps_only_the_states_of_its_level():
+    flop = Flop("CK", "D", "Q", reset="RN")
+    running = standby.states(Bench("flop", ["CK", "D", "RN"], flop, held={"RN": 1}))
+    assert len(running) == 8 and all(state.levels["RN"] == 1 for state in running)
+    held_low = standby.states(Bench("flop", ["CK", "D", "RN"], flop, held={"RN": 0}))
+    assert len(held_low) == 4 and all(state.stored == 0 for state in held_low)
+    # a held pin is not named
+    assert held_low[0].name(Bench("flop", ["CK", "D", "RN"], flop, held={"RN": 0})) == "CK=0 D=0 Q=0"
+
+
+def test_a_flop_whose_pins_are_not_the_benchs_inputs_fails():
+    with pytest.raises(StandbyError, match="RN is not an input"):
+        standby.states(Bench("flop", ["CK", "D"], Flop("CK", "D", "Q", reset="RN")))
+    with pytest.raises(StandbyError, match="CK is not an input"):
+        standby.states(Bench("flop", ["CLK", "D"], Flop("CK", "D", "Q")))
+    with pytest.raises(StandbyError, match="SE is neither clock, data nor reset"):
+        standby.states(Bench("flop", ["CK", "D", "SE"], Flop("CK", "D", "Q")))
+
+
+def test_a_reset_state_clocks_in_a_1_then_pulls_the_reset_low():
+    bench = standby.BENCHES["or_dfftgr_x1"]
+    state = standby.State({"CK": 0, "D": 0, "RN": 0}, stored=0)
+    data = standby.waveform(bench, "D", state)
+    reset = standby.waveform(bench, "RN", state)
+    clock = standby.waveform(bench, "CK", state)
+    assert data[0] == (0, 1) and data[1] == (standby.D_MOVES, 1) and data[-1][1] == 0
+    assert reset == [(0, 1), (standby.RESETS, 1), (standby.RESETS + standby.FAST, 0)]
+    # the reset falls after the capturing clock edge has settled, and before D moves
+    assert clock[2][0] < reset[1][0] < data[1][0]
+    running = standby.State({"CK": 0, "D": 1, "RN": 1}, stored=0)
+    assert [level for _, level in standby.waveform(bench, "RN", running)] == [1, 1, 1]
+    assert standby.waveform(bench, "D", running)[0] == (0, 0)
+
+
 def test_flop_waveforms_store_the_value_then_set_the_clock_and_data():
     bench = Bench("flop", ["CK", "D"], Flop("CK", "D", "Q"))
     state = standby.State({"CK": 0, "D": 1}, stored=0)
@@ -51,7 +100,8 @@ def test_combinational_states_are_entered_from_the_opposite_levels():
 
 
 def test_written_decks_equal_the_committed_ones(tmp_path):
-    for name in ["or_mux2_x1", "or_maj3_x1", "or_dfftg_x1", "or_tfilt_x1", "sg13g2_mux2_1", "sg13g2_dfrbp_1"]:
+    for name in ["or_mux2_x1", "or_maj3_x1", "or_dfftg_x1", "or_tfilt_x1", "or_dfftgr_x1", "sg13g2_mux2_1",
+                 "sg13g2_dfrbp_1"]:
         for path in standby.write_decks(standby.BENCHES[name], tmp_path):
             assert path.read_text() == (standby.DECKS / path.name).read_text(), path.name
 
@@ -121,6 +171,16 @@ def test_a_flop_state_that_loses_its_value_fails_just_past_a_tenth_of_the_supply
         standby.read_result(bench, *log_of(bench, totals, stored=lost))
     with pytest.raises(StandbyError, match="printed no stored value"):
         standby.read_result(bench, *log_of(bench, totals, stored=held[:7]))
+
+
+def test_a_reset_state_that_holds_a_1_fails():
+    bench = replace(standby.BENCHES["or_dfftgr_x1"], groups={})
+    totals = {state.key(bench): 100.0 for state in standby.states(bench)}
+    held = [0.02 if state.stored == 0 else 1.0 for state in standby.states(bench)]
+    standby.read_result(bench, *log_of(bench, totals, stored=held))
+    # the last state is in reset and must read 0
+    with pytest.raises(StandbyError, match="CK=1 D=1 RN=0 Q=0 lost its stored value"):
+        standby.read_result(bench, *log_of(bench, totals, stored=held[:-1] + [0.95]))
 
 
 def test_nodeset_lines_are_read_strictly():
