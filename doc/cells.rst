@@ -299,6 +299,24 @@ Q takes D at the rising edge of CK. D is buffered by an inverter (DN), so the pi
 
 Its setup, hold and pulse-width searches use the rule for every flip-flop below: a trial passes only when Q takes the right value and clock-to-Q stays within 10 % of its value with early, stable data at the same slews and with 1 fF on Q, the least load of the index. In the typical Liberty of ``make lib`` (2026-12-22), setup is 84 ps for a rising and 58 ps for a falling D, hold is -37 ps and 31 ps, and the least CK pulses are 130 ps high and 167 ps low, all with 18.6 ps edges. The kit's sg13g2_dfrbp_1 gives 112 ps and 115 ps of setup and -56 ps and -32 ps of hold at the same slews.
 
+or_dfftgr_x1
+------------
+
+Q takes D at the rising edge of CK, and Q = 0 while RN = 0. The circuit is or_dfftg_x1's with the master's forward inverter replaced by a NOR2, MB = !(M + R), and the slave's by a NAND2, SB = !(S * RB). R = !RN and RB = !R come from an inverter pair (0.30 um NMOS, 0.45 um PMOS), so the pin drives two gates only. While RN is low, MB is 0 and SB is 1 whatever CK does: Q falls in either clock phase. With CK low the slave's loop then holds the 0, with CK high the master's, so Q stays 0 after RN rises until the next CK edge. The NOR2's series PMOS are 0.70 um and the NAND2's series NMOS 0.60 um: two in series pull about as hard as one of half the width, 0.35 um against or_dfftg_x1's 0.45 um PMOS and 0.30 um, equal to its NMOS. It is 14.88 um wide (31 sites), 56.25 um2, with 32 transistors, against sg13g2_dfrbp_1's 13.92 um, 52.62 um2 and 34.
+
+The characteriser (``orvote.char.clear``) holds RN high in every run of or_dfftg_x1's set and adds the clear's own runs:
+
+- RN to Q: Q falls from a stored 1 as RN falls, on the 7 by 7 grid of RN slew and load, in each of the four side states of CK and D. The table takes the slowest state at each point, since the arc has no ``when``; its power is the mean.
+- Recovery: RN rises x before a CK edge that would capture D = 1. A trial passes when Q is past half the supply at 1.1 times the clock-to-Q of a release 1.5 ns early and near VDD at the end, the rule below.
+- Removal: RN rises x after that edge. A trial passes when Q stays below 10 % of the supply from the edge to the end. There is no Q edge to time, so the bound on a late Q becomes a bound on any rise of Q at all.
+- The least RN pulse: a low pulse x wide on RN clears a stored 1 with CK low and with CK high. A trial passes when Q is below half the supply at 1.1 times the RN-to-Q delay of a wide pulse and near 0 at the end. The Liberty takes the wider of the two clock levels at each RN slew.
+- Recovery and removal are 2 by 2 tables on the end points of the slew index, RN's slew first; the pulses are taken at both end slews. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result.
+- Leakage: the eight states of or_dfftg_x1 with RN = 1 and the four with RN = 0 and Q = 0, each entered by storing a 1 and then pulling RN low.
+
+In the Liberty of ``make lib`` (2026-12-23), with 18.6 ps edges, recovery is 69 ps at tt and 109 ps at ss, removal 29 ps and 45 ps, and the least RN pulse 188 ps and 313 ps; the kit's sg13g2_dfrbp_1 gives 120 ps and 201 ps of recovery, -103 ps and -171 ps of removal and 112 ps and 170 ps of pulse. With 2.5 ns edges on both pins, recovery falls to 27 ps at tt and removal rises to 104 ps, where the kit's are 375 ps and -363 ps. signoff's arcs check runs the cell at one grid point of each of these and 30 % short of it. ``tests/test_char.py`` runs the recovery, removal and pulse searches at tt with 18.6 ps edges and judges each result and the case 2 ps past it in a second deck with ngspice's own ``meas``.
+
+At the reference point CK to Q is 474/522 ps at tt, against or_dfftg_x1's 409/450 ps and the kit's 330/296 ps, and RN to Q is 406 ps against the kit's 371 ps. The worst standby state draws 313.0 pW at tt (CK = 1, D = 0, Q = 1) and 1946.0 pW at ss (CK = 1, D = 1, Q = 0), against the specification's 820 pW and 4000 pW and sg13g2_dfrbp_1's 592.3 pW and 3137.2 pW with RESET_B = 1 (``python -m orvote.leakage``, 2026-12-23).
+
 or_tfilt_x1
 -----------
 
@@ -753,7 +771,7 @@ Rules for parts not built yet
 -----------------------------
 
 Constraints of every flip-flop
-   A setup, hold, recovery or pulse-width trial passes only when the cell captures the right value and its clock-to-Q is at most 10 % above its value with early, stable data at the same slew and load. ``orvote.char`` applies this to or_dfftg_x1 already, and or_dfftgr_x1 takes it over for recovery and removal.
+   A setup, hold, recovery or pulse-width trial passes only when the cell captures the right value and its clock-to-Q is at most 10 % above its value with early, stable data at the same slew and load. ``orvote.char`` applies this to or_dfftg_x1 and or_dfftgr_x1, whose removal and RN pulse trials are given in its section above.
 
 or_tmrdff_x1
    A setup, hold or minimum pulse width trial passes only when the slave nodes of all three copies hold the right value, and the worst copy's limit is written to Liberty. A limit found at the voted Q would let one copy keep the old value for a cycle, in which a single strike on another copy flips Q.

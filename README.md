@@ -25,7 +25,7 @@ The project needs the machine's sign-off command `signoff`, together with ngspic
 | or_mux2n_x1 | X = S ? A1 : A0, NMOS-only pass gates | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; its pass node misses the 50 mV margin at ss, 1.08 V, -40 C (listed in `signoff/pending`); [datasheet](doc/datasheets/or_mux2n_x1.md) |
 | or_xor2_x1 | X = A ^ B | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_xor2_x1.md) |
 | or_maj3_x2 | as or_maj3_x1, twice the output drive | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its leakage and voter rows pass in `make test`; 1.50 times the kit mapping's delay at tt, against an aim of 1.2 (page "Cells"); [datasheet](doc/datasheets/or_maj3_x2.md) |
-| or_dfftgr_x1 | as or_dfftg_x1, Q = 0 while RN = 0 | not drawn |
+| or_dfftgr_x1 | as or_dfftg_x1, Q = 0 while RN = 0 | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, arcs (recovery, removal and the RN pulse included) and its leakage rows pass in `make test`; [datasheet](doc/datasheets/or_dfftgr_x1.md) |
 | or_tmrdff_x1 | Q = D at CK rise, triplicated with a voter | not drawn |
 | or_errdet_x1 | X = maj(A,B,C), ERR = !(A == B == C) | not drawn |
 
@@ -93,6 +93,16 @@ or_maj3_x1's floorplan with output inverters in two fingers and wider input, sec
 
 The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 lacks. CKN and CKP run as two Metal1 lines through the middle of the cell, and the nets that cross them go under in poly. On the extracted cell with 5 fF on Q, clock-to-Q was 244 ps (Q rising) and 302 ps (Q falling) at tt, and 398 ps and 494 ps at ss, against 181 ps and 199 ps at tt on the CDL without wiring (one-off ngspice runs of 2026-12-22). The Liberty below gives it at the kit's reference point. The largest wiring term is 1.6 fF between the two clock lines, which switch in opposite directions.
 
+### or_dfftgr_x1
+
+| figure | or_dfftgr_x1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| width | 14.88 um (31 sites) | 13.92 um (29 sites) |
+| area | 56.25 um2 | 52.62 um2 |
+| transistors | 32 | 34 |
+
+or_dfftg_x1 with its loops cleared through gates: the master's forward inverter is a NOR2 on R and the slave's a NAND2 on RB, where R = !RN and RB = !R come from an inverter pair, so RN drives gates only. While RN is low, MB is held at 0 and SB at 1 whatever CK does, so Q falls in either clock phase and stays 0 after RN rises until the next CK edge. The reset inverter pair and the two-input gates cost ten sites over or_dfftg_x1. The kit cell also has Q_N. In the typical Liberty at the reference point, CK to Q is 474/522 ps against the kit's 330/296 ps, and 65 to 72 ps slower than or_dfftg_x1. The NAND2's wider gates on S and the NOR2's two series PMOS that drive MB are the likely cause; no run has split that delay by stage. RN to Q is 406 ps against the kit's 371 ps. Recovery and removal with 18.6 ps edges are 69 ps and 29 ps (kit 120 ps and -103 ps), and the least RN pulse is 188 ps (kit 112 ps). The documentation page "Cells", section or_dfftgr_x1, gives the trials, and the datasheet every figure at tt and ss.
+
 ### or_tfilt_x1
 
 | figure | or_tfilt_x1 |
@@ -105,9 +115,9 @@ A glitch on A that ends before the four-inverter delay line has passed it never 
 
 ## Liberty
 
-`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For or_dfftg_x1 setup and hold are 2 by 2 tables on the end points of the slew index, and the least CK pulses are found at both end slews. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
+`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
 
-Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the typical Liberty of `make lib` on 2026-12-22, beside the kit's typical Liberty. Delays are rise/fall in ps, with the slowest pin given.
+Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the typical Liberty of `make lib` on 2026-12-22 (or_dfftgr_x1 on 2026-12-23), beside the kit's typical Liberty. Delays are rise/fall in ps, with the slowest pin given.
 
 | cell | slowest delay | input capacitance | leakage, mean / worst state | kit cell | its delay | its capacitance | its leakage |
 |---|---|---|---|---|---|---|---|
@@ -117,6 +127,7 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 | or_maj3_x2 | 500/553 (B to X, B to XN) | 2.4 to 14.7 fF | 454 / 487 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_dfftg_x1 | 409/450 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
+| or_dfftgr_x1 | 474/522 (CK to Q); 406 fall (RN to Q) | 1.7 to 1.9 fF | 281 / 313 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q); 371 fall (RESET_B to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
 | or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
 
 or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive four branch gates each besides their inverter, which is why their capacitance is high.
@@ -160,6 +171,7 @@ Results of `signoff run` on 2026-12-22 against the specification's limits:
 | leak_or_mux2n_x1_tt / _ss | 188.1 / 927.6 pW | 350 / 1900 pW |
 | leak_or_xor2_x1_tt / _ss | 169.5 / 916.7 pW | 250 / 1600 pW |
 | leak_or_maj3_x2_tt / _ss | 487.4 / 2441.8 pW | 550 / 3300 pW |
+| leak_or_dfftgr_x1_tt / _ss | 313.0 / 1946.0 pW | 820 / 4000 pW |
 | maj3_codes | 32 at tt and at ss | at least 32 |
 | maj3_x2_codes | 32 at tt and at ss | at least 32 |
 | tfilt_reject | 226 ps, the least of eight conditions (tt, 1.32 V, -40 C) | at least 150 ps |
@@ -179,16 +191,17 @@ The specification has no row for or_mux2n_x1's pass level, so `make test` runs i
 | or_maj3_x1 | 288.8 / 1335.1 | kit_maj3 | 486.0 / 2248.9 |
 | or_maj3_x2 | 487.4 / 2441.8 | kit_maj3 | 486.0 / 2248.9 |
 | or_dfftg_x1 | 243.6 / 1470.5 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
+| or_dfftgr_x1 | 313.0 / 1946.0 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
 
 In or_maj3_x1 the restorers draw 10 to 16 % of the standby power at tt and the output inverters 23 to 28 %; at ss the output inverters' share rises to 31 to 43 %. Each datasheet in `doc/datasheets/` (`make datasheets` writes them to `build/datasheets/`, and `make update-datasheets` copies them over) gives every state, the shares, area and delay beside the kit counterpart, and a picture of the layout.
 
-Five planted faults are tried by every `signoff run`, each a patch in `tests/faults/` that signoff applies to a copy: maj3_cut_layout (caught by lvs), dfftg_swap_d_ck (logic), maj3_cut_both (spec:maj3_codes, 24 of 32 right), tfilt_short_delay (spec:tfilt_reject, 131 ps) and mux2n_no_restorer (spec:leak_or_mux2n_x1_tt, 1404.5 pW against 350 pW). The design review lists all eight single cuts of the voter and the check that catches each.
+Six planted faults are tried by every `signoff run`, each a patch in `tests/faults/` that signoff applies to a copy: maj3_cut_layout (caught by lvs), dfftg_swap_d_ck (logic), dfftgr_swap_d_rn (logic), maj3_cut_both (spec:maj3_codes, 24 of 32 right), tfilt_short_delay (spec:tfilt_reject, 131 ps) and mux2n_no_restorer (spec:leak_or_mux2n_x1_tt, 1404.5 pW against 350 pW). The design review lists all eight single cuts of the voter and the check that catches each.
 
 ## Block
 
-`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is a mux (load ? d : voted bit) into an or_dfftg_x1, or_mux2_x1 in copies 0 and 1 and or_mux2n_x1 in copy 2, so that the copies do not all share one mux design, and the three copies of a bit meet in a voter, whose X is the output q and whose XN is qn: or_maj3_x2 for bits 0 and 1 and or_maj3_x1 for bits 2 and 3. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err is set when the copies differ at an edge and cleared by rst_n. Two or_xor2_x1 per bit compare copies 0 and 1 and copies 1 and 2, and Yosys maps the rest of the flag onto kit cells. So the block holds 8 or_mux2_x1, 4 or_mux2n_x1, 12 or_dfftg_x1, 2 or_maj3_x1, 2 or_maj3_x2, 8 or_xor2_x1 and 2 or_tfilt_x1.
+`make block` (part of `make`) places and routes `orvote_tmr4` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, in `build/block/`, and copies the final odb, GDS and netlist to where the `[routed]` section of `signoff/orvote.toml` reads them. It then runs `python -m orvote.block`, which prints the routed instances of each orvote cell and fails when their count differs from that of the elaborated design. `block/orvote_tmr4.v` is a 4-bit register held in three copies. Each copy of each bit is a mux (load ? d : voted bit) into an or_dfftg_x1, or_mux2_x1 in copies 0 and 1 and or_mux2n_x1 in copy 2, so that the copies do not all share one mux design, and the three copies of a bit meet in a voter, whose X is the output q and whose XN is qn: or_maj3_x2 for bits 0 and 1 and or_maj3_x1 for bits 2 and 3. When load is low every copy takes the voted bit back, so an upset copy is mended at the next edge. The pins load and rst_n each pass through an or_tfilt_x1, and a flag err, an or_dfftgr_x1, is set when the copies differ at an edge and cleared by rst_n. Two or_xor2_x1 per bit compare copies 0 and 1 and copies 1 and 2, and Yosys maps their OR onto kit cells. rst_n clears err at once, but its release reaches err through a synchroniser of two more or_dfftgr_x1 (D = 1, RN from the filter), so err's reset ends two clock edges after rst_n rises and OpenSTA times it as a recovery and removal path from a flip-flop. So the block holds 8 or_mux2_x1, 4 or_mux2n_x1, 12 or_dfftg_x1, 3 or_dfftgr_x1, 2 or_maj3_x1, 2 or_maj3_x2, 8 or_xor2_x1 and 2 or_tfilt_x1.
 
-`block/config.mk` adds the committed LEF and Liberty and the built GDS of the seven drawn cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS. `make block` starts from an empty `build/block`, because the flow keeps its KLayout technology file, with its list of LEF files, from the run before: after or_mux2n_x1 was added, a rerun merged it as an empty dummy macro, placed its flipped instances a row too low, and signoff's routed check found NWell errors and VDD shorted to VSS.
+`block/config.mk` adds the committed LEF and Liberty and the built GDS of the eight drawn cells through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform takes its Liberty list from its typical files, so the typical Liberty also goes into ADDITIONAL_TYP_LIBS and the slow one into ADDITIONAL_SLOW_LIBS. The orvote cells are marked dont_use, so that ABC and dfflibmap map only the glue, and Yosys keeps the written instances because it reads Liberty cells as black boxes. The flow's own `make lvs` is not used: signoff's routed check runs DRC and LVS on the final GDS. `make block` starts from an empty `build/block`, because the flow keeps its KLayout technology file, with its list of LEF files, from the run before: after or_mux2n_x1 was added, a rerun merged it as an empty dummy macro, placed its flipped instances a row too low, and signoff's routed check found NWell errors and VDD shorted to VSS.
 
 **A flow removes or_tfilt_x1 unless its instances are dont_touch.** Its Liberty function is X = A, so OpenROAD's resizer takes it for a buffer. In the first run of this block both filters were gone from the final netlist, and rst_n reached the flag's reset through a plain buffer. A run of the same configuration without the hook below logged "Removed 2 buffers" (RSZ-0026) at global placement, and `orvote.block` failed it with "or_tfilt_x1: 2 written, 0 routed". `block/keep_filters.tcl` runs after synthesis (POST_SYNTH_TCL): it joins the supply pins of every or_tfilt_x1 to VDD and VSS and then sets dont_touch on them. The supply pins must be joined first, because a dont_touch instance takes no later connection: in the second run signoff's LVS found the two filters' supplies unconnected in the netlist. Any flow that uses or_tfilt_x1 needs the same two steps.
 
@@ -197,14 +210,15 @@ Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SE
 | figure | value |
 |---|---|
 | flow time | 81 s on 8 cores for the whole of `make block` (the run before or_maj3_x2 joined); 52 s on 2 cores (pinned with taskset) for the flow alone, Verilog to final GDS, before the three newer cells joined the block |
-| instances | 61 (38 orvote, 23 kit: glue, port and clock buffers), and 686 fill and decap cells |
+| instances | 66 (41 orvote, 25 kit: glue, a tie cell, port and clock buffers), and 674 fill and decap cells (run of 2026-12-23, with or_dfftgr_x1) |
 | core | 99.84 um by 94.50 um, 9,435 um2, in a 140 um by 140 um die |
-| cell area and utilisation | 1,571 um2, 17 % |
-| worst setup slack at tt, 5 ns clock | 2.74 ns in the flow's report; worst hold slack 0.33 ns from OpenSTA on the final odb and SPEF |
-| worst setup and hold slack at ss | 1.92 ns and 0.53 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files |
+| cell area and utilisation | 1,729 um2, 18 % (2026-12-23) |
+| worst setup slack at tt, 5 ns clock | 2.73 ns in the flow's report and from OpenSTA on the final odb and SPEF; worst hold slack 0.26 ns (2026-12-23) |
+| worst setup and hold slack at ss | 1.89 ns and 0.44 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files (2026-12-23) |
+| err's reset from the synchroniser | recovery slack 4.64 ns at tt and 4.41 ns at ss, removal slack 0.26 ns and 0.44 ns (OpenSTA as above); the first synchroniser flop's recovery from the rst_n port, 3.77 ns at tt |
 | routing | no DRC error left by the router, no antenna violation found by the global router |
 
-signoff's routed check passes drc and lvs and its uses/ items for the seven drawn cells; the items of the three cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err and its clear. The same bench must fail on two broken copies of the RTL.
+signoff's routed check passes drc and lvs and its uses/ items for the eight drawn cells; the items of the two cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err, its clear, and that err stays clear through the two edges after rst_n rises. The same bench must fail on two broken copies of the RTL.
 
 ## Layout back ends
 
