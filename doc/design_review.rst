@@ -117,12 +117,42 @@ These four cases come from the issue "Cases from a second review of the plan", w
      - A passing setup, hold or recovery trial has no bound on clock-to-Q. The written constraint can then sit where the flop is close to metastable and clock-to-Q is far longer than the table gives.
      - high
      - A trial passes only with the right capture and a clock-to-Q at most 10 % above its value for early, stable data at the same slew and load.
-     - ``orvote.char`` applies the bound to every setup, hold and pulse-width trial of or_dfftg_x1, with the load at the index's least value (1 fF). The test ``test_setup_sits_at_the_clock_to_q_bound_of_the_drawn_flop`` checks with a second deck that clock-to-Q is within the bound at the written setup and past it, or the capture wrong, 2 ps earlier. The signoff arcs check found the cell working at each written setup and hold and disturbed 30 % short of it (run of 2026-12-22).
+     - ``orvote.char`` applies the bound to every setup, hold and pulse-width trial of or_dfftg_x1, with the load at the index's least value (1 fF). The test ``test_setup_sits_at_the_clock_to_q_bound_of_the_drawn_flop`` checks with a second deck that clock-to-Q is within the bound at the written setup and past it, or the capture wrong, 2 ps earlier. The signoff arcs check found the cell working at each written setup and hold and disturbed 30 % short of it (run of 2026-12-22). or_dfftgr_x1's recovery and RN pulse trials take the same bound, and its removal trial lets Q rise by no more than 10 % of the supply (page "Cells", section or_dfftgr_x1); ``test_recovery_and_removal_of_the_drawn_flop_hold_at_their_bounds`` and ``test_least_clear_pulse_of_the_drawn_flop`` check each at tt with a second deck, and the signoff arcs check found the cell working at its recovery, removal and RN pulse and disturbed 30 % short of them at tt and ss (scratch run of 2026-12-23 on or_dfftgr_x1 alone).
    * - S4
      - The NMOS-only mux is sized at ss and 125 C, but the passed 1 is lowest when cold, because Vtn rises by about 0.7 mV/K (some 115 mV from 125 C to -40 C) while the trip of an NMOS-heavy inverter does not fall with it. The 50 mV margin can therefore turn negative at ss, 1.08 V, -40 C.
      - medium
      - The rule of 50 mV at 200 ps also applies at ss, 1.08 V, -40 C, and the extracted mux's delay is benched there.
      - The same bench at ss, 1.08 V, -40 C: the least margin is -15.2 mV (trip 0.4995 V) and the worst delay 1917 ps against 253 ps (run of 2026-12-22), so the case holds as predicted. The miss stays open in ``signoff/pending`` as ``case:mux2n_cold_pass_level`` with its value, and the bench fails a miss that is not listed there. ``python -m orvote.studies.mux2n_sizing --pass-level`` sweeps 54 schematic sizes of T0/T1, MN_X and MP_X and reads every lifting edge: none reaches 50 mV at ss, 1.08 V, -40 C, the best is 15.1 mV at 722 ps rising at tt against 561 ps drawn (run started on 2026-12-22). Its tests in ``tests/test_mux2n_sizing.py`` check the 200 ps read-out against an RC by hand.
+
+Review of or_dfftgr_x1
+----------------------
+
+or_dfftgr_x1, the characteriser's clear trials and the block's reset synchroniser were read by one reviewer with no part in them, who ran ngspice on the extracted cell and Icarus Verilog on copies of the block. The cases below are that review's, with what was done about each. It found no fault in the removal trial's bound (at the first passing release Q peaks at 4 mV), no second metastable window between the written recovery and removal, and no state missing from the leakage bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - An RN pulse of the least width that holds a CK rise can leave a stored 1 in place, though RN rises later than the removal after that edge. The slave node S was cleared only through the weak feedback TG, so at the CK rise it was still high, pulled MB up through the slave TG, and the master took D when R fell. At tt with 18.6 ps edges a 188 ps pulse failed with RN rising 28 to 76 ps and 116 ps or more after CK. The removal and pulse trials never start from a stored 1 with a CK rise inside the pulse, so neither they nor signoff's arcs check see it.
+     - high
+     - MN_SC (0.22 um) pulls S to VSS while R is high, so the slave is cleared in either clock phase at once. With it added to the extracted netlist, the same sweep cleared Q for every release after the removal, at tt (188 ps pulse) and at ss (313 ps pulse).
+     - ``test_least_clear_pulse_clears_with_a_clock_rise_inside_it`` at tt and ss, on the extracted cell and the committed Liberty: a stored 1, an RN pulse of the written least width, and RN's rise swept in 10 ps steps from the removal plus 2 ps to 50 ps past the width after the CK rise. It failed on the cell without MN_SC (13 releases kept Q at 1 at tt).
+   * - C2
+     - The block's bench passed with err's reset taken straight from the filter, with one synchroniser stage and with the flag's old RTL: nothing upset a copy while err was still held.
+     - medium
+     - The bench upsets copy 0 before each of the two edges after rst_n rises and expects err to stay clear at both.
+     - ``tests/test_block.py``: the bench passes on the RTL and the routed netlist, and fails on a copy whose err takes its reset from the filter. The reviewer's copies with one and three stages and with the old RTL failed it as well.
+   * - C3
+     - The SDC gives rst_n an input delay like any data input, so the synchroniser's first flops get recovery checks from the port (3.77 ns of slack at tt) that mean nothing for an asynchronous release.
+     - low
+     - None: the release of rst_n is left bounded, as a block's sign-off asks of every input, and the SDC says that the check holds only for a release in step with clk. err's own release is timed from the second synchroniser flop.
+     - ``block/orvote_tmr4.sdc``; OpenSTA on the final odb and SPEF gives err's recovery and removal slack from u_rst_s2.
 
 Review of the short delay line
 ------------------------------

@@ -133,3 +133,13 @@ def test_netlist_without_orvote_cells_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         block.instance_counts(tmp_path / "6_final.v")
+
+
+def test_bench_fails_when_err_is_released_with_rst_n(tmp_path):
+    # err's reset taken straight from the filter, so its release is no longer two edges late
+    broken = tmp_path / "orvote_tmr4.v"
+    text = RTL.read_text()
+    wrong = text.replace(".RN(rst_s2)", ".RN(rst_nf)")
+    assert wrong != text
+    broken.write_text(wrong)
+    assert bench(tmp_path, broken).startswith("tb_orvote_tmr4: fail")

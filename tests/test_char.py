@@ -411,3 +411,49 @@ def test_least_clear_pulse_of_the_drawn_flop(pool, clock_level):
     assert wide[0] < 0.12 and 0.05e-9 < wide[1] < 1e-9
     assert at_width[0] < 0.12 and at_width[1] <= 1.1 * wide[1] * 1.002
     assert narrow[0] > 0.12 or narrow[1] > 1.1 * wide[1]
+
+
+def liberty_figure(corner, pin, timing_type, table):
+    """The first value of one constraint table of or_dfftgr_x1 in the committed Liberty, in s."""
+    from liberty.parser import parse_liberty
+
+    text = open(f"lib/orvote_{corner}.lib").read()
+    library = parse_liberty(text.split("\n", 1)[1])
+    cell = next(c for c in library.get_groups("cell") if c.args[0] == "or_dfftgr_x1")
+    found = [t for p in cell.get_groups("pin") if p.args[0] == pin for t in p.get_groups("timing")
+             if str(t["timing_type"]) == timing_type]
+    assert len(found) == 1, f"{pin} {timing_type}: {len(found)} arcs"
+    return float(np.atleast_2d(found[0].get_group(table).get_array("values"))[0, 0]) * 1e-9
+
+
+@needs_ngspice
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_least_clear_pulse_clears_with_a_clock_rise_inside_it(pool, corner_name):
+    """A stored 1 is cleared by an RN pulse of the Liberty's least width wherever a CK rise falls
+    inside it, so long as RN rises at least the removal after that edge: RN's rise is swept from
+    the removal plus 2 ps to 50 ps past the pulse's own width after the edge, with 18.6 ps edges."""
+    from orvote.char import flop
+    from orvote.char.spice import echoed
+
+    corner = corners(__import__("pathlib").Path("signoff/orvote.limits.toml"))[corner_name]
+    netlist = dfftgr_netlist()
+    width = liberty_figure(corner_name, "RN", "min_pulse_width", "fall_constraint")
+    removal = liberty_figure(corner_name, "RN", "removal_rising", "rise_constraint")
+    vdd, ramp, tc = corner.vdd, 0.0186e-9 / 0.6, 3e-9
+    lines = flop.circuit(CELLS["or_dfftgr_x1"], netlist, corner, "clear across a clock rise", 0.001)
+    ck = flop.preamble_clock(vdd) + [(tc - ramp / 2, 0), (tc + ramp / 2, vdd), (8e-9, vdd)]
+    lines += [".control", f"alter @vck[pwl] = {decks.pwl(ck)}", f"alter @vd[pwl] = {decks.pwl([(0, vdd), (8e-9, vdd)])}"]
+    rises = np.arange(removal + 2e-12, width + 50e-12, 10e-12)
+    for k, rise in enumerate(rises):
+        fall = tc + rise - width
+        rn = [(0, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0), (tc + rise - ramp / 2, 0),
+              (tc + rise + ramp / 2, vdd), (8e-9, vdd)]
+        lines += [f"alter @vrn[pwl] = {decks.pwl(rn)}", "tran 1p 7n 0 10p", "meas tran before find v(q) at=2.5n",
+                  "meas tran end find v(q) at=6.9n", f"echo @case {k} $&before $&end", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    _, log = pool.run("straddle", "\n".join(lines), "case", len(rises))
+    cases = {int(w[0]): (float(w[1]), float(w[2])) for w in echoed(log, "case")}
+    assert len(cases) == len(rises)
+    assert all(before > 0.9 * vdd for before, _ in cases.values())
+    kept = [f"{rises[k] * 1e12:.0f} ps" for k, (_, end) in sorted(cases.items()) if end > 0.1 * vdd]
+    assert not kept, f"Q kept its 1 with RN rising {', '.join(kept)} after CK"

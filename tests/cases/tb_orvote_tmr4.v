@@ -65,9 +65,13 @@ module tb_orvote_tmr4;
             #5;
             expect(4'b1010, 1'b0, "err cleared by rst_n");
             rst_n = 1'b1;
-            // the reset synchroniser releases err at the second edge
-            @(posedge clk); @(posedge clk); @(negedge clk);
-            expect(4'b1010, 1'b0, "err still clear after rst_n");
+            // an upset before each of the two edges after rst_n rises is not recorded
+            `COPY0 = ~`COPY0;
+            @(posedge clk); @(negedge clk);
+            expect(4'b1010, 1'b0, "err held clear at the first edge after rst_n");
+            `COPY0 = ~`COPY0;
+            @(posedge clk); @(negedge clk);
+            expect(4'b1010, 1'b0, "err held clear at the second edge after rst_n");
         end
         load = 1'b1;
         @(posedge clk); @(negedge clk);

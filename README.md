@@ -141,10 +141,12 @@ or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, who
 | or_dfftg_x1, tables and leakage | tt / ss | 9 / 9 | 93 / 93 | 38 / 30 |
 | or_dfftg_x1, constraint searches | tt / ss | 20 / 20 | 296 / 296 | 77 / 68 |
 | or_tfilt_x1 | tt / ss | 2 / 2 | 50 / 50 | 14 / 9 |
+| or_dfftgr_x1, tables and leakage | tt / ss | 17 / 17 | 317 / 317 | 160 / 141 |
+| or_dfftgr_x1, constraint searches | tt / ss | 32 / 32 | 472 / 472 | 245 / 160 |
 
-or_mux2n_x1, added later, took 13 / 13 runs, 337 / 337 analyses and 32 / 27 simulator seconds at tt / ss in a run on 8 workers (84 s in all for the five cells, 2026-12-22); the two-core figures above are from before it was drawn.
+or_dfftgr_x1's rows come from `python -m orvote.char or_dfftgr_x1 --workers 2` pinned to two cores on 2026-12-23, which took 355 s for both corners. Its searches are recovery and removal on 2 by 2 tables, the least RN pulse at two clock levels and two slews, and or_dfftg_x1's setup, hold and CK pulses with RN held high. or_mux2n_x1, added later, took 13 / 13 runs, 337 / 337 analyses and 32 / 27 simulator seconds at tt / ss in a run on 8 workers (84 s in all for the five cells, 2026-12-22); the two-core figures above are from before it was drawn.
 
-The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells.
+The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells, before or_dfftgr_x1. Its tables add about 2.5 minutes and its searches about 3.4 minutes, so the searches of the two flip-flops take about 4.6 of the 5 minutes, with or_tmrdff_x1 still to come.
 
 ## Benches
 
