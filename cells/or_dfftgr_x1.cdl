@@ -38,6 +38,8 @@ MN_SF SF SB VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 MP_SF SF SB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 MN_SFT S CKN SF VSS sg13_lv_nmos w=0.22u l=0.13u
 MP_SFT S CKP SF VDD sg13_lv_pmos w=0.30u l=0.13u
+* S cleared while R = 1
+MN_SC S R VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 * output inverter
 MN_Q Q SB VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 MP_Q Q SB VDD VDD sg13_lv_pmos w=0.80u l=0.13u

@@ -302,20 +302,20 @@ Its setup, hold and pulse-width searches use the rule for every flip-flop below:
 or_dfftgr_x1
 ------------
 
-Q takes D at the rising edge of CK, and Q = 0 while RN = 0. The circuit is or_dfftg_x1's with the master's forward inverter replaced by a NOR2, MB = !(M + R), and the slave's by a NAND2, SB = !(S * RB). R = !RN and RB = !R come from an inverter pair (0.30 um NMOS, 0.45 um PMOS), so the pin drives two gates only. While RN is low, MB is 0 and SB is 1 whatever CK does: Q falls in either clock phase. With CK low the slave's loop then holds the 0, with CK high the master's, so Q stays 0 after RN rises until the next CK edge. The NOR2's series PMOS are 0.70 um and the NAND2's series NMOS 0.60 um: two in series pull about as hard as one of half the width, 0.35 um against or_dfftg_x1's 0.45 um PMOS and 0.30 um, equal to its NMOS. It is 14.88 um wide (31 sites), 56.25 um2, with 32 transistors, against sg13g2_dfrbp_1's 13.92 um, 52.62 um2 and 34.
+Q takes D at the rising edge of CK, and Q = 0 while RN = 0. The circuit is or_dfftg_x1's with the master's forward inverter replaced by a NOR2, MB = !(M + R), and the slave's by a NAND2, SB = !(S * RB). R = !RN and RB = !R come from an inverter pair (0.30 um NMOS, 0.45 um PMOS), so the pin drives two gates only. While RN is low, MB is 0 and SB is 1 whatever CK does: Q falls in either clock phase. With CK low the slave's loop then holds the 0, with CK high the master's, so Q stays 0 after RN rises until the next CK edge. MN_SC, a 0.22 um NMOS from S to VSS gated by R, clears the slave node at once in either phase. The first drawing had no such device: S was cleared only through the slave's feedback TG, so an RN pulse of the least width with a CK rise inside it could leave a stored 1 in place, because at the rise S was still high and pulled MB up through the slave TG, and the master took D when R fell (the design review, case C1). MN_SC never fights another device: while R is high, MB is 0 and the slave's feedback drives S to 0 as well. The NOR2's series PMOS are 0.70 um and the NAND2's series NMOS 0.60 um: two in series pull about as hard as one of half the width, 0.35 um against or_dfftg_x1's 0.45 um PMOS and 0.30 um, equal to its NMOS. It is 14.88 um wide (31 sites), 56.25 um2, with 33 transistors, against sg13g2_dfrbp_1's 13.92 um, 52.62 um2 and 34.
 
 The characteriser (``orvote.char.clear``) holds RN high in every run of or_dfftg_x1's set and adds the clear's own runs:
 
 - RN to Q: Q falls from a stored 1 as RN falls, on the 7 by 7 grid of RN slew and load, in each of the four side states of CK and D. The table takes the slowest state at each point, since the arc has no ``when``; its power is the mean.
 - Recovery: RN rises x before a CK edge that would capture D = 1. A trial passes when Q is past half the supply at 1.1 times the clock-to-Q of a release 1.5 ns early and near VDD at the end, the rule below.
 - Removal: RN rises x after that edge. A trial passes when Q stays below 10 % of the supply from the edge to the end. There is no Q edge to time, so the bound on a late Q becomes a bound on any rise of Q at all.
-- The least RN pulse: a low pulse x wide on RN clears a stored 1 with CK low and with CK high. A trial passes when Q is below half the supply at 1.1 times the RN-to-Q delay of a wide pulse and near 0 at the end. The Liberty takes the wider of the two clock levels at each RN slew.
-- Recovery and removal are 2 by 2 tables on the end points of the slew index, RN's slew first; the pulses are taken at both end slews. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result.
+- The least RN pulse: a low pulse x wide on RN clears a stored 1 with CK low throughout, with CK high throughout, and with a CK rise inside it at each of eight moments spread from the removal plus 2 ps before RN's rise to RN's fall, with D = 1. With CK still, a trial passes when Q is below half the supply at 1.1 times the RN-to-Q delay of a wide pulse at that clock level and near 0 at the end; with a CK rise inside, when Q is near 0 at the end. It is searched after the removal, at both RN slews with CK's fastest edge. At the removal itself a release is 1 ps from failing its own search, and after a pulse rather than a long clear it failed, hence the 2 ps.
+- Recovery and removal are 2 by 2 tables on the end points of the slew index, RN's slew first; the pulse is taken at both end slews. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result.
 - Leakage: the eight states of or_dfftg_x1 with RN = 1 and the four with RN = 0 and Q = 0, each entered by storing a 1 and then pulling RN low.
 
-In the Liberty of ``make lib`` (2026-12-23), with 18.6 ps edges, recovery is 69 ps at tt and 109 ps at ss, removal 29 ps and 45 ps, and the least RN pulse 188 ps and 313 ps; the kit's sg13g2_dfrbp_1 gives 120 ps and 201 ps of recovery, -103 ps and -171 ps of removal and 112 ps and 170 ps of pulse. With 2.5 ns edges on both pins, recovery falls to 27 ps at tt and removal rises to 104 ps, where the kit's are 375 ps and -363 ps. signoff's arcs check runs the cell at one grid point of each of these and 30 % short of it. ``tests/test_char.py`` runs the recovery, removal and pulse searches at tt with 18.6 ps edges and judges each result and the case 2 ps past it in a second deck with ngspice's own ``meas``.
+In the Liberty of ``make lib`` (2026-12-23), with 18.6 ps edges, recovery is 61 ps at tt and 97 ps at ss, removal 31 ps and 49 ps, and the least RN pulse 186 ps and 308 ps; the kit's sg13g2_dfrbp_1 gives 120 ps and 201 ps of recovery, -103 ps and -171 ps of removal and 112 ps and 170 ps of pulse. With 2.5 ns edges on both pins, recovery falls to -5 ps at tt and removal rises to 106 ps, where the kit's are 375 ps and -363 ps. signoff's arcs check runs the cell at one grid point of each of these and 30 % short of it. ``tests/test_char.py`` runs the recovery, removal and pulse searches at tt with 18.6 ps edges and judges each result and the case 2 ps past it in a second deck with ngspice's own ``meas``. A further test sweeps a CK rise through a pulse of the written least width in 10 ps steps at tt and ss, finer than the characteriser's eight moments, and expects the stored 1 cleared at every step.
 
-At the reference point CK to Q is 474/522 ps at tt, against or_dfftg_x1's 409/450 ps and the kit's 330/296 ps, and RN to Q is 406 ps against the kit's 371 ps. The worst standby state draws 313.0 pW at tt (CK = 1, D = 0, Q = 1) and 1946.0 pW at ss (CK = 1, D = 1, Q = 0), against the specification's 820 pW and 4000 pW and sg13g2_dfrbp_1's 592.3 pW and 3137.2 pW with RESET_B = 1 (``python -m orvote.leakage``, 2026-12-23).
+At the reference point CK to Q is 499/532 ps at tt, against or_dfftg_x1's 409/450 ps and the kit's 330/296 ps, and RN to Q is 392 ps against the kit's 371 ps. The first drawing, without MN_SC, gave 474/522 ps and 406 ps. The worst standby state draws 317.2 pW at tt (CK = 1, D = 0, Q = 1) and 1946.0 pW at ss (CK = 1, D = 1, Q = 0), against the specification's 820 pW and 4000 pW and sg13g2_dfrbp_1's 592.3 pW and 3137.2 pW with RESET_B = 1 (``python -m orvote.leakage``, 2026-12-23).
 
 or_tfilt_x1
 -----------

@@ -141,8 +141,8 @@ or_dfftgr_x1, the characteriser's clear trials and the block's reset synchronise
    * - C1
      - An RN pulse of the least width that holds a CK rise can leave a stored 1 in place, though RN rises later than the removal after that edge. The slave node S was cleared only through the weak feedback TG, so at the CK rise it was still high, pulled MB up through the slave TG, and the master took D when R fell. At tt with 18.6 ps edges a 188 ps pulse failed with RN rising 28 to 76 ps and 116 ps or more after CK. The removal and pulse trials never start from a stored 1 with a CK rise inside the pulse, so neither they nor signoff's arcs check see it.
      - high
-     - MN_SC (0.22 um) pulls S to VSS while R is high, so the slave is cleared in either clock phase at once. With it added to the extracted netlist, the same sweep cleared Q for every release after the removal, at tt (188 ps pulse) and at ss (313 ps pulse).
-     - ``test_least_clear_pulse_clears_with_a_clock_rise_inside_it`` at tt and ss, on the extracted cell and the committed Liberty: a stored 1, an RN pulse of the written least width, and RN's rise swept in 10 ps steps from the removal plus 2 ps to 50 ps past the width after the CK rise. It failed on the cell without MN_SC (13 releases kept Q at 1 at tt).
+     - Two changes. MN_SC (0.22 um) pulls S to VSS while R is high, so the slave is cleared in either clock phase without waiting for its feedback; with it, the sweep cleared Q for every release after the removal with the old pulse widths (188 ps at tt, 313 ps at ss). The cell's pulse with CK still then fell to 148 ps at tt, and a pulse that short failed again with a CK rise inside it, because the clear had not reached S at the rise. So the pulse trial itself now puts a CK rise inside the pulse at eight moments from the removal plus 2 ps before RN's rise to RN's fall, besides CK low and CK high throughout, and the least width that passes them all is written (page "Cells", section or_dfftgr_x1).
+     - ``test_least_clear_pulse_clears_with_a_clock_rise_inside_it`` at tt and ss, on the extracted cell and the committed Liberty: a stored 1, an RN pulse of the written least width, and RN's rise swept in 10 ps steps from the removal plus 2 ps to 50 ps past the width after the CK rise. It failed on the cell without MN_SC (13 releases kept Q at 1 at tt) and on the cell with it and a pulse found with CK still (14 releases at tt, 23 at ss). ``test_least_clear_pulse_of_the_drawn_flop`` checks the search's own moments at the width found and 2 ps short of it.
    * - C2
      - The block's bench passed with err's reset taken straight from the filter, with one synchroniser stage and with the flag's old RTL: nothing upset a copy while err was still held.
      - medium
@@ -152,7 +152,7 @@ or_dfftgr_x1, the characteriser's clear trials and the block's reset synchronise
      - The SDC gives rst_n an input delay like any data input, so the synchroniser's first flops get recovery checks from the port (3.77 ns of slack at tt) that mean nothing for an asynchronous release.
      - low
      - None: the release of rst_n is left bounded, as a block's sign-off asks of every input, and the SDC says that the check holds only for a release in step with clk. err's own release is timed from the second synchroniser flop.
-     - ``block/orvote_tmr4.sdc``; OpenSTA on the final odb and SPEF gives err's recovery and removal slack from u_rst_s2.
+     - ``block/orvote_tmr4.sdc``; OpenSTA on the final odb and SPEF gives err's recovery and removal slack from u_rst_s2 (4.63 ns and 0.28 ns at tt, run of 2026-12-23).
 
 Review of the short delay line
 ------------------------------

@@ -303,15 +303,14 @@ def clear_results(delays, pulses):
     passive = {key: np.ones(2) for key in ("rise", "fall", "charge_rise", "charge_fall")}
     searches = {("recovery", "rise"): {key: 0.1e-9 for key in [(0, 0), (0, 1), (1, 0), (1, 1)]},
                 ("removal", "rise"): {key: 0.05e-9 for key in [(0, 0), (0, 1), (1, 0), (1, 1)]}}
-    for ck, width in enumerate(pulses):
-        searches[("pulse", f"ck{ck}")] = {(0, 0): width, (1, 0): 2 * width}
+    searches[("pulse", "rise")] = {(0, 0): pulses[0], (1, 0): pulses[1]}
     return grid, clears, {key: passive for key in clear.passive_keys()}, searches
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_clear_takes_the_slowest_side_and_the_wider_pulse(order):
+def test_clear_takes_the_slowest_side_and_each_pulse_at_its_slew(order):
     flip = CELLS["or_dfftgr_x1"]
-    grid, clears, passives, searches = clear_results([0.3, 0.5, 0.2, 0.4][::order], [0.1e-9, 0.15e-9][::order])
+    grid, clears, passives, searches = clear_results([0.3, 0.5, 0.2, 0.4][::order], [0.15e-9, 0.3e-9])
     base = liberty.Cell(flip.name, 1.0, {"x": 1.0}, [liberty.Pin("Q", "output", function="IQ")])
     cell = clear.assemble(flip, base, clears, passives, searches, grid)
     q = next(pin for pin in cell.pins if pin.name == "Q")
@@ -381,36 +380,54 @@ def test_recovery_and_removal_of_the_drawn_flop_hold_at_their_bounds(pool):
 
 
 @needs_ngspice
-@pytest.mark.parametrize("clock_level", [0, 1])
-def test_least_clear_pulse_of_the_drawn_flop(pool, clock_level):
-    """An RN pulse of the width found clears the stored 1 for good; 2 ps narrower, Q is 1 at the end
-    or falls more than 10 % later than after a wide pulse. A second deck judges both."""
+def test_least_clear_pulse_of_the_drawn_flop(pool):
+    """An RN pulse of the width found clears the stored 1 for good with CK low, with CK high and
+    with a CK rise at each of the characteriser's moments inside it; 2 ps narrower, one of these
+    keeps Q at 1 or, with CK still, clears it more than 10 % later than a wide pulse does. A
+    second deck with ngspice's meas judges both widths."""
     from orvote.char import flop
     from orvote.char.spice import echoed
 
     netlist = dfftgr_netlist()
     slew, load = 0.0186, 0.001
-    deck = clear.constraint_deck(CELLS["or_dfftgr_x1"], netlist, TT, "pulse", f"ck{clock_level}", slew, slew,
-                                 load, 0.02e-9, 0.5e-9, "pulse", 40)
+    removal = liberty_figure("tt", "RN", "removal_rising", "rise_constraint")
+    deck = clear.pulse_deck(CELLS["or_dfftgr_x1"], netlist, TT, slew, slew, load, removal,
+                            0.02e-9, 0.5e-9, "pulse", 40)
     _, log = pool.run("pulse", deck, "case", 0)
     width, _ = read_search(log)
 
     ramp, start = slew * 1e-9 / 0.6, 2e-9
     lines = flop.circuit(CELLS["or_dfftgr_x1"], netlist, TT, "pulse case", load)
-    lines += [".control", f"alter @vck[pwl] = {decks.pwl(flop.preamble_clock(1.2, bool(clock_level)))}",
-              f"alter @vd[pwl] = {decks.pwl([(0, 1.2), (6e-9, 1.2)])}"]
-    for k, x in enumerate((1e-9, width, width - 2e-12)):
-        rn = [(0, 1.2), (start, 1.2), (start + ramp, 0), (start + x, 0), (start + x + ramp, 1.2), (6e-9, 1.2)]
-        lines += [f"alter @vrn[pwl] = {decks.pwl(rn)}", "tran 1p 5n 0 5p",
-                  "meas tran end find v(q) at=4.9n", "meas tran low min v(q) from=2n to=4.9n", "let tq = 0",
-                  "if low lt 0.6", f"  meas tran tq when v(q)=0.6 fall=1 td={start:.6g}", "end",
-                  f"echo @case {k} $&end $&tq", "destroy all"]
+    lines += [".control", f"alter @vd[pwl] = {decks.pwl([(0, 1.2), (8e-9, 1.2)])}"]
+    runs = []
+    for x in (1e-9, width, width - 2e-12):
+        earliest = removal + clear.SLACK
+        inside = [earliest + (x - earliest) * k / (clear.INSIDE - 1) for k in range(clear.INSIDE)]
+        runs.append([(level, None) for level in (0, 1)] + [(None, b) for b in inside])
+    k = 0
+    for x, run in zip((1e-9, width, width - 2e-12), runs):
+        rn = [(0, 1.2), (start, 1.2), (start + ramp, 0), (start + x, 0), (start + x + ramp, 1.2), (8e-9, 1.2)]
+        for level, b in run:
+            if b is None:
+                ck = flop.preamble_clock(1.2, bool(level)) + [(8e-9, 1.2 * level)]
+            else:
+                rise = start + ramp / 2 + x - b
+                ck = flop.preamble_clock(1.2) + [(rise - ramp / 2, 0), (rise + ramp / 2, 1.2), (8e-9, 1.2)]
+            lines += [f"alter @vck[pwl] = {decks.pwl(ck)}", f"alter @vrn[pwl] = {decks.pwl(rn)}", "tran 1p 6n 0 5p",
+                      "meas tran end find v(q) at=5.9n", "meas tran low min v(q) from=2n to=5.9n", "let tq = 0",
+                      "if low lt 0.6", f"  meas tran tq when v(q)=0.6 fall=1 td={start:.6g}", "end",
+                      f"echo @case {k} $&end $&tq", "destroy all"]
+            k += 1
     lines += ["quit", ".endc", ".end", ""]
-    _, log = pool.run("second", "\n".join(lines), "case", 3)
-    wide, at_width, narrow = ((float(w[1]), float(w[2]) - start - ramp / 2) for w in echoed(log, "case"))
-    assert wide[0] < 0.12 and 0.05e-9 < wide[1] < 1e-9
-    assert at_width[0] < 0.12 and at_width[1] <= 1.1 * wide[1] * 1.002
-    assert narrow[0] > 0.12 or narrow[1] > 1.1 * wide[1]
+    _, log = pool.run("second", "\n".join(lines), "case", k)
+    found = [(float(w[1]), float(w[2]) - start - ramp / 2) for w in echoed(log, "case")]
+    size = 2 + clear.INSIDE
+    wide, at_width, narrow = found[:size], found[size:2 * size], found[2 * size:]
+    assert all(end < 0.12 for end, _ in wide) and all(0.05e-9 < delay < 1e-9 for _, delay in wide[:2])
+    assert all(end < 0.12 for end, _ in at_width)
+    assert all(at_width[level][1] <= 1.1 * wide[level][1] * 1.002 for level in (0, 1))
+    assert any(end > 0.12 for end, _ in narrow) or \
+        any(narrow[level][1] > 1.1 * wide[level][1] for level in (0, 1))
 
 
 def liberty_figure(corner, pin, timing_type, table):

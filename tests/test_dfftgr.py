@@ -31,6 +31,9 @@ def test_reset_devices():
     assert (cell["MN_SR"].gate, cell["MN_SR"].source, cell["MN_SR"].drain) == ("RB", "SX", "SB")
     assert (cell["MP_SR"].gate, cell["MP_SR"].drain, cell["MP_SR"].source) == ("RB", "SB", "VDD")
     assert cell["MN_R"].gate == "RN" and cell["MN_RB"].gate == "R"
+    assert (cell["MN_SC"].drain, cell["MN_SC"].gate, cell["MN_SC"].source) == ("S", "R", "VSS")
+    assert cell["MN_SC"].width == cell["MN_SF"].width
+    assert len(cell.devices) == 33
 
 
 def test_rn_reaches_gates_only():

@@ -13,14 +13,14 @@ module or_dfftgr_x1 (CK, D, RN, Q);
 			Q <= D;
 
 	specify
-		(posedge CK => (Q +: D)) = (0.4744, 0.5222);
-		(negedge RN => (Q +: 1'b0)) = (0.4060, 0.4060);
-		$setuphold(posedge CK, D, 0.1174, 0.0227);
-		$recrem(posedge RN, posedge CK, 0.0686, 0.0285);
+		(posedge CK => (Q +: D)) = (0.4989, 0.5323);
+		(negedge RN => (Q +: 1'b0)) = (0.3923, 0.3923);
+		$setuphold(posedge CK, D, 0.1105, 0.0275);
+		$recrem(posedge RN, posedge CK, 0.0607, 0.0314);
 `ifndef YOSYS
-		$width(posedge CK, 0.1700);
-		$width(negedge CK, 0.2047);
-		$width(negedge RN, 0.1878);
+		$width(posedge CK, 0.1841);
+		$width(negedge CK, 0.2009);
+		$width(negedge RN, 0.1859);
 `endif
 	endspecify
 endmodule

@@ -14,7 +14,9 @@ DIRECTIONS = {"CK": "INPUT", "D": "INPUT", "RN": "INPUT", "Q": "OUTPUT", "VDD": 
 def circuit() -> Circuit:
     # or_dfftg_x1 with MB = !(M + R) and SB = !(S * RB). The NAND's series NMOS are twice
     # as wide as the inverter's. The NOR's series PMOS stop at 0.70 um, below the M and R
-    # pads that sit on their gates between the clock lines and the PMOS row.
+    # pads that sit on their gates between the clock lines and the PMOS row. MN_SC pulls S
+    # low while R = 1, because through the slave's feedback TG alone S can still be high
+    # at a CK rise inside the reset pulse and disturb MB through ST.
     return Circuit(NAME, PORTS, [
         Device("MN_D", "nmos", "DN", "D", "VSS", 0.30),
         Device("MP_D", "pmos", "DN", "D", "VDD", 0.45),
@@ -46,6 +48,7 @@ def circuit() -> Circuit:
         Device("MP_SF", "pmos", "SF", "SB", "VDD", 0.30),
         Device("MN_SFT", "nmos", "S", "CKN", "SF", 0.22),
         Device("MP_SFT", "pmos", "S", "CKP", "SF", 0.30),
+        Device("MN_SC", "nmos", "S", "R", "VSS", 0.22),
         Device("MN_Q", "nmos", "Q", "SB", "VSS", 0.50),
         Device("MP_Q", "pmos", "Q", "SB", "VDD", 0.80),
     ])
@@ -74,9 +77,12 @@ def layout(template: dict | None = None) -> Canvas:
     # the reset inverter pair right of the NAND and runs on the CKN level, then on the
     # CKP level past the slave TGs, and on to gR one level up; ST's diffusion is drawn
     # longer so that the last step fits between the CKP pad and the S stubs.
+    # MN_SC sits on gR above MN_MR. Its source is a tab of c1's diffusion and its drain
+    # contact (sc) is placed right of d8, past the end of MB's lower track.
     edge = edge_to_contact(rules, template)
     gap = snap_up(box + rules.active_space)
     narrow = gate_reach(rules, rules.gate_length, narrow=True)
+    sc_source = snap_up(rules.poly_pad / 2 + rules.poly_to_active + rules.active_extension + rules.gate_length / 2)
 
     def columns(shift: float, spacer: float) -> dict[str, float]:
         c = {"d0": edge + shift}
@@ -99,10 +105,12 @@ def layout(template: dict | None = None) -> Canvas:
         c["c0"] = c["d7"] + gap
         c["gM"] = c["c0"] + gc
         c["c1"] = c["gM"] + gc
-        c["gR"] = c["c1"] + gc
+        # far enough from the M pad on gM for MN_SC's source to reach past gR
+        c["gR"] = max(c["c1"] + gc, c["gM"] + sc_source)
         c["x8"] = c["gR"] + pp
         c["g8"] = c["x8"] + pp
-        c["d8"] = c["g8"] - gc
+        c["d8"] = c["gR"] + gc
+        c["sc"] = c["d8"] + beside_wire
         c["xk"] = c["g8"] + beside_pad + wire
         c["d9"] = c["xk"] + beside_wire + 2 * wire
         c["g9"] = c["d9"] + narrow
@@ -264,6 +272,18 @@ def layout(template: dict | None = None) -> Canvas:
         canvas.poly_contact(g, t4, "horizontal")
         canvas.wire((x, n_metal[drain][1] - wire), (x, t2), (g, t2))
         canvas.wire((x, p_metal[drain][0] + wire), (x, t4), (g, t4))
+
+    # MN_SC, its drain on to S
+    if c["sc"] + narrow > c["g8"] + 1e-9:
+        raise ValueError(f"{NAME}: the MN_SC drain does not fit between d8 and ST's gate")
+    arm = n_box[1] + rules.active_space
+    arm_top = arm + cell["MN_SC"].width
+    source = c["gR"] - rules.gate_length / 2 - rules.active_extension
+    canvas.active(source, c["gR"] - rules.gate_length / 2 - rules.poly_to_active, n_box[1], arm_top)
+    canvas.active(source, c["sc"] + reach, arm, arm_top)
+    canvas.active(c["sc"] - reach, c["sc"] + reach, arm, arm + box)
+    sc_metal = canvas.contact_stack(c["sc"], arm + inset, arm + box - inset)
+    canvas.wire((c["sc"], sc_metal[1] - wire), (c["sc"], t2), (c["d9"], t2))
 
     # MB back to the MF gate
     canvas.poly_contact(c["g6"], t1, "horizontal")

@@ -13,10 +13,13 @@ from orvote.char.spice import Pool, read_wrdata
 
 # side states of the clear: clock and data levels, each with Q storing 1 before RN falls
 SIDES = [(ck, d) for ck in (0, 1) for d in (0, 1)]
-# recovery and removal on a 2 by 2 table of RN and CK slews; the least RN pulse at both RN slews,
-# at each clock level
-CHAINS = [("recovery", "rise", SQUARE), ("removal", "rise", SQUARE)] + \
-    [("pulse", f"ck{ck}", ((0, 0), (1, 0))) for ck in (0, 1)]
+# recovery and removal are 2 by 2 tables of RN and CK slews; the least RN pulse is searched at
+# both RN slews after the removal, since its trials put a CK rise inside the pulse
+PULSE_ORDER = ((0, 0), (1, 0))
+# CK rises inside a pulse trial, spread evenly from the removal plus SLACK before RN's rise to
+# RN's fall; at the removal itself the release is at its own search's edge, 1 ps from failing
+INSIDE = 8
+SLACK = 2e-12
 
 
 def names(flop_: FlipFlop):
@@ -111,63 +114,110 @@ def passive(flop_: FlipFlop, netlist, corner, grid: Grid, pool: Pool, clock_leve
 
 def constraint_deck(flop_: FlipFlop, netlist, corner, kind: str, edge: str, rn_slew: float,
                     ck_slew: float, load: float, low: float, high: float, name: str, limit: int) -> str:
-    """One search: recovery or removal of RN rising against CK rising, or the least RN pulse that
-    clears a stored 1 (edge ck0 or ck1 gives the clock level)."""
+    """One search: recovery or removal of RN rising against CK rising."""
     vdd = corner.vdd
     half = vdd / 2
     clock, data, out, reset = names(flop_)
     r_ck, r_rn = ck_slew * 1e-9 * decks.RAMP, rn_slew * 1e-9 * decks.RAMP
     wait = decks.window(corner, flop_.settle_ns, load) + max(r_ck, r_rn)
-    if kind in ("recovery", "removal"):
-        # RN releases a cleared flop around a CK edge that would capture D = 1
-        tc = 0.8e-9 + REACH + r_rn / 2 + r_ck / 2
-        stop = tc + REACH + r_rn + r_ck + wait
-        ck = [(0, 0), (tc - r_ck / 2, 0), (tc + r_ck / 2, vdd), (stop + 1e-9, vdd)]
-        d = [(0, vdd), (stop + 1e-9, vdd)]
-        moment = f"{tc:.6g} - x" if kind == "recovery" else f"{tc:.6g} + x"
-        set_x = flop.ramp_lines(f"v{reset}", moment, r_rn, 0, vdd, [(0, 0)], stop + 1e-9)
-        fixed = [f"alter @v{clock}[pwl] = {decks.pwl(ck)}", f"alter @v{data}[pwl] = {decks.pwl(d)}"]
-        # recovery must capture the 1 no later than the bound; removal must leave Q at 0 throughout
-        start, sense, ramp = tc - r_ck / 2, "rise", min(r_ck, r_rn)
-        reach = REACH
-    else:
-        # a low RN pulse clears the 1 that the preamble stored
-        clock_level = int(edge[-1])
-        ramp = r_rn
-        reach = r_rn + REACH
-        tp = 1.5e-9 + r_rn / 2
-        stop = tp + reach + r_rn + wait
-        ck = preamble_clock(vdd, stay_high=bool(clock_level)) + [(stop + 1e-9, clock_level * vdd)]
-        d = [(0, vdd), (stop + 1e-9, vdd)]
-        set_x = flop.pulse_lines(f"v{reset}", f"{tp - r_rn / 2:.6g}", r_rn, vdd, 0, [(0, vdd)], stop + 1e-9)
-        fixed = [f"alter @v{clock}[pwl] = {decks.pwl(ck)}", f"alter @v{data}[pwl] = {decks.pwl(d)}"]
-        start, sense = tp - r_rn / 2, "fall"
-        tc = tp
+    # RN releases a cleared flop around a CK edge that would capture D = 1
+    tc = 0.8e-9 + REACH + r_rn / 2 + r_ck / 2
+    stop = tc + REACH + r_rn + r_ck + wait
+    ck = [(0, 0), (tc - r_ck / 2, 0), (tc + r_ck / 2, vdd), (stop + 1e-9, vdd)]
+    d = [(0, vdd), (stop + 1e-9, vdd)]
+    moment = f"{tc:.6g} - x" if kind == "recovery" else f"{tc:.6g} + x"
+    set_x = flop.ramp_lines(f"v{reset}", moment, r_rn, 0, vdd, [(0, 0)], stop + 1e-9)
+    fixed = [f"alter @v{clock}[pwl] = {decks.pwl(ck)}", f"alter @v{data}[pwl] = {decks.pwl(d)}"]
+    start, ramp = tc - r_ck / 2, min(r_ck, r_rn)
     trial = [*set_x, decks.tran(stop + 10e-12, ramp)]
-    if kind == "removal":
+    if kind == "recovery":
+        # the 1 must be in no later than the bound
+        trial += ["meas tran qa find v(" + out + ") at=$&limit", f"meas tran qe find v({out}) at={stop:.6g}",
+                  f"let ok = (qa gt {half:g}) and (qe gt {0.9 * vdd:g})"]
+        reference = [*fixed, f"let x = {REACH:.6g}", *set_x, decks.tran(stop + 10e-12, ramp),
+                     f"meas tran tq when v({out})={half:g} rise=1 td={start:.6g}",
+                     f"let reference = tq - {tc:.6g}",
+                     f"let limit = {tc:.6g} + {1 + PUSHOUT:g} * reference",
+                     "echo @reference $&reference", "destroy all"]
+    else:
+        # Q must stay at 0 throughout; the reference run releases RN long after the edge
         trial += [f"meas tran qm max v({out}) from={start:.6g} to={stop:.6g}",
                   f"let ok = qm lt {0.1 * vdd:g}"]
-    else:
-        trial += [f"meas tran qa find v({out}) at=$&limit", f"meas tran qe find v({out}) at={stop:.6g}"]
-        if kind == "recovery":
-            trial.append(f"let ok = (qa gt {half:g}) and (qe gt {0.9 * vdd:g})")
-        else:
-            trial.append(f"let ok = (qa lt {half:g}) and (qe lt {0.1 * vdd:g})")
-    trial.append("destroy all")
-    reference = [*fixed, f"let x = {reach:.6g}", *set_x, decks.tran(stop + 10e-12, ramp),
-                 f"meas tran tq when v({out})={half:g} {sense}=1 td={start:.6g}",
-                 f"let reference = tq - {tc:.6g}",
-                 f"let limit = {tc:.6g} + {1 + PUSHOUT:g} * reference",
-                 "echo @reference $&reference", "destroy all"]
-    if kind == "removal":
-        # the reference run releases RN long after the edge, so Q must stay at 0 in it too
-        reference = [*fixed, f"let x = {reach:.6g}", *set_x, decks.tran(stop + 10e-12, ramp),
+        reference = [*fixed, f"let x = {REACH:.6g}", *set_x, decks.tran(stop + 10e-12, ramp),
                      f"meas tran qm max v({out}) from={start:.6g} to={stop:.6g}",
-                     "let reference = qm", "let limit = 0", "echo @reference $&reference", "destroy all"]
-    title = flop.circuit(flop_, netlist, corner, f"{name}: {kind} {edge}, RN slew {rn_slew:g} ns, "
+                     "let reference = qm", "echo @reference $&reference", "destroy all"]
+    trial.append("destroy all")
+    title = flop.circuit(flop_, netlist, corner, f"{name}: {kind}, RN slew {rn_slew:g} ns, "
                          f"CK slew {ck_slew:g} ns", load)
-    variables = ["reference", "limit", "pa", "pa1", "pb", "pb1", "pm", "pv", "ra", "rb", "qm"]
+    variables = ["reference", "limit", "ra", "rb", "qm"]
     return search_deck(title, trial, low, high, limit=limit, reference=reference, variables=variables)
+
+
+def pulse_deck(flop_: FlipFlop, netlist, corner, rn_slew: float, ck_slew: float, load: float,
+               removal: float, low: float, high: float, name: str, limit: int) -> str:
+    """One search: the least low pulse on RN that clears a stored 1 with CK low throughout, with CK
+    high throughout, and with a CK rise inside it at each of INSIDE moments from the removal plus
+    SLACK before RN's rise (at least 0) to RN's fall. D is 1, so a CK rise that the clear fails to hold off
+    stores the 1 again.
+
+    With CK still, Q must be below half the supply at 1.1 times the RN-to-Q delay of a wide pulse
+    at the same clock level, and near 0 at the end; with a CK rise inside, near 0 at the end.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    clock, data, out, reset = names(flop_)
+    r_ck, r_rn = ck_slew * 1e-9 * decks.RAMP, rn_slew * 1e-9 * decks.RAMP
+    wait = decks.window(corner, flop_.settle_ns, load) + max(r_ck, r_rn)
+    reach = r_rn + REACH
+    tp = 1.5e-9 + r_rn / 2
+    stop = tp + reach + r_rn + wait
+    after = stop + 1e-9
+    d = [(0, vdd), (after, vdd)]
+    set_x = flop.pulse_lines(f"v{reset}", f"{tp - r_rn / 2:.6g}", r_rn, vdd, 0, [(0, vdd)], after)
+    still = {level: f"alter @v{clock}[pwl] = "
+                    f"{decks.pwl(preamble_clock(vdd, stay_high=bool(level)) + [(after, level * vdd)])}"
+             for level in (0, 1)}
+    lines = [f"alter @v{data}[pwl] = {decks.pwl(d)}"]
+    # references: a wide pulse at each clock level
+    for level in (0, 1):
+        lines += [still[level], f"let x = {reach:.6g}", *set_x, decks.tran(stop + 10e-12, r_rn),
+                  f"meas tran tq when v({out})={half:g} fall=1 td={tp - r_rn / 2:.6g}",
+                  f"let limit{level} = {tp:.6g} + {1 + PUSHOUT:g} * (tq - {tp:.6g})",
+                  f"echo @reference {level} $&tq", "destroy all"]
+    trial = ["let good = 1"]
+    for level in (0, 1):
+        trial += [still[level], *set_x, decks.tran(stop + 10e-12, r_rn),
+                  f"meas tran qa find v({out}) at=$&limit{level}", f"meas tran qe find v({out}) at={stop:.6g}",
+                  f"let good = good and (qa lt {half:g}) and (qe lt {0.1 * vdd:g})", "destroy all"]
+    # CK rises b before RN's rise (50 % points), b from max(removal + SLACK, 0) to the pulse's width
+    fixed = " ".join(f"{t:.6g} {v:.6g}" for t, v in preamble_clock(vdd))
+    earliest = max(removal + SLACK, 0.0)
+    trial += [f"if x gt {earliest:.6g}", "  let k = 0", f"  while k lt {INSIDE}",
+              f"    let bk = {earliest:.6g} + (x - {earliest:.6g}) * k / {INSIDE - 1}",
+              f"    let c1 = {tp:.6g} + x - bk - {r_ck / 2:.6g}", f"    let c2 = c1 + {r_ck:.6g}",
+              f"    alter @v{clock}[pwl] = [ {fixed} $&c1 0 $&c2 {vdd:g} {after:.6g} {vdd:g} ]",
+              *(f"    {line}" for line in set_x), f"    {decks.tran(stop + 10e-12, min(r_ck, r_rn))}",
+              f"    meas tran qe find v({out}) at={stop:.6g}",
+              f"    let good = good and (qe lt {0.1 * vdd:g})", "    destroy all", "    let k = k + 1",
+              "  end", "end", "let ok = good"]
+    title = flop.circuit(flop_, netlist, corner, f"{name}: least RN pulse, RN slew {rn_slew:g} ns, "
+                         f"CK slew {ck_slew:g} ns, removal {removal * 1e12:.1f} ps", load)
+    variables = ["limit0", "limit1", "good", "k", "bk", "c1", "c2", "pa", "pa1", "pb", "pb1", "pm", "pv"]
+    return search_deck(title, trial, low, high, limit=limit, reference=lines, variables=variables)
+
+
+def release_and_pulse(flop_: FlipFlop, netlist, corner, grid: Grid, pool: Pool):
+    """The removal table, then the least RN pulse at both RN slews with CK's fastest edge, whose
+    trials need the removal at that slew."""
+    removal = flop.chain(flop_, netlist, corner, grid, pool, "removal", "rise", SQUARE, deck=constraint_deck)
+    ends = [grid.slews[0], grid.slews[-1]]
+
+    def deck(flop_, netlist, corner, kind, edge, rn_slew, ck_slew, load, low, high, name, limit):
+        return pulse_deck(flop_, netlist, corner, rn_slew, ck_slew, load,
+                          removal[(ends.index(rn_slew), 0)], low, high, name, limit)
+
+    pulse = flop.chain(flop_, netlist, corner, grid, pool, "pulse", "rise", PULSE_ORDER, deck=deck)
+    return removal, pulse
 
 
 def passive_keys():
@@ -176,10 +226,10 @@ def passive_keys():
 
 def jobs(flop_: FlipFlop, netlist, corner, grid: Grid, pool: Pool):
     """Every run of orvote.char.flop with RN held high, and the clear's own, longest first."""
-    found = [(("chain", kind, edge),
-              lambda c=(kind, edge, order): flop.chain(flop_, netlist, corner, grid, pool, *c,
-                                                       deck=constraint_deck))
-             for kind, edge, order in CHAINS]
+    found = [(("release_and_pulse",), lambda: release_and_pulse(flop_, netlist, corner, grid, pool)),
+             (("chain", "recovery", "rise"),
+              lambda: flop.chain(flop_, netlist, corner, grid, pool, "recovery", "rise", SQUARE,
+                                 deck=constraint_deck))]
     found += [(("clear", ck, d), lambda s=(ck, d): clear_to_q(flop_, netlist, corner, grid, pool, *s))
               for ck, d in SIDES]
     found += flop.jobs(flop_, netlist, corner, grid, pool)
@@ -192,7 +242,9 @@ def finish(flop_: FlipFlop, results: dict, grid: Grid, area: float):
     cell = flop.finish(flop_, results, grid, area)
     clears = [results[("clear", ck, d)] for ck, d in SIDES]
     passives = {key: results[key] for key in passive_keys()}
-    searches = {(kind, edge): results[("chain", kind, edge)] for kind, edge, _ in CHAINS}
+    removal, pulse = results[("release_and_pulse",)]
+    searches = {("recovery", "rise"): results[("chain", "recovery", "rise")],
+                ("removal", "rise"): removal, ("pulse", "rise"): pulse}
     return assemble(flop_, cell, clears, passives, searches, grid)
 
 
@@ -222,8 +274,7 @@ def assemble(flop_: FlipFlop, cell: lib.Cell, clears, passives, searches, grid: 
                               {"rise_constraint": lib.Table(lib.CONSTRAINT_TEMPLATE, table(kind, "rise"),
                                                             [ends, ends])})
                    for kind in ("recovery", "removal")]
-    # the wider of the two clock levels at each RN slew
-    pulse = np.array([max(searches[("pulse", f"ck{ck}")][(r, 0)] for ck in (0, 1)) * 1e9 for r in (0, 1)])
+    pulse = np.array([searches[("pulse", "rise")][(r, 0)] * 1e9 for r in (0, 1)])
     constraints.append(lib.Timing(flop_.reset, "min_pulse_width",
                                   {"fall_constraint": lib.Table(lib.PULSE_TEMPLATE, pulse, [ends])}))
 

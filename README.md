@@ -99,9 +99,9 @@ The kit cell also has an asynchronous reset and a QN output, which or_dfftg_x1 l
 |---|---|---|
 | width | 14.88 um (31 sites) | 13.92 um (29 sites) |
 | area | 56.25 um2 | 52.62 um2 |
-| transistors | 32 | 34 |
+| transistors | 33 | 34 |
 
-or_dfftg_x1 with its loops cleared through gates: the master's forward inverter is a NOR2 on R and the slave's a NAND2 on RB, where R = !RN and RB = !R come from an inverter pair, so RN drives gates only. While RN is low, MB is held at 0 and SB at 1 whatever CK does, so Q falls in either clock phase and stays 0 after RN rises until the next CK edge. The reset inverter pair and the two-input gates cost ten sites over or_dfftg_x1. The kit cell also has Q_N. In the typical Liberty at the reference point, CK to Q is 474/522 ps against the kit's 330/296 ps, and 65 to 72 ps slower than or_dfftg_x1. The NAND2's wider gates on S and the NOR2's two series PMOS that drive MB are the likely cause; no run has split that delay by stage. RN to Q is 406 ps against the kit's 371 ps. Recovery and removal with 18.6 ps edges are 69 ps and 29 ps (kit 120 ps and -103 ps), and the least RN pulse is 188 ps (kit 112 ps). The documentation page "Cells", section or_dfftgr_x1, gives the trials, and the datasheet every figure at tt and ss.
+or_dfftg_x1 with its loops cleared through gates: the master's forward inverter is a NOR2 on R and the slave's a NAND2 on RB, where R = !RN and RB = !R come from an inverter pair, so RN drives gates only. While RN is low, MB is held at 0 and SB at 1 whatever CK does, so Q falls in either clock phase and stays 0 after RN rises until the next CK edge. A 0.22 um NMOS on the slave node S, gated by R, clears the slave at once: without it S was cleared only through the slave's feedback TG, and an RN pulse of the least width with a CK rise inside it could leave a stored 1 in place (the design review, section "Review of or_dfftgr_x1"). The reset inverter pair and the two-input gates cost ten sites over or_dfftg_x1. The kit cell also has Q_N. In the typical Liberty at the reference point, CK to Q is 499/532 ps against the kit's 330/296 ps, and 82 to 90 ps slower than or_dfftg_x1. The NAND2's wider gates on S, MN_SC's drain on S and the NOR2's two series PMOS that drive MB are the likely cause; no run has split that delay by stage. RN to Q is 392 ps against the kit's 371 ps. Recovery and removal with 18.6 ps edges are 61 ps and 31 ps (kit 120 ps and -103 ps), and the least RN pulse, with a CK rise allowed inside it, is 186 ps (kit 112 ps). The documentation page "Cells", section or_dfftgr_x1, gives the trials, and the datasheet every figure at tt and ss.
 
 ### or_tfilt_x1
 
@@ -115,7 +115,7 @@ A glitch on A that ends before the four-inverter delay line has passed it never 
 
 ## Liberty
 
-`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
+`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point, and its RN pulse trials also put a CK rise inside the pulse. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
 
 Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the typical Liberty of `make lib` on 2026-12-22 (or_dfftgr_x1 on 2026-12-23), beside the kit's typical Liberty. Delays are rise/fall in ps, with the slowest pin given.
 
@@ -127,7 +127,7 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 | or_maj3_x2 | 500/553 (B to X, B to XN) | 2.4 to 14.7 fF | 454 / 487 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_maj3_x1 | 587/732 (B to X) | 1.6 to 12.9 fF | 262 / 289 pW | kit_maj3 (four cells) | no Liberty arc | | 429 / 486 pW, leakage bench |
 | or_dfftg_x1 | 409/450 (CK to Q) | 1.8 to 1.9 fF | 202 / 244 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
-| or_dfftgr_x1 | 474/522 (CK to Q); 406 fall (RN to Q) | 1.7 to 1.9 fF | 281 / 313 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q); 371 fall (RESET_B to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
+| or_dfftgr_x1 | 499/532 (CK to Q); 392 fall (RN to Q) | 1.7 to 1.9 fF | 284 / 317 pW | sg13g2_dfrbp_1 | 330/296 (CLK to Q); 371 fall (RESET_B to Q) | 1.6 to 5.1 fF | 567 / 652 pW |
 | or_tfilt_x1 | 536/533 (A to X) | 4.3 fF | 169 / 181 pW | none | | | |
 
 or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive four branch gates each besides their inverter, which is why their capacitance is high.
@@ -154,11 +154,11 @@ The specification's own benches run inside `signoff run` on the extracted netlis
 
 | bench | deck | what it prints |
 |---|---|---|
-| leak_CELL | `benches/leakage/CELL.sp` and `CELL.tran.sp`, run by `python -m orvote.standby CELL` | worst_pw and the power of every input and stored state, the power through the restorer and through the output inverters, and the average of a settled transient |
+| leak_CELL | `benches/leakage/CELL.sp` and one `CELL.tranKK.sp` for each state, run by `python -m orvote.standby CELL` | worst_pw and the power of every input and stored state, the power through the restorer and through the output inverters, and the average of a settled transient |
 | voter_maj3_x1, voter_maj3_x2 | `benches/voter/CELL.sp`, from `python -m orvote.bench.voter` | right, the cases of 32 in which X and XN are right |
 | tfilt | `benches/tfilt/or_tfilt_x1.sp` | reject_ps and pass_ps, each a bisection to 1 ps inside the deck |
 
-The leakage bench is a command rather than a plain deck, because it also runs a copy of the extracted netlist in which the restorer and output-inverter devices draw VDD through zero-volt sources. A transient first enters each state from the opposite input levels (a flip-flop's stored value is clocked in) and settles for 2 us, and its last point seeds the operating point by `.nodeset`. The operating point gives the figures, and the transient's 10 ns average is the second simulation that the tests compare with it.
+The leakage bench is a command rather than a plain deck, because it also runs a copy of the extracted netlist in which the restorer and output-inverter devices draw VDD through zero-volt sources. A transient first enters each state from the opposite input levels (a flip-flop's stored value is clocked in, and a cleared state stores a 1 before RN falls) and settles for 2 us, and its last point seeds the operating point by `.nodeset`. Each state has a transient of its own: in one transient of all states, or_dfftgr_x1's four cleared states held the time step down for every state, and the run had not finished after 23 minutes. The operating point gives the figures, and the transient's 10 ns average is the second simulation that the tests compare with it.
 
 The voter bench drives A, B and C through the kit's sg13g2_buf_1 and loads X and XN with one sg13g2_buf_1 input each. It enters the eight codes so that each follows a code of the other majority, and then strikes each input of each code with 50 fC (5 ps rise, 50 ps fall) in the direction away from its level. The filter bench drives A through sg13g2_buf_1 with 10 ps edges, takes the width at the buffer's input and puts 10 fF on X.
 
@@ -173,7 +173,7 @@ Results of `signoff run` on 2026-12-22 against the specification's limits:
 | leak_or_mux2n_x1_tt / _ss | 188.1 / 927.6 pW | 350 / 1900 pW |
 | leak_or_xor2_x1_tt / _ss | 169.5 / 916.7 pW | 250 / 1600 pW |
 | leak_or_maj3_x2_tt / _ss | 487.4 / 2441.8 pW | 550 / 3300 pW |
-| leak_or_dfftgr_x1_tt / _ss | 313.0 / 1946.0 pW | 820 / 4000 pW |
+| leak_or_dfftgr_x1_tt / _ss | 317.2 / 1946.0 pW | 820 / 4000 pW |
 | maj3_codes | 32 at tt and at ss | at least 32 |
 | maj3_x2_codes | 32 at tt and at ss | at least 32 |
 | tfilt_reject | 226 ps, the least of eight conditions (tt, 1.32 V, -40 C) | at least 150 ps |
@@ -193,7 +193,7 @@ The specification has no row for or_mux2n_x1's pass level, so `make test` runs i
 | or_maj3_x1 | 288.8 / 1335.1 | kit_maj3 | 486.0 / 2248.9 |
 | or_maj3_x2 | 487.4 / 2441.8 | kit_maj3 | 486.0 / 2248.9 |
 | or_dfftg_x1 | 243.6 / 1470.5 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
-| or_dfftgr_x1 | 313.0 / 1946.0 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
+| or_dfftgr_x1 | 317.2 / 1946.0 | sg13g2_dfrbp_1 | 592.3 / 3137.2 |
 
 In or_maj3_x1 the restorers draw 10 to 16 % of the standby power at tt and the output inverters 23 to 28 %; at ss the output inverters' share rises to 31 to 43 %. Each datasheet in `doc/datasheets/` (`make datasheets` writes them to `build/datasheets/`, and `make update-datasheets` copies them over) gives every state, the shares, area and delay beside the kit counterpart, and a picture of the layout.
 
@@ -212,12 +212,12 @@ Figures of `make block` on 2026-12-22 (OpenROAD-flow-scripts as installed, OR_SE
 | figure | value |
 |---|---|
 | flow time | 81 s on 8 cores for the whole of `make block` (the run before or_maj3_x2 joined); 52 s on 2 cores (pinned with taskset) for the flow alone, Verilog to final GDS, before the three newer cells joined the block |
-| instances | 66 (41 orvote, 25 kit: glue, a tie cell, port and clock buffers), and 674 fill and decap cells (run of 2026-12-23, with or_dfftgr_x1) |
+| instances | 66 (41 orvote, 25 kit: glue, a tie cell, port and clock buffers), and 677 fill and decap cells (run of 2026-12-23, with or_dfftgr_x1) |
 | core | 99.84 um by 94.50 um, 9,435 um2, in a 140 um by 140 um die |
 | cell area and utilisation | 1,729 um2, 18 % (2026-12-23) |
-| worst setup slack at tt, 5 ns clock | 2.73 ns in the flow's report and from OpenSTA on the final odb and SPEF; worst hold slack 0.26 ns (2026-12-23) |
-| worst setup and hold slack at ss | 1.89 ns and 0.44 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files (2026-12-23) |
-| err's reset from the synchroniser | recovery slack 4.64 ns at tt and 4.41 ns at ss, removal slack 0.26 ns and 0.44 ns (OpenSTA as above); the first synchroniser flop's recovery from the rst_n port, 3.77 ns at tt |
+| worst setup slack at tt, 5 ns clock | 2.74 ns from OpenSTA on the final odb and SPEF; worst hold slack 0.28 ns (2026-12-23) |
+| worst setup and hold slack at ss | 1.92 ns and 0.48 ns, from OpenSTA on the final odb and SPEF with the slow Liberty files (2026-12-23) |
+| err's reset from the synchroniser | recovery slack 4.63 ns at tt and 4.38 ns at ss, removal slack 0.28 ns and 0.48 ns (OpenSTA as above); the first synchroniser flop's recovery from the rst_n port, 3.78 ns at tt |
 | routing | no DRC error left by the router, no antenna violation found by the global router |
 
 signoff's routed check passes drc and lvs and its uses/ items for the eight drawn cells; the items of the two cells that are not drawn stay pending. It does not check the block's timing, antennas or density. `tests/test_block.py` runs the bench `tests/cases/tb_orvote_tmr4.v` in Icarus Verilog on the RTL with the orvote models and on the routed netlist with the kit's models: it upsets one copy of each of three bits in turn and checks the vote, the mending edge, err, its clear, and that err stays clear through the two edges after rst_n rises. The same bench must fail on two broken copies of the RTL.
@@ -236,7 +236,7 @@ Every cell has a generator under `orvote/cells/` that states its circuit once as
 | or_mux2n_x1 | klayout.db (orvote.layout.kdb) | drc: 85 violations in the kit's KLayout deck: Gat.c 11, Gat.f 2, pSD.i 5, pSD.j 2, Cnt.b 4, Cnt.d 5, Cnt.f 4, Cnt.g1 5, Cnt.j 13, CntB.a 6, CntB.a1 3, CntB.b2 9, CntB.f 2, CntB.h1 3, M1.b 6, M1.c1 3, M1.e 1, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the three 0.96 um NMOS, and asking for MP_R's 0.26 um gate length raised TypeError: ActiveColumnsCell.pmos() got an unexpected keyword argument 'l', because the stack draws every transistor at one gate length, so MP_R was drawn at 0.13 um |
 | or_xor2_x1 | klayout.db (orvote.layout.kdb) | drc: 157 violations in the kit's KLayout deck: Gat.c 14, Gat.d 1, Gat.f 7, pSD.i 6, pSD.j 7, Cnt.d 3, Cnt.f 15, Cnt.g1 9, Cnt.j 14, CntB.a 14, CntB.a1 7, CntB.b2 21, CntB.d 2, CntB.f 2, CntB.h1 6, CntB.j 1, M1.b 18, M1.c1 7, M1.e 2, LU.a 1. Its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS, and its cell is 12.96 um wide against 9.60 um drawn by orvote.layout.kdb |
 | or_maj3_x2 | klayout.db (orvote.layout.kdb) | drc: 330 violations in the kit's KLayout deck: Gat.c 36, Gat.d 4, Gat.f 21, pSD.i 11, pSD.j 21, Cnt.d 14, Cnt.f 21, Cnt.g1 17, Cnt.j 49, CntB.a 22, CntB.a1 13, CntB.b2 39, CntB.f 6, CntB.h1 12, M1.b 27, M1.c1 13, M1.e 3, LU.a 1. The stack drew the circuit with each output inverter in two fingers, at its own sizes as for or_maj3_x1 (0.78 um, and 0.60 and 0.88 um for each output finger), since its smallest device is wider than every device of the circuit but the 0.80 um and 0.88 um PMOS |
-| or_dfftgr_x1 | klayout.db (orvote.layout.kdb) | drc: 266 violations in the kit's KLayout deck: Gat.c 32, Gat.d 2, Gat.f 9, pSD.i 16, pSD.j 9, Cnt.b 4, Cnt.d 8, Cnt.f 20, Cnt.g1 13, Cnt.j 32, CntB.a 16, CntB.a1 12, CntB.b2 41, CntB.d 2, CntB.f 10, CntB.h1 12, CntB.j 1, M1.b 14, M1.c1 12, LU.a 1. The clock lines fill the two inner poly rows from the clock inverters to TG SFT, across the master, the reset inverters and the slave's TGs, so 14 pairs of nets of the description also cross on Metal1, the 6 of or_dfftg_x1 and 8 more on R, RB, RN and MB. Its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS. It drew every device at 0.78 um except the NAND2's series NMOS, at their 0.60 um, and the output inverter, at 0.60 and 0.88 um, in a cell 18.24 um wide against 14.88 um drawn by orvote.layout.kdb |
+| or_dfftgr_x1 | klayout.db (orvote.layout.kdb) | drc: 266 violations in the kit's KLayout deck: Gat.c 32, Gat.d 2, Gat.f 9, pSD.i 16, pSD.j 9, Cnt.b 4, Cnt.d 8, Cnt.f 20, Cnt.g1 13, Cnt.j 32, CntB.a 16, CntB.a1 12, CntB.b2 41, CntB.d 2, CntB.f 10, CntB.h1 12, CntB.j 1, M1.b 14, M1.c1 12, LU.a 1. The clock lines fill the two inner poly rows from the clock inverters to TG SFT, across the master, the reset inverters and the slave's TGs, so 14 pairs of nets of the description also cross on Metal1, the 6 of or_dfftg_x1 and 8 more on R, RB, RN and MB. Its smallest device is 0.78 um wide, wider than every device of the circuit but the 0.80 um output PMOS. It drew every device at 0.78 um except the NAND2's series NMOS, at their 0.60 um, and the output inverter, at 0.60 and 0.88 um, in a cell 18.24 um wide against 14.88 um drawn by orvote.layout.kdb. The attempt drew the circuit before MN_SC, the NMOS that clears S, was added; the stack was not tried again with it |
 <!-- backends end -->
 
 At this height the stack draws its rails inside the cell rather than centred on its edges, so its transistor active runs into the ties under the rails. Its own inv_x1, nand2_x1 and dff_x1, drawn on the same canvas and judged by the same run, broke 24, 36 and 182 rules of the kit's deck, as `cells/backends.toml` records. The stack's configuration for that run is `signoff/flexprobe.toml`, which CI does not run.
