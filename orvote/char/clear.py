@@ -75,43 +75,6 @@ def clear_to_q(flop_: FlipFlop, netlist, corner, grid: Grid, pool: Pool, clock_l
     return found
 
 
-def passive(flop_: FlipFlop, netlist, corner, grid: Grid, pool: Pool, clock_level: int, data_level: int):
-    """Energy and charge of RN falling and rising while Q holds 0, at every RN slew."""
-    vdd = corner.vdd
-    clock, data, out, reset = names(flop_)
-    name = f"{flop_.name}.{reset}.ck{clock_level}.d{data_level}"
-    lines = flop.circuit(flop_, netlist, corner, f"{name}: RN toggles while Q holds 0", grid.loads[0])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    timing = []
-    for k, slew in enumerate(grid.slews):
-        ramp = slew * 1e-9 * decks.RAMP
-        wait = decks.window(corner, flop_.settle_ns, grid.loads[0]) + ramp
-        t1 = 1.2e-9
-        t3 = t1 + ramp + wait
-        stop = t3 + ramp + wait
-        ck = preamble_clock(vdd, stay_high=bool(clock_level)) + [(stop + 1e-9, clock_level * vdd)]
-        d = [(0, 0), (D_SET, 0), (D_SET + FAST, data_level * vdd), (stop + 1e-9, data_level * vdd)]
-        rn = [(0, vdd), (t1, vdd), (t1 + ramp, 0), (t3, 0), (t3 + ramp, vdd), (stop + 1e-9, vdd)]
-        lines += [f"alter @v{clock}[pwl] = {decks.pwl(ck)}", f"alter @v{data}[pwl] = {decks.pwl(d)}",
-                  f"alter @v{reset}[pwl] = {decks.pwl(rn)}", decks.tran(stop + 10e-12, ramp),
-                  f"wrdata {name}.{k}.txt {flop.probes(flop_)}", "destroy all"]
-        timing.append((k, t1, t3, stop))
-    lines += ["quit", ".endc", ".end", ""]
-    folder, _ = pool.run(name, "\n".join(lines), f"{flop_.name}/{corner.name}", len(timing))
-
-    found = {key: np.zeros(len(grid.slews)) for key in ("rise", "fall", "charge_rise", "charge_fall")}
-    for k, t1, t3, stop in timing:
-        wave = read_wrdata(folder / f"{name}.{k}.txt")
-        time, q = wave["time"], wave[f"v({out})"]
-        if max(measure.at(time, q, moment) for moment in (t1, t3, stop)) > 0.1 * vdd:
-            raise measure.MeasureError(f"{folder / name}.{k}: Q does not hold 0")
-        for edge, start, end in (("fall", t1, t3), ("rise", t3, stop)):
-            found[edge][k] = measure.supply_energy(time, wave["i(vvdd)"], vdd, start, end) * 1e12
-            charge = measure.pin_charge(time, wave[f"i(v{reset})"], start, end)
-            found[f"charge_{edge}"][k] = abs(charge) / vdd * 1e12
-    return found
-
-
 def constraint_deck(flop_: FlipFlop, netlist, corner, kind: str, edge: str, rn_slew: float,
                     ck_slew: float, load: float, low: float, high: float, name: str, limit: int) -> str:
     """One search: recovery or removal of RN rising against CK rising."""
@@ -233,7 +196,8 @@ def jobs(flop_: FlipFlop, netlist, corner, grid: Grid, pool: Pool):
     found += [(("clear", ck, d), lambda s=(ck, d): clear_to_q(flop_, netlist, corner, grid, pool, *s))
               for ck, d in SIDES]
     found += flop.jobs(flop_, netlist, corner, grid, pool)
-    found += [(key, lambda key=key: passive(flop_, netlist, corner, grid, pool, *key[1:]))
+    found += [(key, lambda key=key: flop.passive(flop_, netlist, corner, grid, pool, flop_.reset, key[1], 0,
+                                                 data_level=key[2]))
               for key in passive_keys()]
     return found
 

@@ -104,12 +104,19 @@ def clock_to_q(flop, netlist, corner, grid: Grid, pool: Pool):
     return found
 
 
-def passive(flop, netlist, corner, grid: Grid, pool: Pool, pin: str, clock_level: int, stored: int):
-    """Energy and charge of one pin toggling while Q holds its value, at every slew."""
+def passive(flop, netlist, corner, grid: Grid, pool: Pool, pin: str, clock_level: int, stored: int,
+            data_level: int | None = None):
+    """Energy and charge of one pin toggling while Q holds its value, at every slew.
+
+    The clear pin falls and rises while Q holds 0, with D at data_level."""
     vdd = corner.vdd
     clock, data, out = flop.clock.lower(), flop.data.lower(), flop.output.lower()
     toggled = pin.lower()
-    name = f"{flop.name}.{toggled}.ck{clock_level}.q{stored}"
+    clearing = flop.reset is not None and pin == flop.reset
+    if clearing and (stored or data_level is None):
+        raise ValueError(f"{flop.name}: {pin} toggles with Q at 0 and a data level")
+    held = f"d{data_level}" if clearing else f"q{stored}"
+    name = f"{flop.name}.{toggled}.ck{clock_level}.{held}"
     level = vdd if stored else 0
     lines = circuit(flop, netlist, corner, f"{name}: {pin} toggles while Q holds {stored}", grid.loads[0])
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
@@ -120,10 +127,16 @@ def passive(flop, netlist, corner, grid: Grid, pool: Pool, pin: str, clock_level
         t1 = 1.2e-9
         t3 = t1 + ramp + wait
         stop = t3 + ramp + wait
+        moved = []
         if toggled == clock:
             ck = preamble_clock(vdd) + [(t1, 0), (t1 + ramp, vdd), (t3, vdd), (t3 + ramp, 0),
                                         (stop + 1e-9, 0)]
             d = [(0, level), (stop + 1e-9, level)]
+        elif clearing:
+            ck = preamble_clock(vdd, stay_high=bool(clock_level)) + [(stop + 1e-9, clock_level * vdd)]
+            d = [(0, 0), (D_SET, 0), (D_SET + FAST, data_level * vdd), (stop + 1e-9, data_level * vdd)]
+            rn = [(0, vdd), (t1, vdd), (t1 + ramp, 0), (t3, 0), (t3 + ramp, vdd), (stop + 1e-9, vdd)]
+            moved = [f"alter @v{toggled}[pwl] = {decks.pwl(rn)}"]
         else:
             ck = preamble_clock(vdd)
             if clock_level:
@@ -133,20 +146,20 @@ def passive(flop, netlist, corner, grid: Grid, pool: Pool, pin: str, clock_level
             d = [(0, level), (t1, level), (t1 + ramp, other), (t3, other), (t3 + ramp, level),
                  (stop + 1e-9, level)]
         lines += [f"alter @v{clock}[pwl] = {decks.pwl(ck)}", f"alter @v{data}[pwl] = {decks.pwl(d)}",
-                  decks.tran(stop + 10e-12, ramp), f"wrdata {name}.{k}.txt {probes(flop)}",
+                  *moved, decks.tran(stop + 10e-12, ramp), f"wrdata {name}.{k}.txt {probes(flop)}",
                   "destroy all"]
         timing.append((k, t1, t3, stop))
     lines += ["quit", ".endc", ".end", ""]
     folder, _ = pool.run(name, "\n".join(lines), f"{flop.name}/{corner.name}", len(timing))
 
-    # D leaves its stored level first, so it falls first where Q holds 1
-    first, second = ("fall", "rise") if toggled == data and stored else ("rise", "fall")
+    # D leaves its stored level first, so it falls first where Q holds 1; the clear falls first
+    falls_first = (toggled == data and stored) or clearing
+    first, second = ("fall", "rise") if falls_first else ("rise", "fall")
     found = {key: np.zeros(len(grid.slews)) for key in ("rise", "fall", "charge_rise", "charge_fall")}
     for k, t1, t3, stop in timing:
         wave = read_wrdata(folder / f"{name}.{k}.txt")
         time, q = wave["time"], wave[f"v({out})"]
-        if abs(measure.at(time, q, stop) - level) > 0.1 * vdd or \
-                abs(measure.at(time, q, t1) - level) > 0.1 * vdd:
+        if any(abs(measure.at(time, q, moment) - level) > 0.1 * vdd for moment in (t1, t3, stop)):
             raise measure.MeasureError(f"{folder / name}.{k}: Q does not hold {stored}")
         for edge, start, end in ((first, t1, t3), (second, t3, stop)):
             found[edge][k] = measure.supply_energy(time, wave["i(vvdd)"], vdd, start, end) * 1e12
