@@ -17,7 +17,7 @@ Where that test is only planned, the table names its row in the pending list (``
      - A fault entry that only applies its patch rebuilds nothing, so the old GDS is judged and every planted fault is missed. Building with plain ``make`` instead reruns characterisation on the broken cell, and a build that fails is no catch.
      - high
      - Each fault entry builds with ``make gds CELLS=...``, so the generator does not compare its drawing with its circuit and the characteriser is not run on a faulted copy.
-     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is caught by lvs, dfftg_swap_d_ck by logic, maj3_cut_both by spec:maj3_codes (24 of 32 right) and tfilt_short_delay by spec:tfilt_reject (131 ps at tt, 1.32 V, -40 C), in signoff runs of 2026-12-22. Each build remakes only the GDS of its cell while the committed Liberty is judged. mux2n_no_restorer stands as ``faults:mux2n_no_restorer`` until or_mux2n_x1 is drawn.
+     - ``signoff run --only faults`` prints "caught by" for each entry. maj3_cut_layout is caught by lvs, dfftg_swap_d_ck by logic, maj3_cut_both by spec:maj3_codes (24 of 32 right) and tfilt_short_delay by spec:tfilt_reject (131 ps at tt, 1.32 V, -40 C), in signoff runs of 2026-12-22. Each build remakes only the GDS of its cell while the committed Liberty is judged. mux2n_no_restorer is caught by spec:leak_or_mux2n_x1_tt (1404.53 pW against 350 pW) and dfftgr_swap_d_rn by logic (10 of 54 steps differ at tt), in the signoff run of 2026-12-23 on the drawn or_dfftgr_x1.
    * - 2
      - The cross-coupled restorers of the CPL voter drive a rail whose branch is cut, so a cut in a branch that only passes a 1 leaves all eight codes right. In binary code order the floating rail keeps the previous code's value, which hides five of the eight cuts.
      - high
