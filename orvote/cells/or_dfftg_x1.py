@@ -4,7 +4,8 @@ import math
 
 from orvote import template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap_up, track_shift
+from orvote.layout import tgflop
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap_up
 
 NAME = "or_dfftg_x1"
 PORTS = ["CK", "D", "Q", "VDD", "VSS"]
@@ -47,7 +48,6 @@ def layout(template: dict | None = None) -> Canvas:
     rules = Rules()
     gc = rules.gate_to_contact
     pl = rules.pad_to_line
-    mp = rules.metal_pitch
     pp = snap_up(rules.poly_pad + rules.poly_space)
     wire = rules.metal_width / 2
     pad = rules.pad_metal / 2
@@ -102,16 +102,8 @@ def layout(template: dict | None = None) -> Canvas:
     # input pins above the clock lines, each wide enough for a Via1 on a Metal2
     # track; the tracks lie on the site grid
     pitch = site
-
-    def ck_box(c):
-        return c["d0"] + wire + rules.metal_space, c["d2"] - wire - rules.metal_space
-
-    def d_box(c):
-        return c["d2"] + wire + rules.metal_space, c["d4"] - pad - rules.metal_space
-
-    shift = track_shift(*ck_box(columns(0, 0)), rules.via_span, pitch)
-    spacer = track_shift(*d_box(columns(shift, 0)), rules.via_span, pitch)
-    c = columns(shift, spacer)
+    ck_box, d_box = tgflop.input_spans(rules)
+    c = tgflop.columns_on_tracks(columns, rules, pitch)
 
     # output inverter
     c["d14"] = round(c["d12"] + gap + 2 * gc, 6)
@@ -137,106 +129,29 @@ def layout(template: dict | None = None) -> Canvas:
          ("g11", "MN_SI", "MP_SI", "d11", "d12")],
         [("g12", "MN_Q", "MP_Q", "d13", "d14")],
     ]
-    reach = box / 2
-    for chain in chains:
-        for side, edge in ((0, n_bottom), (1, p_top)):
-            devices = [(c[gate], c[left], c[right], cell[(n_name, p_name)[side]].width)
-                       for gate, n_name, p_name, left, right in chain]
-            canvas.active_run(devices, edge, side == 0, reach)
-
-    # one contact per column in the flip-flop rows, at the outer edge of each row
-    n_metal, p_metal = {}, {}
-    inset = rules.active_enclosure
-    for name in [f"d{index}" for index in range(13)]:
-        x = c[name]
-        canvas.active(x - reach, x + reach, *n_box)
-        canvas.active(x - reach, x + reach, *p_box)
-        n_metal[name] = canvas.contact_stack(x, n_box[0] + inset, n_box[1] - inset)
-        p_metal[name] = canvas.contact_stack(x, p_box[0] + inset, p_box[1] - inset)
-    for name in ("d13", "d14"):
-        x = c[name]
-        n_metal[name] = canvas.contact_stack(x, n_bottom + inset, n_bottom + cell["MN_Q"].width - inset)
-        p_metal[name] = canvas.contact_stack(x, p_top - cell["MP_Q"].width + inset, p_top - inset)
+    tgflop.diffusion_rows(canvas, cell, c, chains, n_bottom, p_top)
+    n_metal, p_metal = tgflop.row_contacts(canvas, cell, c, [f"d{index}" for index in range(13)], n_box, p_box)
 
     # channel levels: two tracks below the clock lines, two above
-    n_top = n_metal["d0"][1]
-    p_bottom = p_metal["d0"][0]
-    t1 = snap_up(n_top + rules.metal_space + wire)
-    t2 = t1 + mp
-    low = t2 + mp
-    high = low + mp
-    t4 = high + mp
-    t5 = t4 + mp
-    if t5 + wire + rules.metal_space > p_bottom + 1e-9:
-        raise ValueError(f"{NAME}: six channel levels do not fit between the contacts")
+    channel = tgflop.Channel(canvas, c, n_metal, p_metal, n_bottom, p_top)
+    t1, t2, low, high, t4, t5 = channel.levels
     if t5 + rules.pad_from_active > p_box[0] + 1e-9:
         raise ValueError(f"{NAME}: pads at the top level sit too near the PMOS row")
-    # poly jogs clear of the pads on the clock lines below them
-    j4 = low + pl
-    j5 = max(j4 + rules.line_to_line, high + pl)
     d_level = high + wire + rules.metal_space + pad
     ck_level = t4
 
-    # gates
-    n_end = n_bottom - rules.poly_endcap
-    p_end = p_top + rules.poly_endcap
-    for name in ("g1", "g2", "g3", "g6", "g7", "g10", "g11", "g12"):
-        canvas.gate(c[name], n_end, p_end)
-
-    def swapped_pair(outer: str, inner: str, spare: str):
-        """A TG pair whose gates swap clocks: the outer N gate ends on the lower line, its P gate
-        joins the inner N gate at j4, and the inner P gate goes over to the spare column at j5."""
-        canvas.gate(c[outer], n_end, low)
-        canvas.gate(c[outer], j4, p_end)
-        canvas.poly_line(j4, c[outer], c[inner])
-        canvas.gate(c[inner], n_end, j4)
-        canvas.gate(c[inner], j5, p_end)
-        canvas.poly_line(j5, c[inner], c[spare])
-        canvas.gate(c[spare], low, j5)
-
-    # master: MT (N on CKN, P on CKP), MFT (N on CKP, P on CKN)
-    swapped_pair("g4", "g5", "x5")
-    # slave, mirrored: ST (N on CKP, P on CKN), SFT (N on CKN, P on CKP)
-    swapped_pair("g9", "g8", "x8")
-
-    # clock lines and their contacts
-    for name in ("g2", "g4", "x5", "x8", "g9"):
-        canvas.poly_contact(c[name], low, "horizontal")
-    for name in ("xc", "g5", "g8"):
-        canvas.poly_contact(c[name], high, "horizontal")
-    canvas.wire((c["d0"], low), (c["g9"], low))
-    canvas.wire((c["d2"], high), (c["g8"], high))
-    canvas.metal(c["d0"] - wire, n_metal["d0"][0], c["d0"] + wire, p_metal["d0"][1])
-
-    # CKP out of its inverter: PMOS side straight down, NMOS side under the CKN line in poly
-    canvas.wire((c["d2"], p_metal["d2"][0]), (c["d2"], high))
-    canvas.wire((c["d2"], n_metal["d2"][1] - wire), (c["d2"], t1), (c["xc"], t1))
-    canvas.poly_contact(c["xc"], t1, "horizontal")
-    canvas.gate(c["xc"], t1, high)
-
-    # poly links of the nets that drive no gate: DN, MF and SF
-    for name, top in (("d4", t4), ("d6", t5), ("d10", t5)):
-        x = c[name]
-        canvas.poly_contact(x, t1, "horizontal")
-        canvas.poly_contact(x, top, "horizontal")
-        canvas.gate(x, t1, top)
-        canvas.wire((x, n_metal[name][1] - wire), (x, t1))
-        canvas.wire((x, p_metal[name][0] + wire), (x, top))
+    # gates and clock lines
+    channel.gates("g1", "g2", "g3", "g6", "g7", "g10", "g11", "g12")
+    channel.tg_pairs()
+    channel.clock_lines()
+    channel.poly_links()
 
     # latch nodes joined through the gates they drive: M through MI, MB through MF,
     # S through SI, SB through SF; the pairs nest on two tracks each side
-    for gate, drain, inner, outer in (("g7", "d5", t2, t4), ("g11", "d9", t2, t4)):
-        x, g = c[drain], c[gate]
-        canvas.poly_contact(g, inner, "horizontal")
-        canvas.poly_contact(g, outer, "horizontal")
-        canvas.wire((x, n_metal[drain][1] - wire), (x, inner), (g, inner))
-        canvas.wire((x, p_metal[drain][0] + wire), (x, outer), (g, outer))
-    for gate, drain in (("g6", "d8"), ("g10", "d12")):
-        x, g = c[drain], c[gate]
-        canvas.poly_contact(g, t1, "horizontal")
-        canvas.poly_contact(g, t5, "horizontal")
-        canvas.wire((x, n_metal[drain][1] - wire), (x, t1), (g, t1))
-        canvas.wire((x, p_metal[drain][0] + wire), (x, t5), (g, t5))
+    channel.join("g7", "d5", t2, t4)
+    channel.join("g11", "d9", t2, t4)
+    channel.join("g6", "d8", t1, t5)
+    channel.join("g10", "d12", t1, t5)
 
     # SB into the output inverter, clear of the SI pad and of the VSS contact
     turn = c["d12"] + snap_up(pad + rules.metal_space + wire - gc)
@@ -246,17 +161,12 @@ def layout(template: dict | None = None) -> Canvas:
     canvas.poly_line(t2, sb_pad, c["g12"])
 
     # supplies
-    for name in ("d1", "d3", "d7", "d11", "d13"):
-        x = c[name]
-        canvas.metal(x - wire, 0, x + wire, n_metal[name][1])
-        canvas.metal(x - wire, p_metal[name][0], x + wire, canvas.height)
-    canvas.metal(c["d14"] - wire, n_metal["d14"][0], c["d14"] + wire, p_metal["d14"][1])
+    channel.vss("d1", "d3", "d7", "d11", "d13")
+    channel.vdd("d1", "d3", "d7", "d11", "d13")
+    channel.strap("d14")
 
-    # input pads; CK sits off its gate, clear of the CKN strap
-    ck_pad = c["d0"] + wire + rules.metal_space + wire
-    canvas.poly_contact(ck_pad, ck_level)
-    canvas.poly_line(ck_level, c["g1"], ck_pad)
-    canvas.poly_contact(c["g3"], d_level)
+    # input pads
+    channel.input_pads(ck_level, d_level)
 
     # pins as tall as a contact pad, which also takes a Via1 landing
     pins = {

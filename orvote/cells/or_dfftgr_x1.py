@@ -4,7 +4,8 @@ import math
 
 from orvote import template as row_template
 from orvote.circuit import Circuit, Device
-from orvote.layout.kdb import Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap_up, track_shift
+from orvote.layout import tgflop
+from orvote.layout.kdb import Canvas, Rules, edge_to_contact, gate_reach, row_limits, snap_up
 
 NAME = "or_dfftgr_x1"
 PORTS = ["CK", "D", "RN", "Q", "VDD", "VSS"]
@@ -60,7 +61,6 @@ def layout(template: dict | None = None) -> Canvas:
     rules = Rules()
     gc = rules.gate_to_contact
     pl = rules.pad_to_line
-    mp = rules.metal_pitch
     pp = snap_up(rules.poly_pad + rules.poly_space)
     wire = rules.metal_width / 2
     pad = rules.pad_metal / 2
@@ -133,16 +133,8 @@ def layout(template: dict | None = None) -> Canvas:
         return {name: round(x, 6) for name, x in c.items()}
 
     pitch = site
-
-    def ck_box(c):
-        return c["d0"] + wire + rules.metal_space, c["d2"] - wire - rules.metal_space
-
-    def d_box(c):
-        return c["d2"] + wire + rules.metal_space, c["d4"] - pad - rules.metal_space
-
-    shift = track_shift(*ck_box(columns(0, 0)), rules.via_span, pitch)
-    spacer = track_shift(*d_box(columns(shift, 0)), rules.via_span, pitch)
-    c = columns(shift, spacer)
+    ck_box, d_box = tgflop.input_spans(rules)
+    c = tgflop.columns_on_tracks(columns, rules, pitch)
 
     # output inverter, moved right until a Via1 on a Metal2 track fits across the Q strap
     q_track = math.ceil((c["cb"] + gap + 2 * gc - wire + landing_across) / pitch - 1e-9) * pitch
@@ -171,111 +163,35 @@ def layout(template: dict | None = None) -> Canvas:
         [("gr1", "MN_R", "MP_R", "ca", "cb")],
         [("g12", "MN_Q", "MP_Q", "d13", "d14")],
     ]
-    reach = box / 2
-    for chain in chains:
-        for side, edge in ((0, n_bottom), (1, p_top)):
-            devices = [(c[gate], c[left], c[right], cell[(n_name, p_name)[side]].width)
-                       for gate, n_name, p_name, left, right in chain]
-            canvas.active_run(devices, edge, side == 0, reach)
-            # a step away from its neighbour's contact leaves a gap, filled at the narrower width
-            for (gate, _, _, size), (following, _, _, other) in zip(devices, devices[1:]):
-                height = min(size, other)
-                canvas.active(gate, following, *((edge, edge + height) if side == 0 else (edge - height, edge)))
-
-    # one contact per column at the outer edge of each row; the series nodes MX and SX have none
-    n_metal, p_metal = {}, {}
-    inset = rules.active_enclosure
+    tgflop.diffusion_rows(canvas, cell, c, chains, n_bottom, p_top)
+    # the series nodes MX and SX have no contact
     contacted = [f"d{index}" for index in range(12)] + ["c0", "c1", "y", "e", "cc", "cs", "ca", "cb"]
-    for name in contacted:
-        x = c[name]
-        canvas.active(x - reach, x + reach, *n_box)
-        canvas.active(x - reach, x + reach, *p_box)
-        if name != "y":
-            n_metal[name] = canvas.contact_stack(x, n_box[0] + inset, n_box[1] - inset)
-        if name != "c1":
-            p_metal[name] = canvas.contact_stack(x, p_box[0] + inset, p_box[1] - inset)
-    for name in ("d13", "d14"):
-        x = c[name]
-        n_metal[name] = canvas.contact_stack(x, n_bottom + inset, n_bottom + cell["MN_Q"].width - inset)
-        p_metal[name] = canvas.contact_stack(x, p_top - cell["MP_Q"].width + inset, p_top - inset)
+    n_metal, p_metal = tgflop.row_contacts(canvas, cell, c, contacted, n_box, p_box, without_n=("y",),
+                                           without_p=("c1",))
 
     # channel levels: two tracks below the clock lines, two above
-    n_top = n_metal["d0"][1]
-    p_bottom = p_metal["d0"][0]
-    t1 = snap_up(n_top + rules.metal_space + wire)
-    t2 = t1 + mp
-    low = t2 + mp
-    high = low + mp
-    t4 = high + mp
-    t5 = t4 + mp
-    if t5 + wire + rules.metal_space > p_bottom + 1e-9:
-        raise ValueError(f"{NAME}: six channel levels do not fit between the contacts")
+    channel = tgflop.Channel(canvas, c, n_metal, p_metal, n_bottom, p_top)
+    t1, t2, low, high, t4, t5 = channel.levels
     if t4 + rules.pad_from_active > p_top - cell["MP_MI"].width + 1e-9:
         raise ValueError(f"{NAME}: the M and R pads sit too near the NOR's PMOS")
-    j4 = low + pl
-    j5 = max(j4 + rules.line_to_line, high + pl)
     d_level = high + wire + rules.metal_space + pad
     ck_level = t4
 
-    def n_stub(name: str, y: float):
-        canvas.wire((c[name], n_metal[name][1] - wire), (c[name], y))
-
-    def p_stub(name: str, y: float):
-        canvas.wire((c[name], p_metal[name][0] + wire), (c[name], y))
-
-    # gates
-    n_end = n_bottom - rules.poly_endcap
-    p_end = p_top + rules.poly_endcap
-    for name in ("g1", "g2", "g3", "g6", "gM", "gR", "g10", "gS", "gRB", "gr2", "gr1", "g12"):
-        canvas.gate(c[name], n_end, p_end)
-
-    def swapped_pair(outer: str, inner: str, spare: str):
-        canvas.gate(c[outer], n_end, low)
-        canvas.gate(c[outer], j4, p_end)
-        canvas.poly_line(j4, c[outer], c[inner])
-        canvas.gate(c[inner], n_end, j4)
-        canvas.gate(c[inner], j5, p_end)
-        canvas.poly_line(j5, c[inner], c[spare])
-        canvas.gate(c[spare], low, j5)
-
-    swapped_pair("g4", "g5", "x5")
-    swapped_pair("g9", "g8", "x8")
-
-    # clock lines and their contacts
-    for name in ("g2", "g4", "x5", "x8", "g9"):
-        canvas.poly_contact(c[name], low, "horizontal")
-    for name in ("xc", "g5", "g8"):
-        canvas.poly_contact(c[name], high, "horizontal")
-    canvas.wire((c["d0"], low), (c["g9"], low))
-    canvas.wire((c["d2"], high), (c["g8"], high))
-    canvas.metal(c["d0"] - wire, n_metal["d0"][0], c["d0"] + wire, p_metal["d0"][1])
-
-    # CKP out of its inverter
-    canvas.wire((c["d2"], p_metal["d2"][0]), (c["d2"], high))
-    canvas.wire((c["d2"], n_metal["d2"][1] - wire), (c["d2"], t1), (c["xc"], t1))
-    canvas.poly_contact(c["xc"], t1, "horizontal")
-    canvas.gate(c["xc"], t1, high)
-
-    # poly links of DN, MF and SF
-    for name, top in (("d4", t4), ("d6", t5), ("d10", t5)):
-        x = c[name]
-        canvas.poly_contact(x, t1, "horizontal")
-        canvas.poly_contact(x, top, "horizontal")
-        canvas.gate(x, t1, top)
-        n_stub(name, t1)
-        p_stub(name, top)
+    # gates and clock lines
+    channel.gates("g1", "g2", "g3", "g6", "gM", "gR", "g10", "gS", "gRB", "gr2", "gr1", "g12")
+    channel.tg_pairs()
+    channel.clock_lines()
+    channel.poly_links()
 
     # M into the NOR and S into the NAND, each half on its own track
-    for gate, drain in (("gM", "d5"), ("gS", "d9")):
-        x, g = c[drain], c[gate]
-        canvas.poly_contact(g, t2, "horizontal")
-        canvas.poly_contact(g, t4, "horizontal")
-        canvas.wire((x, n_metal[drain][1] - wire), (x, t2), (g, t2))
-        canvas.wire((x, p_metal[drain][0] + wire), (x, t4), (g, t4))
+    channel.join("gM", "d5", t2, t4)
+    channel.join("gS", "d9", t2, t4)
 
     # MN_SC, its drain on to S
     if c["sc"] + narrow > c["g8"] + 1e-9:
         raise ValueError(f"{NAME}: the MN_SC drain does not fit between d8 and ST's gate")
+    reach = box / 2
+    inset = rules.active_enclosure
     arm = n_box[1] + rules.active_space
     arm_top = arm + cell["MN_SC"].width
     source = c["gR"] - rules.gate_length / 2 - rules.active_extension
@@ -286,58 +202,33 @@ def layout(template: dict | None = None) -> Canvas:
     canvas.wire((c["sc"], sc_metal[1] - wire), (c["sc"], t2), (c["d9"], t2))
 
     # MB back to the MF gate
-    canvas.poly_contact(c["g6"], t1, "horizontal")
-    canvas.poly_contact(c["g6"], t5, "horizontal")
-    n_stub("c0", t1)
-    n_stub("d8", t1)
-    canvas.wire((c["g6"], t1), (c["d8"], t1))
-    p_stub("d8", t5)
-    canvas.wire((c["g6"], t5), (c["d8"], t5))
+    channel.join("g6", "d8", t1, t5)
+    channel.n_stub("c0", t1)
 
     # SB back to the SF gate, and on to the output inverter on the CKP level
-    for y in (t1, high, t5):
-        canvas.poly_contact(c["g10"], y, "horizontal")
-    n_stub("e", t1)
-    canvas.wire((c["g10"], t1), (c["e"], t1))
-    p_stub("y", t5)
-    canvas.wire((c["g10"], t5), (c["y"], t5))
+    channel.join("g10", "e", t1, t5, p_drain="y")
+    canvas.poly_contact(c["g10"], high, "horizontal")
     sb_pad = c["d14"] - wire - rules.metal_space - wire
     canvas.wire((c["g10"], high), (sb_pad, high))
     canvas.poly_contact(sb_pad, high)
     canvas.poly_line(high, sb_pad, c["g12"])
 
     # RB into the NAND
-    canvas.poly_contact(c["gRB"], t2, "horizontal")
-    canvas.poly_contact(c["gRB"], t4, "horizontal")
-    n_stub("cc", t2)
-    canvas.wire((c["cc"], t2), (c["gRB"], t2))
-    p_stub("cc", t4)
-    canvas.wire((c["cc"], t4), (c["gRB"], t4))
+    channel.join("gRB", "cc", t2, t4)
 
     # R: both halves through the RB inverter's gate, then left to the NOR
-    for y in (t1, low, t4):
-        canvas.poly_contact(c["gr2"], y, "horizontal")
-    n_stub("ca", t1)
-    canvas.wire((c["ca"], t1), (c["gr2"], t1))
-    p_stub("ca", t4)
-    canvas.wire((c["ca"], t4), (c["gr2"], t4))
+    channel.join("gr2", "ca", t1, t4)
+    canvas.poly_contact(c["gr2"], low, "horizontal")
     canvas.wire((c["gr2"], low), (c["xj"], low), (c["xj"], high), (c["xk"], high), (c["xk"], t4), (c["gR"], t4))
     canvas.poly_contact(c["gR"], t4, "horizontal")
 
     # supplies
-    for name in ("d1", "d3", "d7", "d11", "d13", "cs", "cb", "c1"):
-        x = c[name]
-        canvas.metal(x - wire, 0, x + wire, n_metal[name][1])
-    for name in ("d1", "d3", "d7", "d11", "d13", "cs", "cb", "c0", "e"):
-        x = c[name]
-        canvas.metal(x - wire, p_metal[name][0], x + wire, canvas.height)
-    canvas.metal(c["d14"] - wire, n_metal["d14"][0], c["d14"] + wire, p_metal["d14"][1])
+    channel.vss("d1", "d3", "d7", "d11", "d13", "cs", "cb", "c1")
+    channel.vdd("d1", "d3", "d7", "d11", "d13", "cs", "cb", "c0", "e")
+    channel.strap("d14")
 
     # input pads
-    ck_pad = c["d0"] + wire + rules.metal_space + wire
-    canvas.poly_contact(ck_pad, ck_level)
-    canvas.poly_line(ck_level, c["g1"], ck_pad)
-    canvas.poly_contact(c["g3"], d_level)
+    channel.input_pads(ck_level, d_level)
     canvas.poly_contact(c["gr1"], t2, "horizontal")
 
     pins = {
