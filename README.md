@@ -10,7 +10,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`), two comm
                   # bench decks, standby leakage beside the kit, datasheets
     make test     # the filter at ff, or_mux2n_x1's pass level, pytest, then signoff run signoff/orvote.toml
 
-`make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it. On a fresh clone with an empty HOME and two cores (pinned with taskset), `.ci/run` took 19 min 47 s on 2026-12-23, with seven cells drawn, of the 60 minutes that CI allows.
+`make` creates `.venv` from `pyproject.toml` with pip. `make test` builds first, so it also works alone, and `.ci/run` calls it. On a fresh clone with an empty HOME and two cores (pinned with taskset), `.ci/run` took 31 min 27 s on 2026-12-23, with eight cells drawn, of the 60 minutes that CI allows (19 min 47 s with seven, before or_dfftgr_x1 and the leakage bench's transient per state).
 
 The project needs the machine's sign-off command `signoff`, together with ngspice, Magic, Netgen and KLayout, which it drives, Yosys for the kit comparison, and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys for the block, and Icarus Verilog for the block's bench. `signoff run signoff/orvote.toml` judges the library against the locked specification in `signoff/orvote.limits.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library while cells are still missing. `make test` prints the project's own open rows of that list after signoff's, and then the list of cells that leak more than their kit counterparts.
 
@@ -132,21 +132,24 @@ Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the t
 
 or_dfftg_x1 is about 100 ps slower from clock to Q than the kit's flip-flop, whose output stage is larger, and leaks less than half as much. The B and C pins of or_maj3_x1 drive four branch gates each besides their inverter, which is why their capacitance is high.
 
-`make lib` prints its ngspice runs per cell and corner. With two workers pinned to two cores it took 237 s in all on 2026-12-22:
+`make lib` prints its ngspice runs per cell and corner. In the CI run of 2026-12-23 on a fresh clone, pinned to two cores (`.ci/run` under taskset), it took 796 s for the eight drawn cells with two workers:
 
 | cell | corner | ngspice runs | analyses | simulator seconds |
 |---|---|---|---|---|
-| or_mux2_x1 | tt / ss | 13 / 13 | 337 / 337 | 22 / 25 |
-| or_maj3_x1 | tt / ss | 13 / 13 | 337 / 337 | 90 / 94 |
-| or_dfftg_x1, tables and leakage | tt / ss | 9 / 9 | 93 / 93 | 38 / 30 |
-| or_dfftg_x1, constraint searches | tt / ss | 20 / 20 | 296 / 296 | 77 / 68 |
-| or_tfilt_x1 | tt / ss | 2 / 2 | 50 / 50 | 14 / 9 |
-| or_dfftgr_x1, tables and leakage | tt / ss | 17 / 17 | 317 / 317 | 160 / 141 |
-| or_dfftgr_x1, constraint searches | tt / ss | 32 / 32 | 472 / 472 | 245 / 160 |
+| or_mux2_x1 | tt / ss | 13 / 13 | 337 / 337 | 22 / 24 |
+| or_mux2n_x1 | tt / ss | 13 / 13 | 337 / 337 | 24 / 26 |
+| or_xor2_x1 | tt / ss | 5 / 5 | 197 / 197 | 21 / 20 |
+| or_maj3_x1 | tt / ss | 13 / 13 | 337 / 337 | 95 / 104 |
+| or_maj3_x2 | tt / ss | 13 / 13 | 337 / 337 | 119 / 136 |
+| or_tfilt_x1 | tt / ss | 2 / 2 | 50 / 50 | 10 / 11 |
+| or_dfftg_x1, tables and leakage | tt / ss | 9 / 9 | 93 / 93 | 39 / 35 |
+| or_dfftg_x1, constraint searches | tt / ss | 20 / 20 | 296 / 296 | 75 / 86 |
+| or_dfftgr_x1, tables and leakage | tt / ss | 17 / 17 | 317 / 317 | 134 / 137 |
+| or_dfftgr_x1, constraint searches | tt / ss | 30 / 30 | 444 / 444 | 228 / 229 |
 
-or_dfftgr_x1's rows come from `python -m orvote.char or_dfftgr_x1 --workers 2` pinned to two cores on 2026-12-23, which took 355 s for both corners. Its searches are recovery and removal on 2 by 2 tables, the least RN pulse at two clock levels and two slews, and or_dfftg_x1's setup, hold and CK pulses with RN held high. or_mux2n_x1, added later, took 13 / 13 runs, 337 / 337 analyses and 32 / 27 simulator seconds at tt / ss in a run on 8 workers (84 s in all for the five cells, 2026-12-22); the two-core figures above are from before it was drawn.
+or_dfftgr_x1's searches are recovery and removal on 2 by 2 tables, the least RN pulse at two slews (each trial ten transients: CK low, CK high and eight CK rises inside the pulse), and or_dfftg_x1's setup, hold and CK pulses with RN held high. Its runs take 728 simulator seconds, about 6 minutes of the 13 on two cores.
 
-The tables took about 2.7 minutes and the searches about 1.2 minutes of the plan's CI budget of 14 and 5 minutes on 2 cores for all ten cells, before or_dfftgr_x1. Its tables add about 2.5 minutes and its searches about 3.4 minutes, so the searches of the two flip-flops take about 4.6 of the 5 minutes, with or_tmrdff_x1 still to come.
+Against the plan's CI budget of 14 minutes for tables and 5 for searches on 2 cores, the tables of the eight cells took about 8 minutes and the searches of the two flip-flops about 5.2 minutes, so the search budget is already exceeded by about 10 s, with or_tmrdff_x1 still to come, which `signoff/pending` lists. CI as a whole stays within its 60 minutes (section Set-up).
 
 ## Benches
 
