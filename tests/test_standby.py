@@ -284,3 +284,19 @@ def test_netlist_nets_are_those_of_the_cells_subcircuit():
     assert standby.netlist_nets(text, "cell", "case") == {"a", "x", "vdd", "vss", "net_8_84", "inner"}
     with pytest.raises(StandbyError):
         standby.netlist_nets(".subckt cell A X VDD VSS\nX0 X A VSS VSS sg13_lv_nmos\n", "cell", "case")
+
+
+def test_each_state_settles_in_a_deck_of_its_own(tmp_path):
+    bench = standby.BENCHES["or_dfftgr_x1"]
+    written = standby.write_decks(bench, tmp_path)
+    names = [path.name for path in written]
+    assert names[:2] == ["or_dfftgr_x1.tran00.sp", "or_dfftgr_x1.tran01.sp"] and names[-1] == "or_dfftgr_x1.sp"
+    assert len(names) == len(standby.states(bench)) + 1
+    last = written[-2].read_text()
+    # the last settling deck holds the last state alone, both copies of it
+    assert "xs11 " in last and "xp11 " in last and "xs10 " not in last
+    assert "CK=1 D=1 RN=0 Q=0" in last.splitlines()[0]
+    ports, _, nets = standby.schematic(bench)
+    for wrong in (None, -1, 12):
+        with pytest.raises(StandbyError, match="a settling transient is written for one of 12 states"):
+            standby.deck(bench, ports, nets, True, wrong)

@@ -120,8 +120,8 @@ def pulse_deck(flop_: FlipFlop, netlist, corner, rn_slew: float, ck_slew: float,
                removal: float, low: float, high: float, name: str, limit: int) -> str:
     """One search: the least low pulse on RN that clears a stored 1 with CK low throughout, with CK
     high throughout, and with a CK rise inside it at each of INSIDE moments from the removal plus
-    SLACK before RN's rise (at least 0) to RN's fall. D is 1, so a CK rise that the clear fails to hold off
-    stores the 1 again.
+    SLACK before RN's rise (at least 0) to RN's fall. D is 1, so a CK rise that the clear fails to
+    hold off stores the 1 again.
 
     With CK still, Q must be below half the supply at 1.1 times the RN-to-Q delay of a wide pulse
     at the same clock level, and near 0 at the end; with a CK rise inside, near 0 at the end.
