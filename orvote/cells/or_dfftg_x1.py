@@ -70,22 +70,7 @@ def layout(template: dict | None = None) -> Canvas:
     narrow = gate_reach(rules, rules.gate_length, narrow=True)
 
     def columns(shift: float, spacer: float) -> dict[str, float]:
-        c = {"d0": edge + shift}
-        c["g1"] = c["d0"] + gc
-        c["d1"] = c["g1"] + gc
-        c["g2"] = c["d1"] + gc
-        c["d2"] = c["g2"] + gc
-        c["xc"] = c["g2"] + pp
-        c["d3"] = c["d2"] + gap + spacer
-        c["g3"] = c["d3"] + gc
-        c["d4"] = c["g3"] + pp
-        c["g4"] = c["d4"] + pl
-        c["d5"] = c["g4"] + gc
-        c["g5"] = c["d5"] + narrow
-        c["x5"] = c["g5"] + pp
-        c["d6"] = c["x5"] + pl
-        c["g6"] = c["d6"] + pp
-        c["d7"] = c["g6"] + narrow
+        c = tgflop.front_columns(rules, edge, shift, spacer)
         c["g7"] = c["d7"] + gc
         c["x8"] = c["g7"] + pp
         c["g8"] = c["x8"] + pp

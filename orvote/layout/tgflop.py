@@ -3,7 +3,7 @@
 from typing import Callable, NamedTuple
 
 from orvote.circuit import Circuit
-from orvote.layout.kdb import Canvas, Rules, snap_up, track_shift
+from orvote.layout.kdb import Canvas, Rules, gate_reach, snap_up, track_shift
 
 
 def input_spans(rules: Rules):
@@ -18,6 +18,34 @@ def input_spans(rules: Rules):
         return c["d2"] + wire + rules.metal_space, c["d4"] - pad - rules.metal_space
 
     return ck_box, d_box
+
+
+def front_columns(rules: Rules, edge: float, shift: float, spacer: float) -> dict[str, float]:
+    """Columns of the clock inverters, the D inverter, the master TG pair MT/MFT around M and the
+    MF inverter's output d7, which both flip-flops share; not yet rounded."""
+    gc = rules.gate_to_contact
+    pl = rules.pad_to_line
+    pp = snap_up(rules.poly_pad + rules.poly_space)
+    gap = snap_up(rules.contact + 2 * rules.active_enclosure + rules.active_space)
+    # a contact beside a 0.22 um NMOS keeps its taller active clear of that gate
+    narrow = gate_reach(rules, rules.gate_length, narrow=True)
+    c = {"d0": edge + shift}
+    c["g1"] = c["d0"] + gc
+    c["d1"] = c["g1"] + gc
+    c["g2"] = c["d1"] + gc
+    c["d2"] = c["g2"] + gc
+    c["xc"] = c["g2"] + pp
+    c["d3"] = c["d2"] + gap + spacer
+    c["g3"] = c["d3"] + gc
+    c["d4"] = c["g3"] + pp
+    c["g4"] = c["d4"] + pl
+    c["d5"] = c["g4"] + gc
+    c["g5"] = c["d5"] + narrow
+    c["x5"] = c["g5"] + pp
+    c["d6"] = c["x5"] + pl
+    c["g6"] = c["d6"] + pp
+    c["d7"] = c["g6"] + narrow
+    return c
 
 
 def columns_on_tracks(columns: Callable[[float, float], dict[str, float]], rules: Rules,
