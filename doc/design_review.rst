@@ -88,6 +88,11 @@ Where that test is only planned, the table names its row in the pending list (``
      - medium
      - or_maj3_x2 is sized from the study: the input and second inverters are the lever, with the branch NMOS, output inverters and restorers widened with them. Copies of the extracted or_maj3_x1 with inverters at three times and the rest at twice the width gave 437 ps at tt and 692 ps at ss (1.19 and 1.23 times), at four times 408 ps and 643 ps (1.11 and 1.15 times). Those sizes leak far more than the specification allows (a drawn version at 1.13 and 1.18 times drew 871 pW at tt against 550 pW), so or_maj3_x2 widens the inverters and restorers and doubles the output inverters only as far as the standby limit lets it, and stays 1.50 times the kit at tt and 1.62 times at ss.
      - ``python -m orvote.studies.voter_delay`` (runs of 2026-12-23, page "Cells", sections "Delay beside the kit mapping" and or_maj3_x2) and its tests in ``tests/test_voter_delay.py``; on the extracted or_maj3_x2 the slowest arc is 553 ps at tt and 911 ps at ss, and spec rows leak_or_maj3_x2_tt and _ss (487.4 pW and 2441.8 pW) judge the standby limit. The aim of 1.2 times stays unmet and is said so in the page "Cells".
+   * - 16
+     - Slow Liberty read as a bound at -40 C, where or_mux2n_x1 and flip-flop hold are slower; voter outputs said never to follow a majority-changing pulse.
+     - medium
+     - README states both; sentence below corrected.
+     - Pass-level run at -40 C; voter deck case 31.
 
 Second review
 -------------
@@ -261,4 +266,4 @@ Each rail of or_maj3_x1 has four branches, and a cut in one of them is a drawing
      - none, a fault of the drawing
      - spec:maj3_codes at ss; arcs at tt (B to X fall 2293 ps against 1597 ps)
 
-Y1 and Z4 are caught by the voter bench only at ss, where entering a code through the restorer alone takes just over 2 ns. The same run found that the 50 fC pulses drive the inputs well past the rails (A from -0.94 V to 2.12 V at tt), yet X and XN never flipped in the 12 cases where the pulse changes the majority, because the pulse is over before the voter responds. Those 12 cases therefore test settling only.
+Y1 and Z4 are caught by the voter bench only at ss, where entering a code through the restorer alone takes just over 2 ns. The same run found that the 50 fC pulses drive the inputs well past the rails (A from -0.94 V to 2.12 V at tt). In the 12 cases where the pulse changes the majority the outputs may follow it before they settle, so those cases test settling only.

@@ -51,7 +51,7 @@ The TG pair swaps S and SN between its two gates, and this swap, the crossing of
 | area | 21.77 um2 | 18.14 um2 |
 | transistors | 11 | 12 |
 
-The layout is or_mux2_x1's without the TG PMOS, with the restorer in a PMOS island of its own at the right end, which costs the site over or_mux2_x1. Without a low-Vt NMOS the passed 1 sits near the output inverter's trip: at ss, 1.08 V, 125 C the inner node is 70.6 mV above it 200 ps after the worst edge, at -40 C 15.2 mV below it, against the 50 mV that the sizing rule asks (`python -m orvote.bench.passlevel`, 2026-12-22). That cold miss stays open. The cell is slower than the kit's mux, 622/704 ps against 262/274 ps at the reference point below, and leaks less, 188.1 pW against 252.4 pW in its worst state at tt. The documentation page "Cells", section or_mux2n_x1, gives the sizing calculation of the restorer and these runs.
+The layout is or_mux2_x1's without the TG PMOS, with the restorer in a PMOS island of its own at the right end, which costs the site over or_mux2_x1. Without a low-Vt NMOS the passed 1 sits near the output inverter's trip: at ss, 1.08 V, 125 C the inner node is 70.6 mV above it 200 ps after the worst edge, at -40 C 15.2 mV below it, against the 50 mV that the sizing rule asks (`python -m orvote.bench.passlevel`, 2026-12-22). That cold miss stays open. Its slow Liberty does not bound its delay when cold. In the pass-level run at -40 C, X takes about 1.9 ns with only one sg13g2_buf_1 input as its load. The cell is slower than the kit's mux, 622/704 ps against 262/274 ps at the reference point below, and leaks less, 188.1 pW against 252.4 pW in its worst state at tt. The documentation page "Cells", section or_mux2n_x1, gives the sizing calculation of the restorer and these runs.
 
 ### or_xor2_x1
 
@@ -115,7 +115,7 @@ A glitch on A that ends before the four-inverter delay line has passed it never 
 
 ## Liberty
 
-`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point, and its RN pulse trials also put a CK rise inside the pulse. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
+`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The two files bound timing at these corners only and are no bound below 125 C. At ss, 1.08 V, -40 C or_mux2n_x1 is several times slower than its slow Liberty, and the flip-flops need more hold with the slowest clock edge than the slow Liberty gives. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point, and its RN pulse trials also put a CK rise inside the pulse. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
 
 Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the typical Liberty of `make lib` on 2026-12-22 (or_dfftgr_x1 on 2026-12-23), beside the kit's typical Liberty. Delays are rise/fall in ps, with the slowest pin given.
 
@@ -163,7 +163,7 @@ The specification's own benches run inside `signoff run` on the extracted netlis
 
 The leakage bench is a command rather than a plain deck, because it also runs a copy of the extracted netlist in which the restorer and output-inverter devices draw VDD through zero-volt sources. A transient first enters each state from the opposite input levels (a flip-flop's stored value is clocked in, and a cleared state stores a 1 before RN falls) and settles for 2 us, and its last point seeds the operating point by `.nodeset`. Each state has a transient of its own: in one transient of all states, or_dfftgr_x1's four cleared states held the time step down for every state, and the run had not finished after 23 minutes. The operating point gives the figures, and the transient's 10 ns average is the second simulation that the tests compare with it.
 
-The voter bench drives A, B and C through the kit's sg13g2_buf_1 and loads X and XN with one sg13g2_buf_1 input each. It enters the eight codes so that each follows a code of the other majority, and then strikes each input of each code with 50 fC (5 ps rise, 50 ps fall) in the direction away from its level. The filter bench drives A through sg13g2_buf_1 with 10 ps edges, takes the width at the buffer's input and puts 10 fF on X.
+The voter bench drives A, B and C through the kit's sg13g2_buf_1 and loads X and XN with one sg13g2_buf_1 input each. It enters the eight codes so that each follows a code of the other majority, and then strikes each input of each code with 50 fC (5 ps rise, 50 ps fall) in the direction away from its level. A pulsed case is right when X and XN stay within 10 % of the rail of the code's majority throughout where the pulse leaves the majority unchanged, and settle to it within 1 ns after the pulse in every case. Where the other two inputs differ, the pulse changes the majority, and the outputs may follow it. The filter bench drives A through sg13g2_buf_1 with 10 ps edges, takes the width at the buffer's input and puts 10 fF on X.
 
 Results of `signoff run` on 2026-12-22 against the specification's limits:
 
