@@ -115,7 +115,7 @@ A glitch on A that ends before the four-inverter delay line has passed it never 
 
 ## Liberty
 
-`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The two files bound timing at these corners only and are no bound below 125 C. At ss, 1.08 V, -40 C or_mux2n_x1 is several times slower than its slow Liberty, and the flip-flops need more hold with the slowest clock edge than the slow Liberty gives. The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point, and its RN pulse trials also put a CK rise inside the pulse. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
+`make lib` (part of `make`) has `signoff extract` write each drawn cell's netlist to `build/extracted/`, and `python -m orvote.char` characterises those netlists with ngspice at every corner of the specification (tt: 1.2 V, 25 C; ss: 1.08 V, 125 C) into `build/lib/orvote_tt.lib` and `build/lib/orvote_ss.lib`. The two files bound timing at these corners only and are no bound below 125 C. At ss, 1.08 V, -40 C or_mux2n_x1 is several times slower than its slow Liberty, and the flip-flops need more hold with the slowest clock edge than the slow Liberty gives. There, with the index's slowest input edge (2.5074 ns), each other drawn cell is up to 0.32 ns slower than its slow Liberty, and the flip-flops' least pulses are up to 0.62 ns longer (`python -m orvote.char` on a copy of the specification with the ss corner at -40 C, 2026-12-23, in which or_mux2n_x1's run stopped because X had not settled in the characteriser's window). The decks carry the same model lines as signoff's own. Thresholds are the kit's (delay at 50 %, slew from 20 to 80 %), the input is a straight ramp, and delay, slew and power tables are 7 by 7 on the index of the kit's typical Liberty. Every output carries the table's load. A delay or slew is the largest over the side states that its `when` allows, and internal power is the mean over them. Leakage comes from a DC operating point in every input and stored state, as the power drawn from all sources. For the flip-flops setup and hold, and for or_dfftgr_x1 also the recovery and removal of RN against CK, are 2 by 2 tables on the end points of the slew index, and the least CK and RN pulses are found at both end slews. or_dfftgr_x1's RN to Q arc is the slowest of its four CK and D states at each point, and its RN pulse trials also put a CK rise inside the pulse. Each is a bisection to 1 ps in one ngspice process, bracketed around its neighbour's result and limited to 40 steps. The trial rule is in the documentation page "Cells", section "Constraints of every flip-flop". The committed `lib/` files equal the rebuilt ones (signoff's rebuilt check), and `make update-lib` copies them over and renews the specify blocks of `verilog/` from the typical Liberty.
 
 Figures at the kit's reference point (input slew 96.6 ps, load 39 fF) from the typical Liberty of `make lib` on 2026-12-22 (or_dfftgr_x1 on 2026-12-23), beside the kit's typical Liberty. Delays are rise/fall in ps, with the slowest pin given.
 
